@@ -6,7 +6,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all test pytest signoff clean
 
-all:
+all: build/encoder.vvp
+
+# ENCODER
+build/encoder.vvp: rtl/encoder.sv
+	mkdir -p build
+	$(IVERILOG) -g2012 -o $@ $<
 
 # TESTS
 test: all pytest signoff

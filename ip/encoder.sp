@@ -1,0 +1,34 @@
+.subckt encoder_digital vdd vss clk rst_n s c m t1 t2 t3 t4 t5 t6 t7 code0 code1 code2 code3 code4 code5
+
+* INPUT BUFFERS
+xbuf_s  s_buf  s  vdd vss sg13g2_buf_1
+xbuf_c  c_buf  c  vdd vss sg13g2_buf_1
+xbuf_m  m_buf  m  vdd vss sg13g2_buf_1
+xbuf_t1 t1_buf t1 vdd vss sg13g2_buf_1
+xbuf_t2 t2_buf t2 vdd vss sg13g2_buf_1
+xbuf_t3 t3_buf t3 vdd vss sg13g2_buf_1
+xbuf_t4 t4_buf t4 vdd vss sg13g2_buf_1
+xbuf_t5 t5_buf t5 vdd vss sg13g2_buf_1
+xbuf_t6 t6_buf t6 vdd vss sg13g2_buf_1
+xbuf_t7 t7_buf t7 vdd vss sg13g2_buf_1
+
+* ANALOG TO DIGITAL
+* The thresholds sit at 0.3 and 0.7 of vdd, measured from vss.
+abridge_in [s_buf c_buf m_buf t1_buf t2_buf t3_buf t4_buf t5_buf t6_buf t7_buf rst_n]
++ [s_d c_d m_d t1_d t2_d t3_d t4_d t5_d t6_d t7_d rst_n_d] encoder_adc
+.model encoder_adc adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p
+
+* RTL
+* Vector ports are flattened most significant bit first.
+acosim [clk rst_n_d s_d c_d m_d t7_d t6_d t5_d t4_d t3_d t2_d t1_d]
++ [code5_d code4_d code3_d code2_d code1_d code0_d] encoder_rtl
+.model encoder_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/encoder.vvp"] delay=10p
+
+* DIGITAL TO ANALOG
+* The code outputs are referenced to ground, so every bench ties vss to 0.
+adac_out [code0_d code1_d code2_d code3_d code4_d code5_d]
++ [code0 code1 code2 code3 code4 code5] encoder_dac
+.model encoder_dac dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd}
++ input_load=1f t_rise=50p t_fall=50p
+
+.ends encoder_digital

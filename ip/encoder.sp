@@ -13,22 +13,16 @@ xbuf_t6 t6_buf t6 vdd vss sg13g2_buf_1
 xbuf_t7 t7_buf t7 vdd vss sg13g2_buf_1
 
 * ANALOG TO DIGITAL
-* The thresholds sit at 0.3 and 0.7 of vdd, measured from vss.
+* One threshold at mid-rail, so that a clock edge during a comparator edge samples 0 or 1, never X.
 abridge_in [s_buf c_buf m_buf t1_buf t2_buf t3_buf t4_buf t5_buf t6_buf t7_buf rst_n]
 + [s_d c_d m_d t1_d t2_d t3_d t4_d t5_d t6_d t7_d rst_n_d] encoder_adc
-.model encoder_adc adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p
+.model encoder_adc adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 
 * RTL
-* Vector ports are flattened most significant bit first.
+* Vector ports are flattened most significant bit first. The code stays digital, so no
+* analog edge follows the clock and the analog solver has no reason to step back past it.
 acosim [clk rst_n_d s_d c_d m_d t7_d t6_d t5_d t4_d t3_d t2_d t1_d]
-+ [code5_d code4_d code3_d code2_d code1_d code0_d] encoder_rtl
++ [code5 code4 code3 code2 code1 code0] encoder_rtl
 .model encoder_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/encoder.vvp"] delay=10p
-
-* DIGITAL TO ANALOG
-* The code outputs are referenced to ground, so every bench ties vss to 0.
-adac_out [code0_d code1_d code2_d code3_d code4_d code5_d]
-+ [code0 code1 code2 code3 code4 code5] encoder_dac
-.model encoder_dac dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd}
-+ input_load=1f t_rise=50p t_fall=50p
 
 .ends encoder_digital

@@ -12,53 +12,110 @@ class RecordError(ValueError):
 
 # READING
 
-def read_record(path):
-    """Time, sensor angle, supply and code bits of an ngspice wrdata file (wr_vecnames, wr_singlescale)."""
+def read_vcd(path):
+    """Event times in seconds and the code after each, from a VCD of code0 to code5.
+
+    An event that leaves any bit unknown gives the code -1.
+    """
     try:
-        with open(path) as handle:
-            lines = [line for line in handle if line.strip() and not line.startswith("#")]
-        header = lines[0].split() if lines else []
-        rows = [line.split() for line in lines[1:]]
+        text = open(path).read()
     except OSError as error:
         raise RecordError(f"{path}: cannot be read ({error.strerror})") from error
-    names = [name.lower().removeprefix("v(").removesuffix(")") for name in header]
-    wanted = ["time", "angle", "vdd"] + [f"code{bit}" for bit in range(6)]
-    missing = [name for name in wanted if name not in names]
-    if missing:
-        raise RecordError(f"{path}: the header lacks {', '.join(missing)}")
-    if not rows:
-        raise RecordError(f"{path}: no samples")
+    words = text.split()
     try:
-        table = np.array(rows, dtype=float)
+        unit = words.index("$timescale")
+        scale = _timescale(words[unit + 1:words.index("$end", unit)])
     except ValueError as error:
-        raise RecordError(f"{path}: a sample is not a number ({error})") from error
-    if table.ndim != 2 or table.shape[1] != len(names):
-        raise RecordError(f"{path}: rows do not have {len(names)} columns")
-    if not np.all(np.isfinite(table)):
-        raise RecordError(f"{path}: a sample is not finite")
-    columns = {name: table[:, names.index(name)] for name in wanted}
-    bits = np.stack([columns[f"code{bit}"] for bit in range(6)])
-    return columns["time"], columns["angle"], columns["vdd"], bits
+        raise RecordError(f"{path}: no valid $timescale") from error
+    bits = {}
+    for index, word in enumerate(words):
+        if word == "$var":
+            identifier, name = words[index + 3], words[index + 4]
+            if name.startswith("code") and name[4:].isdigit():
+                bits[identifier] = int(name[4:])
+    if sorted(bits.values()) != list(range(6)):
+        raise RecordError(f"{path}: the VCD does not hold code0 to code5")
+    try:
+        body = words[words.index("$enddefinitions") + 2:]
+    except ValueError as error:
+        raise RecordError(f"{path}: no $enddefinitions") from error
+
+    value = {bit: "x" for bit in range(6)}
+    times, codes = [], []
+    now = None
+    for word in body:
+        if word in ("$dumpvars", "$end", "$dumpall", "$dumpon", "$dumpoff"):
+            continue
+        if word.startswith("#"):
+            try:
+                stamp = int(word[1:]) * scale
+            except ValueError as error:
+                raise RecordError(f"{path}: bad time {word!r}") from error
+            if now is not None and stamp < now:
+                raise RecordError(f"{path}: time goes back at {word}")
+            if now is not None:
+                times.append(now)
+                codes.append(_code(value))
+            now = stamp
+            continue
+        if word[0] not in "01xXzZ" or word[1:] not in bits:
+            raise RecordError(f"{path}: unreadable change {word!r}")
+        value[bits[word[1:]]] = word[0].lower()
+        if now is None:
+            now = 0.0
+    if now is not None:
+        times.append(now)
+        codes.append(_code(value))
+    if not times:
+        raise RecordError(f"{path}: no events")
+    return np.array(times), np.array(codes)
 
 
-def decode(supply, bits):
-    """Code at each sample, and whether every bit is settled (below 0.3 or above 0.7 of the supply)."""
-    ratio = bits / supply
-    settled = np.all((ratio < 0.3) | (ratio > 0.7), axis=0)
-    weights = (1 << np.arange(bits.shape[0]))[:, None]
-    return np.sum((ratio > 0.5) * weights, axis=0), settled
+def _timescale(words):
+    text = "".join(words)
+    units = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
+    number = text.rstrip("munpfs")
+    return float(number) * units[text[len(number):]]
+
+
+def _code(value):
+    if any(value[bit] not in "01" for bit in range(6)):
+        return -1
+    return sum(1 << bit for bit in range(6) if value[bit] == "1")
+
+
+def read_turn_params(path):
+    """Start angle (deg), rotation frequency (Hz, negative when turning backwards) and stop time (s)."""
+    try:
+        fields = open(path).read().split()
+        start_deg, rotation_hz, stop_s = (float(field) for field in fields)
+    except OSError as error:
+        raise RecordError(f"{path}: cannot be read ({error.strerror})") from error
+    except ValueError as error:
+        raise RecordError(f"{path}: expected start_deg, rotation_hz and stop_s") from error
+    if rotation_hz == 0 or stop_s <= 0:
+        raise RecordError(f"{path}: the rotation frequency and the stop time must be non-zero")
+    return start_deg, rotation_hz, stop_s
 
 
 # ONE TURN
 
-def last_turn(angle, code):
-    """Angle and code over the last whole turn of the record, and the direction of turn."""
-    if len(angle) < 2 or abs(angle[-1] - angle[0]) < 360.0:
-        span = abs(angle[-1] - angle[0]) / 360.0 if len(angle) > 1 else 0.0
-        raise RecordError(f"the record covers {span:.3f} of a turn, and a whole one is needed")
-    direction = 1 if angle[-1] > angle[0] else -1
-    keep = direction * (angle[-1] - angle) <= 360.0
-    return angle[keep], code[keep], direction
+def last_turn(time, code, rotation_hz, stop_s, start_deg=0.0):
+    """Angle of each code event over the last whole turn before stop_s, the code in force
+    when the turn starts included, and the direction of turn."""
+    period = 1.0 / abs(rotation_hz)
+    begin = stop_s - period
+    if begin < 0 or time[0] > begin:
+        covered = (stop_s - time[0]) / period
+        raise RecordError(f"the record covers {covered:.3f} of a turn, and a whole one is needed")
+    before = np.flatnonzero(time <= begin)[-1]
+    inside = np.flatnonzero((time > begin) & (time <= stop_s))
+    times = np.r_[begin, time[inside]]
+    codes = np.r_[code[before], code[inside]]
+    if np.any(codes < 0):
+        raise RecordError("a code bit is unknown during the turn")
+    angle = start_deg + 360.0 * rotation_hz * times
+    return angle, codes, (1 if rotation_hz > 0 else -1)
 
 
 def codes_in_order(code, direction):
@@ -74,7 +131,8 @@ def codes_in_order(code, direction):
 
 
 def transition_angles(angle, code, direction):
-    """theta_k, the angle of the boundary between codes k-1 and k, from its first crossing in the turn."""
+    """theta_k, the angle of the boundary between codes k-1 and k, from its first crossing in the turn.
+    angle[i] is where code[i] begins."""
     change = np.flatnonzero(np.diff(code) != 0)
     theta = np.full(CODES, np.nan)
     for index in change:
@@ -83,7 +141,7 @@ def transition_angles(angle, code, direction):
         lower = before if direction > 0 else after
         if np.mod(upper - lower, CODES) != 1 or not np.isnan(theta[upper]):
             continue
-        theta[upper] = 0.5 * (angle[index] + angle[index + 1])
+        theta[upper] = angle[index + 1]
     missing = np.flatnonzero(np.isnan(theta))
     if missing.size:
         raise RecordError(f"no crossing into {len(missing)} of the 64 boundaries (first: {missing[0]})")
@@ -121,13 +179,11 @@ def worst_dnl(theta):
 
 # TURN FIGURES
 
-def turn_figures(path):
+def turn_figures(vcd_path, params_path):
     """Figures of the last whole turn in a record, and the reasons for any that cannot be given."""
-    time, angle, supply, bits = read_record(path)
-    if np.any(np.diff(time) <= 0):
-        raise RecordError(f"{path}: time does not increase")
-    code, settled = decode(supply, bits)
-    angle, code, direction = last_turn(angle[settled], code[settled])
+    start_deg, rotation_hz, stop_s = read_turn_params(params_path)
+    time, code = read_vcd(vcd_path)
+    angle, code, direction = last_turn(time, code, rotation_hz, stop_s, start_deg)
     figures = {"codes_in_order": codes_in_order(code, direction)}
     missed = []
     try:

@@ -9,16 +9,23 @@ CASES = pathlib.Path(__file__).parent / "cases"
 
 
 def figures(name):
-    found, missed = transitions.turn_figures(CASES / name)
+    found, missed = transitions.turn_figures(CASES / f"{name}.vcd", CASES / f"{name}.params")
     assert not missed
     return found
+
+
+def errors_of(name):
+    start_deg, rotation_hz, stop_s = transitions.read_turn_params(CASES / f"{name}.params")
+    time, code = transitions.read_vcd(CASES / f"{name}.vcd")
+    angle, code, direction = transitions.last_turn(time, code, rotation_hz, stop_s, start_deg)
+    return transitions.transition_errors(transitions.transition_angles(angle, code, direction)), direction
 
 
 # KNOWN EDGES
 # Boundaries 5, 20, 21 and 41 are moved by +0.30, -0.45, +0.20 and +0.12 LSB on a common lag of 0.5 LSB.
 # The circular mean is 0.5 + 0.17/64 LSB, so edge 20 is off by 0.4527 LSB and code 20 is 1.65 LSB wide.
 
-@pytest.mark.parametrize("name", ["stream_known.txt", "stream_reversed.txt", "stream_lag_2lsb.txt", "stream_lead_0p3lsb.txt"])
+@pytest.mark.parametrize("name", ["stream_known", "stream_reversed", "stream_lag_2lsb", "stream_lead_0p3lsb"])
 def test_known_edges(name):
     found = figures(name)
     assert found["codes_in_order"] == 64
@@ -27,22 +34,16 @@ def test_known_edges(name):
 
 
 def test_each_edge_in_place():
-    time, angle, supply, bits = transitions.read_record(CASES / "stream_known.txt")
-    code, settled = transitions.decode(supply, bits)
-    angle, code, direction = transitions.last_turn(angle[settled], code[settled])
+    errors, direction = errors_of("stream_known")
     assert direction == 1
-    errors = transitions.transition_errors(transitions.transition_angles(angle, code, direction))
     expected = np.zeros(64)
     expected[[5, 20, 21, 41]] = [0.30, -0.45, 0.20, 0.12]
     assert errors == pytest.approx(expected - 0.17 / 64, abs=0.003)
 
 
 def test_reversed_turn_reads_the_same_edges():
-    time, angle, supply, bits = transitions.read_record(CASES / "stream_reversed.txt")
-    code, settled = transitions.decode(supply, bits)
-    angle, code, direction = transitions.last_turn(angle[settled], code[settled])
+    errors, direction = errors_of("stream_reversed")
     assert direction == -1
-    errors = transitions.transition_errors(transitions.transition_angles(angle, code, direction))
     assert errors[20] == pytest.approx(-0.45 - 0.17 / 64, abs=0.003)
     assert errors[5] == pytest.approx(0.30 - 0.17 / 64, abs=0.003)
 
@@ -50,13 +51,13 @@ def test_reversed_turn_reads_the_same_edges():
 # WORST OF UNEQUAL ERRORS
 
 def test_worst_error_comes_first():
-    found = figures("stream_worst_first.txt")
+    found = figures("stream_worst_first")
     assert found["transition_error_lsb"] == pytest.approx(0.40 - 0.15 / 64, abs=0.003)
     assert found["dnl_lsb"] == pytest.approx(0.40, abs=0.003)
 
 
 def test_worst_error_comes_last():
-    found = figures("stream_worst_last.txt")
+    found = figures("stream_worst_last")
     assert found["transition_error_lsb"] == pytest.approx(0.40 - 0.15 / 64, abs=0.003)
     assert found["dnl_lsb"] == pytest.approx(0.40, abs=0.003)
 
@@ -65,7 +66,7 @@ def test_worst_error_comes_last():
 
 def test_glitch_breaks_the_order():
     # The last turn runs from code 12 round to code 12, with a step back from 30 to 29.
-    assert figures("stream_glitch.txt")["codes_in_order"] == 47
+    assert figures("stream_glitch")["codes_in_order"] == 47
 
 
 def test_wrap_into_half_open_range():
@@ -76,22 +77,30 @@ def test_wrap_into_half_open_range():
 
 def test_truncated_record_fails():
     with pytest.raises(transitions.RecordError, match="whole one is needed"):
-        transitions.turn_figures(CASES / "stream_truncated.txt")
+        figures("stream_truncated")
 
 
 def test_garbled_record_fails():
-    with pytest.raises(transitions.RecordError):
-        transitions.turn_figures(CASES / "stream_garbled.txt")
+    with pytest.raises(transitions.RecordError, match="bad time"):
+        figures("stream_garbled")
 
 
 def test_missing_record_fails(tmp_path):
     with pytest.raises(transitions.RecordError, match="cannot be read"):
-        transitions.turn_figures(tmp_path / "absent.txt")
+        transitions.turn_figures(tmp_path / "absent.vcd", CASES / "stream_known.params")
+
+
+def test_unknown_bit_in_the_turn_fails():
+    time = np.array([0.0, 1e-6, 2e-6])
+    code = np.array([3, -1, 4])
+    with pytest.raises(transitions.RecordError, match="unknown"):
+        transitions.last_turn(time, code, 1e5, 1.05e-5)
 
 
 def test_missing_boundary_is_reported_not_zero():
-    angle = np.linspace(0.0, 400.0, 4001)
-    code = np.mod(np.floor(angle / transitions.LSB_DEG), 64).astype(int)
+    time = np.linspace(0.0, 12e-6, 12001)
+    code = np.mod(np.floor(360 * 1e5 * time / transitions.LSB_DEG), 64).astype(int)
     code[code == 33] = 32
+    angle, code, direction = transitions.last_turn(time, code, 1e5, 12e-6)
     with pytest.raises(transitions.RecordError, match="no crossing"):
-        transitions.transition_angles(*transitions.last_turn(angle, code)[:2], 1)
+        transitions.transition_angles(angle, code, direction)

@@ -1,0 +1,93 @@
+channel amplifier loop stability
+.param fast=0
+
+* SUPPLIES
+vamp vdda 0 {vdd}
+vaux vddb 0 {vdd}
+vbridge bsup 0 {vdd}
+rvcmtop vddb vcmdiv 200k
+rvcmbottom vcmdiv 0 200k
+vcmtest vcm vcmdiv dc 0 ac 0
+ibias vdda ibias {0.5u + 1.5u*fast}
+
+* CIRCUIT AROUND THE AMPLIFIER
+rarm1 bsup bridgep 2k
+rarm2 bridgep 0 2k
+rarm3 bsup bridgen 2k
+rarm4 bridgen 0 2k
+xnetwork bridgep bridgen outp outn sump sumn 0 gain_network
+xdut vdda 0 sumn sump drivep driven vcm ibias ota
+rload outp outn 67k
+cloadp outp 0 1p
+cloadn outn 0 1p
+
+* LOOP BREAK
+* Zero-volt sources in series with the outputs and current sources on the
+* amplifier side leave the operating point of the closed loop unchanged.
+vbreakp outp drivep dc 0 ac 0
+vbreakn outn driven dc 0 ac 0
+iinjp 0 drivep dc 0 ac 0
+iinjn 0 driven dc 0 ac 0
+
+.control
+set num_threads=1
+op
+
+* DIFFERENTIAL LOOP, VOLTAGE INJECTION
+alter vbreakp acmag = 1
+alter vbreakn acmag = 1
+alter vbreakn acphase = 180
+ac dec 40 1k 1g
+let tv = -(v(drivep) - v(driven))/(v(outp) - v(outn))
+
+* DIFFERENTIAL LOOP, CURRENT INJECTION
+alter vbreakp acmag = 0
+alter vbreakn acmag = 0
+alter iinjp acmag = 1
+alter iinjn acmag = 1
+alter iinjn acphase = 180
+ac dec 40 1k 1g
+let iload = i(vbreakn) - i(vbreakp)
+let ti = (2 - iload)/iload
+let tvdm = ac1.tv
+let tdm = (tvdm*ti - 1)/(tvdm + ti + 2)
+let tdm_mag = mag(tdm)
+let tdm_deg = 180/pi*cph(tdm)
+meas ac ugf_dm when tdm_mag=1 fall=1
+if ugf_dm > 0
+  meas ac phase_dm find tdm_deg at=$&ugf_dm
+  let pm_dm_deg = 180 + phase_dm
+  let ugf_dm_mhz = ugf_dm/1e6
+  echo "pm_dm_deg = $&pm_dm_deg"
+  echo "ugf_dm_mhz = $&ugf_dm_mhz"
+else
+  echo "error: differential loop gain never crosses unity"
+end
+
+* COMMON-MODE LOOP
+* The CMFB loop closes inside the cell, where no source can be inserted, so
+* it is read from the response of the sense node to vcm. The CMFB pair
+* compares its two gates, so that response is G = T/(1 + T) and T = G/(1 - G).
+* A Tian break at the sense gate, in a copy of the cell with that gate brought
+* out, gave 2 to 9 degrees less, because the pair is not purely differential
+* near the crossover.
+alter iinjp acmag = 0
+alter iinjn acmag = 0
+alter vcmtest acmag = 1
+ac dec 40 1k 1g
+let gcm = v(xdut.sense)/v(vcm)
+let tcm = gcm/(1 - gcm)
+let tcm_mag = mag(tcm)
+let tcm_deg = 180/pi*cph(tcm)
+meas ac ugf_cm when tcm_mag=1 fall=1
+if ugf_cm > 0
+  meas ac phase_cm find tcm_deg at=$&ugf_cm
+  let pm_cm_deg = 180 + phase_cm
+  let ugf_cm_mhz = ugf_cm/1e6
+  echo "pm_cm_deg = $&pm_cm_deg"
+  echo "ugf_cm_mhz = $&ugf_cm_mhz"
+else
+  echo "error: common-mode loop gain never crosses unity"
+end
+.endc
+.end

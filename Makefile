@@ -4,7 +4,7 @@ SIGNOFF  ?= signoff
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test pytest signoff clean
+.PHONY: all test pytest signoff rotate clean
 
 all: build/encoder.vvp
 
@@ -24,6 +24,11 @@ signoff: all
 	  echo "$(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config; \
 	done
+
+# ONE TURN AT TYPICAL
+rotate: all
+	$(SIGNOFF) sim signoff/roctan.toml rotate --corner tt --at fast=1 --at rotation_hz=100000 --at bridge_mv=20
+	$(PYTHON) -m roctan_meas.turn_report build/signoff/roctan.sim.rotate/spec/rotate/tt_*fast_1.0* build/rotate.png
 
 clean:
 	rm -rf build

@@ -1,5 +1,5 @@
 // Encoder of the Roctan converter: comparator outputs to the 6-bit angle code.
-`timescale 1ns/1ps
+`timescale 1ns/1ns
 
 module encoder (
   input  logic       clk,

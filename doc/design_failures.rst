@@ -1,0 +1,91 @@
+Design failures
+===============
+
+Each note gives what failed, its cause and the fix. Figures are from the schematic unless a note says otherwise.
+
+Bias
+----
+
+Core current 3.4 times too high
+   The rppd squares of the beta-multiplier resistor were miscounted (four pieces of 2 x 45 um make 23.6 kOhm, not 47 kOhm). Four pieces of 2 x 120 um (about 63 kOhm) give 0.499 uA an output at tt.
+
+No start-up at ss_cold
+   The first start-up detector compared a PMOS copy of the core current with half an NMOS copy on an undriven node. In the stopped core at -40 C the PMOS leakage won, the node rose to 0.51 V, the kick was switched off and the core stayed at zero. A weak always-on pull-up now holds the kick node high until an NMOS copy of the core current pulls it down.
+
+Kick device conducting in normal operation
+   A single 0.15/40 um pull-up (140 nA) held the kick node at 0.65 V at ss_cold while the core ran. Two in series (60 nA) and a wider pull-down give three times margin, and the node sits at 15 to 26 mV at every corner.
+
+Start-up window missed at ss_cold and ff_hot
+   The beta multiplier's current follows T/R, so the final current is 0.66 (ss_cold) and 1.63 (ff_hot) times the 0.5 uA design value, outside the 30% window of the start-up figure. Not fixed: it needs a bias that holds its current over temperature, which is an architecture change. The row stays in ``signoff/pending``.
+
+Channel amplifier
+-----------------
+
+Mirror ratios 47% off
+   A 2 um finger carries about 30% less current a micron than an 8 um one in this kit. Every mirror now repeats the reference finger with ``ng``.
+
+PMOS cascode in triode in fast mode
+   A single strongly inverted bias diode doubles its overdrive at four times the current, and Ro rose to 822 Ohm. A stacked bias leg with its outer device in triode tracks the mode.
+
+Possible zero-current bias state
+   The reference cascode was fed from a node that itself depended on it. The cascode leg now copies a PMOS stack fed from an NMOS-only leg.
+
+Output common mode 52 mV off
+   Long NMOS devices change current by about 6% for 0.2 V of drain voltage, which used up the CMFB range. A cascoded PMOS reference, sinks held near the reference diode's drain voltage and a re-centred copy ratio bring it within 18 mV at every corner.
+
+CMFB copies in triode
+   Copies with gm/gds of about 4 loaded the folding node and cut A1. They were widened.
+
+Common-mode loop gain of 1.4 at ss_cold fast
+   The CMFB pair's gate-source voltage pushed its tail into triode, and the loop showed a false 116 degree margin. A 2/2 um pair in moderate inversion restored the loop gain, with a 0.58 copy ratio for 70 degrees or more.
+
+Only 141 of 200 mV swing in low-power mode
+   The 3.5 uA class-A sink could not carry the 5 uA peak drawn by the load, Rf and the sense resistors. The sense resistors are now 500 kOhm rhigh with a 75 fF bypass and the second stage carries 8 Iu, at the cost of 4.4 uA (low-power) an amplifier over the plan's budget.
+
+Closed-loop output resistance at ff_hot (open)
+   At ff_hot the output PMOS source-gate voltage is about 0.30 V, which is all the room that the top source and its cascode get, so the cascode sits in triode. Ro reads 486 to 504 Ohm against the plan's 250 Ohm. Open: it needs a headroom change in the first or second stage.
+
+Comparator
+----------
+
+Large built-in offset with a plain mirror output stage
+   The mirror diode sat at 0.26 V while the output device sat at the inverter threshold, which gave -5.6 mV of offset in low-power mode. A preamplifier with real gain now divides the mirror offset.
+
+Negative delay reading
+   A soft output-stage transfer curve put the out = vdd/2 point 2 mV from balance, so the delay read -21 ns. Fixed by the same gain.
+
+Hysteresis spread over corners too wide
+   A 40/4 um pair in moderate inversion in fast mode gave h from 1.98 to 5.04 mV. An 80/2 um pair in deeper weak inversion cut the spread to about 1.8 times.
+
+rppd sense resistors stalled ngspice
+   With rppd resistors sensing the load common mode, ngspice stopped with "timestep too small" where their current crosses zero during a fast edge. Triode NMOS sense devices replaced them.
+
+Schmitt edge stalled the time step
+   The ``hys`` input drove minimum-length steering switches directly, and 5 of 20 mismatch samples stopped at the edge. The switch gates now come through two long-channel inverters.
+
+Low-power current over budget
+   Weak-inversion mirrors at 4 um copied 13 to 30% high. At 8 um and a 3 Iu tail the cell draws 3.88 uA at tt.
+
+Fold
+----
+
+Time step stalled at the bias input
+   Fed from an ideal current source in the side deck, the ``ibias`` node of the fold stalled the time step at the end of each hold. A MIM decoupling capacitor made it worse (its 55 mOhm series resistance adds a femtosecond pole). The side deck now gives the bias feed the 100 MOhm output resistance of a mirror, and the sign-off options add ``abstol=1e-13 chgtol=1e-16``.
+
+Encoder co-simulation
+---------------------
+
+Time reversal errors from the co-simulator
+   ngspice's Icarus shim prints "Error: time reversal" when the analog solver steps back past a time that Icarus has already run to, which it cannot undo. It happened at every code change, because the co-simulator cuts an analog step short whenever an output is due earlier than the step's end by more than the model's ``delay``. The code now stays digital (recorded as VCD), the output delay (30 ns) is longer than the longest analog step, and the RTL's time precision is 1 ns, the tolerance below which the shim treats a step back as normal.
+
+Unknown code for one clock
+   The input bridges had an unknown band from 0.3 to 0.7 of the supply. A clock edge during a comparator edge sampled X, which ran through the synchronisers to the code. The bridges now have one threshold at mid-rail.
+
+Encoder testbench
+-----------------
+
+``$countones`` miscount in Icarus
+   Icarus 13 gave 7 for a one-bit difference when counting the ones of an XOR inside an automatic task. The bench XORs into a variable and sums the bits in a loop.
+
+Bubbles that cannot be corrected
+   A bit flipped one or two places from the thermometer edge gives the pattern of another valid input, so no three-input majority can remove it. The bench flips only bits whose neighbours agree on both sides. A comparator error next to a transition therefore moves the code by one.

@@ -1,0 +1,31 @@
+.subckt roctan vdd vss sinp sinn cosp cosn vcm fast clk rst_n code0 code1 code2 code3 code4 code5
+
+* BIAS
+xbias vdd vss fast iamp_s iamp_c ifold icmp1 icmp2 icmp3 icmp4 icmp5 icmp6 icmp7 icmp_s icmp_c icmp_m
++ ihys1 ihys2 ihys3 ihys4 ihys5 ihys6 ihys7 ihys_s ihys_c ihys_m imon bias
+ximon imon imon vss vss sg13_lv_nmos w=2u l=4u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u   $ spare output, parked on a diode
+
+* CHANNEL AMPLIFIERS
+* The bridge's minus side feeds the network's plus input, so S = +10 (sinp - sinn).
+xnet_s sinn sinp sp sn sum_sp sum_sn vss gain_network
+xamp_s vdd vss sum_sn sum_sp sp sn vcm iamp_s ota
+xnet_c cosn cosp cp cn sum_cp sum_cn vss gain_network
+xamp_c vdd vss sum_cn sum_cp cp cn vcm iamp_c ota
+
+* OCTANT DECISIONS
+* The sign and magnitude comparators take their hysteresis from the held bit (R11).
+xcmp_s vdd vss sp sn s s_raw icmp_s ihys_s comparator
+xcmp_c vdd vss cp cn c c_raw icmp_c ihys_c comparator
+xcmp_m vdd vss mp mn m m_raw icmp_m ihys_m comparator
+
+* FOLD
+xfold vdd vss sp sn cp cn s_raw c_raw m_raw ifold ap an bp bn f1p f1n f2p f2n s c m mp mn fold
+
+* CORE
+xcore vdd vss f1p f1n f2p f2n icmp1 icmp2 icmp3 icmp4 icmp5 icmp6 icmp7
++ ihys1 ihys2 ihys3 ihys4 ihys5 ihys6 ihys7 t1 t2 t3 t4 t5 t6 t7 core
+
+* ENCODER
+xencoder vdd vss clk rst_n s c m t1 t2 t3 t4 t5 t6 t7 code0 code1 code2 code3 code4 code5 encoder_digital
+
+.ends roctan

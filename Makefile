@@ -4,7 +4,7 @@ SIGNOFF  ?= signoff
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test pytest signoff rotate clean
+.PHONY: all test pytest signoff rotate linearity clean
 
 all: build/encoder.vvp
 
@@ -29,6 +29,11 @@ signoff: all
 rotate: all
 	$(SIGNOFF) sim signoff/roctan.toml rotate --corner tt --at fast=1 --at rotation_hz=100000 --at bridge_mv=20
 	$(PYTHON) -m roctan_meas.turn_report build/signoff/roctan.sim.rotate/spec/rotate/tt_*fast_1.0* build/rotate.png
+
+# LINEARITY AT TYPICAL
+# Four mismatch samples of the 1 kHz turn in each mode, too long for CI.
+linearity: all
+	$(SIGNOFF) sim benches/long/linearity.toml linearity --corner tt --at fast=0,1 --at rotation_hz=1000 --at bridge_mv=20
 
 clean:
 	rm -rf build

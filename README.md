@@ -1,6 +1,6 @@
 # Roctan
 
-Roctan is an angle-to-digital converter IP for AMR position sensors on IHP SG13G2 at 1.2 V. It takes the sine and cosine bridges of the sensor and returns a 6-bit absolute angle, 64 codes per electrical period, independently of the signal amplitude. Two fully differential channel amplifiers lift the bridge signals, a transmission-gate fold maps them into the first octant, and two nonlinear rppd strings with seven continuous-time comparators resolve the angle inside the octant. Three octant comparators steer the fold, and a clocked encoder forms the code.
+Roctan is an angle-to-digital converter IP for AMR position sensors on IHP SG13G2 at 1.2 V. It takes the sine and cosine bridges of the sensor and returns a 6-bit absolute angle, 64 codes per electrical period, independently of the signal amplitude. Two fully differential channel amplifiers lift the bridge signals by 10, a transmission-gate fold maps them into the first octant, and two nonlinear rppd strings with seven continuous-time comparators resolve the angle inside the octant. Three octant comparators steer the fold through lockout latches, and a clocked encoder forms the code. A `fast` pin scales every bias current by four.
 
 ```
  sine bridge   --> [channel amplifier S] --+--> [sign comparator s] --+
@@ -14,15 +14,57 @@ Roctan is an angle-to-digital converter IP for AMR position sensors on IHP SG13G
   [bias: beta multiplier with start-up, fast pin x4] feeds every analog block
 ```
 
-## Status
+## Blocks
 
-The converter is being built block by block. Every row of the specification and every part that is not built yet stands in `signoff/pending`, which CI prints at the end of each run. No figure is claimed yet.
+| block | file | side deck |
+|---|---|---|
+| bias | `ip/bias.sp` | `benches/bias.sp`, `benches/startup.sp` |
+| channel amplifier | `ip/ota.sp` | `benches/ota.sp`, `benches/loop.sp` |
+| gain network | `ip/gain_network.sp` | `benches/ota.sp` |
+| comparator | `ip/comparator.sp` | `benches/comparator.sp` |
+| fold and lockout | `ip/fold.sp` | `benches/fold.sp` |
+| strings | `ip/ladder.sp` | `benches/ladder.sp` |
+| core (strings and fine comparators) | `ip/core.sp` | |
+| converter top | `ip/roctan.sp` | `benches/turn.sp` |
+| encoder | `rtl/encoder.sv`, `ip/encoder.sp` (co-simulation wrapper) | `tests/rtl/`, `flow/encoder/` |
+
+The fold has two more ports than the plan's list, `mp` and `mn`, which carry the subtraction pair's midpoints to the magnitude comparator.
+
+## Results
+
+Every figure below is from the schematic (no block is drawn yet) and was printed by `signoff sim signoff/roctan.toml BENCH --corner tt` with the bench and mode named. Corners other than tt are not closed; `signoff/pending` lists every row that is not met everywhere.
+
+| figure | run | value | limit |
+|---|---|---|---|
+| codes in order, fast mode, 100 kHz | rotate, tt, fast=1 | 64 | 64 |
+| codes in order, low-power mode, 10 kHz | rotate, tt, fast=0 | 64 | 64 |
+| transition error, fast mode | rotate, tt, fast=1 | 0.84 LSB | 1 LSB |
+| transition error, low-power mode | rotate, tt, fast=0 | 0.10 LSB | 1 LSB |
+| supply current, fast mode | rotate, tt, fast=1 | 267 uA | 350 uA |
+| supply current, low-power mode | rotate, tt, fast=0 | 72.4 uA | 80 uA |
+| phase margin, differential loop | loop, tt, both modes | 74.4 deg (fast) | 55 deg |
+| phase margin, common-mode loop | loop, tt, both modes | 70.0 deg (fast) | 55 deg |
+| bias settling | startup, tt, both modes and ramps | 6.65 us | 100 us |
+| encoder bench failures, unknown outputs after reset | encoder (Icarus, RTL) | 0, 0 | 0, 0 |
+| encoder route violations, setup and hold slack at 100 MHz | flow (stock OpenROAD flow) | 0, 4.71 ns, 0.106 ns | 0, 0 ns, 0 ns |
+
+The loop bench breaks the amplifier's loop with the gain network, the bridge and a lumped load of the strings (67 kOhm and 1 pF a side), not yet inside the whole converter. Its common-mode figure comes from the closed-loop response of the output common mode to `vcm`, which read 2 to 9 degrees higher than a Tian break at the CMFB sense gate made once outside CI (lowest by Tian: 65.7 degrees).
 
 ## Use
 
 | command | what it does |
 |---|---|
-| `make` | builds everything from source |
+| `make` | builds everything from source (the encoder for ngspice's `d_cosim`) |
 | `make test` | runs the pytest cases, then `signoff run` on every configuration in `signoff/` |
+| `make rotate` | turns the whole converter once at tt in fast mode, prints the code sequence, DNL and INL, and writes `build/rotate.png` |
 
-The project needs these tools on the machine: ngspice, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row. Its last line is the verdict, and only SIGNOFF PASS is signed off. `.ci/run` installs the pinned Python packages of `requirements.txt` and calls `make test`.
+The project needs these tools on the machine: ngspice with `d_cosim`, Icarus Verilog, Yosys, OpenROAD with its flow scripts (`$FLOW_HOME`), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row. Its last line is the verdict, and only SIGNOFF PASS is signed off. `.ci/run` installs the pinned Python packages of `requirements.txt`, calls `make test` and prints `signoff/pending`.
+
+## Run time
+
+One whole-converter turn took 13 minutes of wall time in fast mode and about 20 minutes in low-power mode at tt, with other simulations sharing the 8 cores. That is over the 5 CPU minutes the plan allows a turn. The time is spent in about 24,000 analog time points of roughly 400 transistors.
+
+## Documents
+
+- `doc/design_review.rst` holds the review of the plan, with the run that covers each finding.
+- `doc/design_failures.rst` keeps a note for each design failure met so far, with its cause and fix.

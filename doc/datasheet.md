@@ -1,0 +1,62 @@
+# Roctan datasheet
+
+Roctan converts the sine and cosine outputs of an AMR bridge sensor into a 6-bit absolute angle, 64 codes per electrical period (one LSB is 5.625 degrees). It runs from 1.14 to 1.32 V over -40 to 125 C on IHP SG13G2. The conversion is continuous in time. Two channel amplifiers with a gain of 10 lift the bridge signals, a transmission-gate fold maps them into one octant, and two nonlinear rppd strings with seven comparators resolve the angle inside it as a ratio, so the code does not depend on the signal amplitude. A clocked encoder registers the code.
+
+This is a first cut: every figure below is from the schematic at the typical corner (tt, 1.2 V, 27 C) unless the table says otherwise. No block is drawn yet, and the corners are not closed.
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.14 to 1.32 V |
+| sinp, sinn | analog in | sine bridge, 20 mV peak differential nominal, 1 kOhm source a side |
+| cosp, cosn | analog in | cosine bridge, as the sine bridge |
+| vcm | analog in | mid-rail reference, feeds gates only (a resistive divider of vdd) |
+| fast | digital in | high: fast mode (all currents x4), low: low-power mode |
+| clk | digital in | encoder clock, 1000 times the rotation frequency and at least 10 MHz in the benches |
+| rst_n | digital in | asynchronous active-low reset of the encoder, held low over one clock edge |
+| code[5:0] | digital out | angle code, three clocks of latency (two synchroniser stages and the output register) |
+
+## Operation
+
+The code is 8 x octant + t in even octants and 8 x octant + 7 - t in odd ones, where the octant follows from the held sign and magnitude bits and t counts the fine comparators that have tripped. Each octant decision is held by a lockout latch for about 4.8 us in low-power mode and 1.3 us in fast mode (fold deck, tt), longer than the amplifier's recovery from the kick that the fold itself gives at a sign edge. The held bits also set the hysteresis of their own comparators, so a sensor at rest next to a sign edge does not toggle the fold.
+
+## Performance
+
+| parameter | condition | value | limit | run |
+|---|---|---|---|---|
+| codes in order | fast mode, 100 kHz rotation | 64 | 64 | rotate, tt |
+| codes in order | low-power mode, 10 kHz rotation | 64 | 64 | rotate, tt |
+| transition error, common delay removed | fast mode, 100 kHz | 0.84 LSB | 1 LSB | rotate, tt |
+| transition error, common delay removed | low-power mode, 10 kHz | 0.10 LSB | 1 LSB | rotate, tt |
+| DNL, 4 mismatch samples | fast mode, 1 kHz turn | 0.10 to 0.17 LSB | 0.5 LSB | linearity, tt, outside CI |
+| INL, 4 mismatch samples | fast mode, 1 kHz turn | 0.18 to 0.79 LSB | 1 LSB | linearity, tt, outside CI |
+| supply current | fast mode | 267 uA | 350 uA | rotate, tt |
+| supply current | low-power mode | 72.4 uA | 80 uA | rotate, tt |
+| amplifier phase margin, differential loop | both modes | 74.4 deg or more | 55 deg | loop, tt |
+| amplifier phase margin, common-mode loop | both modes | 70.0 deg or more | 55 deg | loop, tt |
+| bias settling after a supply ramp | 1 us and 1 ms ramps, both modes | 6.65 us at most | 100 us | startup, tt |
+
+The DNL and INL figures come from the four mismatch samples of the linearity run made once at tt in fast mode (about 18 CPU minutes a sample). The low-power mode and the other corners of that run were not made.
+
+![DNL and INL of one turn in low-power mode](rotate_tt_low.png)
+
+![DNL and INL of one turn in fast mode](rotate_tt_fast.png)
+
+Both plots are of one 10 kHz (low-power) and one 100 kHz (fast) turn at tt, drawn by `python3 -m roctan_meas.turn_report` from the rotate runs. At 100 kHz the sign-edge codes (0, 16, 32, 48) enter 0.84 LSB early against the others, because the sign comparators read the amplifier outputs directly while the fine comparators read taps of up to 50 kOhm. The clock quantises every transition to 0.064 LSB.
+
+## Blocks at tt
+
+| block | figure | low-power | fast | run |
+|---|---|---|---|---|
+| bias | unit current into a diode | 0.499 uA | 1.99 uA | bias deck |
+| channel amplifier | closed-loop gain from the bridge | 9.95 | 9.97 | ota deck |
+| channel amplifier | closed-loop bandwidth | 0.35 MHz | 1.64 MHz | ota deck |
+| channel amplifier | closed-loop output resistance | 105 Ohm | 54 Ohm | ota deck |
+| channel amplifier | supply current | 16.4 uA | 62.2 uA | ota deck |
+| comparator | hysteresis half-width | 2.92 mV | 2.99 mV | comparator deck |
+| comparator | delay at the tap slew | 181 ns | 104 ns | comparator deck |
+| comparator | supply current | 3.88 uA | 14.6 uA | comparator deck |
+| fold | gate resistance at mid-rail | 0.22 kOhm | 0.22 kOhm | fold deck |
+| fold | lockout hold | 4.8 us | 1.26 us | fold deck |
+| strings | worst tap error seen from the amplifier | 1e-4 LSB | | ladder deck |

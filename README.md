@@ -40,6 +40,8 @@ Every figure below is from the schematic (no block is drawn yet) and was printed
 | codes in order, low-power mode, 10 kHz | rotate, tt, fast=0 | 64 | 64 |
 | transition error, fast mode | rotate, tt, fast=1 | 0.84 LSB | 1 LSB |
 | transition error, low-power mode | rotate, tt, fast=0 | 0.10 LSB | 1 LSB |
+| DNL, 4 mismatch samples, fast mode, 1 kHz | linearity, tt, fast=1, outside CI | 0.10 to 0.17 LSB | 0.5 LSB |
+| INL, 4 mismatch samples, fast mode, 1 kHz | linearity, tt, fast=1, outside CI | 0.18 to 0.79 LSB | 1 LSB |
 | supply current, fast mode | rotate, tt, fast=1 | 267 uA | 350 uA |
 | supply current, low-power mode | rotate, tt, fast=0 | 72.4 uA | 80 uA |
 | phase margin, differential loop | loop, tt, both modes | 74.4 deg (fast) | 55 deg |
@@ -57,12 +59,13 @@ The loop bench breaks the amplifier's loop with the gain network, the bridge and
 | `make` | builds everything from source (the encoder for ngspice's `d_cosim`) |
 | `make test` | runs the pytest cases, then `signoff run` on every configuration in `signoff/` |
 | `make rotate` | turns the whole converter once at tt in fast mode, prints the code sequence, DNL and INL, and writes `build/rotate.png` |
+| `make linearity` | runs the 1 kHz linearity turn at tt, four mismatch samples in each mode (several CPU hours) |
 
 The project needs these tools on the machine: ngspice with `d_cosim`, Icarus Verilog, Yosys, OpenROAD with its flow scripts (`$FLOW_HOME`), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row. Its last line is the verdict, and only SIGNOFF PASS is signed off. `.ci/run` installs the pinned Python packages of `requirements.txt`, calls `make test` and prints `signoff/pending`.
 
 ## Run time
 
-One whole-converter turn took 13 minutes of wall time in fast mode and about 20 minutes in low-power mode at tt, with other simulations sharing the 8 cores. That is over the 5 CPU minutes the plan allows a turn. The time is spent in about 24,000 analog time points of roughly 400 transistors.
+One whole-converter turn at tt took about 13 minutes in fast mode (100 kHz), about 20 minutes in low-power mode (10 kHz) and about 18 minutes for a 1 kHz linearity turn, each on one core with other simulations sharing the 8 cores. That is over the 5 CPU minutes the plan allows a turn. A 2 us piece of the fast turn spent half of its 190 s in the operating point (gmin stepping fails), and the transient rejects about half of its time points around the clock edges. The linearity rows need 24 such turns, so the linearity bench runs by `make linearity` and not in CI.
 
 ## Documents
 

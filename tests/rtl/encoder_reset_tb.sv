@@ -33,6 +33,16 @@ module encoder_reset_tb;
     {s, c, m, t} = 10'($random(seed));
   endtask
 
+  task automatic release_with_random_inputs;
+    randomise_inputs();
+    rst_n = 1'b1;
+    repeat (12) begin
+      @(negedge clk);
+      check_outputs("after release");
+      randomise_inputs();
+    end
+  endtask
+
   initial begin
     $timeformat(-9, 1, " ns", 0);
 
@@ -50,13 +60,7 @@ module encoder_reset_tb;
 
     // Release on a falling edge with random inputs, so the first sampled
     // value is known and any unknown code comes from the registers.
-    randomise_inputs();
-    rst_n = 1'b1;
-    repeat (12) begin
-      @(negedge clk);
-      check_outputs("after release");
-      randomise_inputs();
-    end
+    release_with_random_inputs();
 
     // RESET DURING OPERATION
     // Assert between edges with the inputs going unknown, then release with
@@ -70,13 +74,7 @@ module encoder_reset_tb;
       @(negedge clk);
       check_outputs("reset, inputs unknown");
     end
-    randomise_inputs();
-    rst_n = 1'b1;
-    repeat (12) begin
-      @(negedge clk);
-      check_outputs("after release");
-      randomise_inputs();
-    end
+    release_with_random_inputs();
 
     $display("reset_checks = %0d", checks);
     $display("unknown_outputs = %0d", unknown_outputs);

@@ -72,11 +72,20 @@ Fold
 Time step stalled at the bias input
    Fed from an ideal current source in the side deck, the ``ibias`` node of the fold stalled the time step at the end of each hold. A MIM decoupling capacitor made it worse (its 55 mOhm series resistance adds a femtosecond pole). The side deck now gives the bias feed the 100 MOhm output resistance of a mirror, and the sign-off options add ``abstol=1e-13 chgtol=1e-16``.
 
+Converter
+---------
+
+Sign-edge codes early at 100 kHz
+   The first whole-converter run at tt in fast mode put the four sign-edge transitions (codes 0, 16, 32 and 48) 0.84 LSB ahead of the others once the common delay was removed, and CI's run at ff_hot read 1.01 LSB against the limit of 1. The sign comparators read the amplifier outputs directly, while every other comparator reads a tap or the subtraction pair through 16 to 50 kOhm into its input pair's capacitance. Each sign comparator input now passes 50 kOhm of rppd, which brought the worst transition error to 0.56 LSB at tt and 0.72 LSB at ff_hot (rotate, fast mode, schematic). The sign edges still lead by about 0.7 LSB, so the delay match is not complete.
+
 Encoder co-simulation
 ---------------------
 
 Time reversal errors from the co-simulator
-   ngspice's Icarus shim prints "Error: time reversal" when the analog solver steps back past a time that Icarus has already run to, which it cannot undo. It happened at every code change, because the co-simulator cuts an analog step short whenever an output is due earlier than the step's end by more than the model's ``delay``. The code now stays digital (recorded as VCD), the output delay (30 ns) is longer than the longest analog step, and the RTL's time precision is 1 ns, the tolerance below which the shim treats a step back as normal.
+   ngspice's Icarus shim prints "Error: time reversal" when the analog solver steps back past a time that Icarus has already run to, which it cannot undo. It happened at every code change, because the co-simulator cuts an analog step short whenever an output is due earlier than the step's end by more than the model's ``delay``. The code now stays digital (recorded as VCD), the output delay (``latency``, 30 ns in the turn deck) is longer than the longest analog step, and the RTL's time precision is 1 ns, the tolerance below which the shim treats a step back as normal.
+
+Standstill run too slow
+   The first standstill deck took over 40 CPU minutes at tt, because the 30 ns output latency of the co-simulation held the analog step to 25 ns over 330 us. The latency is now a parameter of the converter top, and the standstill deck, whose clock runs at 1 MHz, sets it to 300 ns with 250 ns steps. The run then took about 3 minutes.
 
 Unknown code for one clock
    The input bridges had an unknown band from 0.3 to 0.7 of the supply. A clock edge during a comparator edge sampled X, which ran through the synchronisers to the code. The bridges now have one threshold at mid-rail.

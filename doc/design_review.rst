@@ -66,17 +66,17 @@ The plan was reviewed before design work in three rounds by reviewers who saw on
      - A sensor at rest just past a sign edge: the kick drives the sign comparator back across its own hysteresis, the latch takes it, and the code toggles between 63 and 0 for ever.
      - serious
      - Every comparator has a ``hys`` input and no internal latch; the octant comparators take it from their held bit.
-     - Wiring in ``ip/roctan.sp`` (exists); bench ``standstill`` (not built yet).
+     - Wiring in ``ip/roctan.sp`` (exists); bench ``standstill`` and its row standstill_extra_changes at every corner (exist).
    * - R12
      - The subtraction pair's current adds to the kick; with Ro = 0.8 kOhm the settled margin after a sign fold is only 1.3 noise sigmas.
      - serious
      - The kick books both currents; margin of four noise sigmas through a low Ro (R19).
-     - Standstill at bridge_mv = 30 with seeded dither (not built yet).
+     - Standstill at bridge_mv = 30 with a seeded dither (exists; the dither is sized from the plan's noise budget, not yet from a ``.noise`` run).
    * - R13
      - A hold of three time constants plus one comparator delay ends before S recrosses the threshold.
      - serious
      - Hold = tau ln(K / (m/2)) plus the comparator delay at m/2, sized in the worse mode.
-     - Hold printed by ``benches/fold.sp`` (exists); standstill in both modes at ss_cold (not built yet).
+     - Hold printed by ``benches/fold.sp`` (exists); standstill in low-power mode at every corner (exists); standstill in fast mode (not run).
    * - R14
      - Hysteresis of I_h / gm rises 1.7 times over temperature and 1.5 times with the mode, so a 2 to 3 mV window cannot hold.
      - serious
@@ -86,7 +86,7 @@ The plan was reviewed before design work in three rounds by reviewers who saw on
      - A standstill bench with fixed stop points can miss the case and costs 145 CPU minutes a corner.
      - serious
      - The bench's sensor creeps to the first code change, stops, then steps three times by 0.25 mV of S; no value unless the edge was crossed.
-     - Bench ``standstill`` (not built yet).
+     - Bench ``standstill`` (exists): it prints no value unless the first change after settling is the sign edge from 63 to 0 and the sensor then rests for four holds.
    * - R16
      - The sign comparators trip at h_s - D/2 while the others trip at h, so the sign-edge codes move by 0.07 LSB at 150 mV.
      - moderate
@@ -126,4 +126,4 @@ The plan was reviewed before design work in three rounds by reviewers who saw on
      - Low-power mode, hysteresis of 2.5 mV, the sensor stops as S reaches +2.5 mV. The fold kicks S by -19 mV, the comparator flips back, and after the hold it needs more than +2.5 mV to return, so the fold toggles between 63 and 0. Rotating benches pass because S moves on during the hold.
      - serious
      - Same fix as R11 and R13: the sign comparators' hysteresis follows the held bit, and the hold outlasts the kick recovery plus the comparator delay. A low-power standstill run inside the hysteresis band at a sign edge covers it.
-     - Wiring in ``ip/roctan.sp`` (exists); bench ``standstill`` (not built yet, listed in ``signoff/pending``).
+     - Wiring in ``ip/roctan.sp`` (exists); bench ``standstill`` with the row standstill_extra_changes at every corner (exists).

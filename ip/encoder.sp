@@ -1,4 +1,4 @@
-.subckt encoder_digital vdd vss clk rst_n s c m t1 t2 t3 t4 t5 t6 t7 code0 code1 code2 code3 code4 code5
+.subckt encoder_digital vdd vss clk rst_n s c m t1 t2 t3 t4 t5 t6 t7 code0 code1 code2 code3 code4 code5 latency=30n
 
 * INPUT BUFFERS
 xbuf_s  s_buf  s  vdd vss sg13g2_buf_1
@@ -20,11 +20,11 @@ abridge_in [s_buf c_buf m_buf t1_buf t2_buf t3_buf t4_buf t5_buf t6_buf t7_buf r
 
 * RTL
 * Vector ports are flattened most significant bit first. The code stays digital, so no
-* analog edge follows the clock. The output delay is kept longer than the longest analog
-* time step (a quarter clock in low-power mode), because the co-simulator cannot step
-* back and would otherwise cut the analog step short after every code change.
+* analog edge follows the clock. The output delay (latency) must be longer than the longest
+* analog time step of the bench, because the co-simulator cannot step back and would
+* otherwise cut the analog step short after every code change.
 acosim [clk rst_n_d s_d c_d m_d t7_d t6_d t5_d t4_d t3_d t2_d t1_d]
 + [code5 code4 code3 code2 code1 code0] encoder_rtl
-.model encoder_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/encoder.vvp"] delay=30n
+.model encoder_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/encoder.vvp"] delay={latency}
 
 .ends encoder_digital

@@ -1,4 +1,4 @@
-.subckt roctan vdd vss sinp sinn cosp cosn vcm fast clk rst_n code0 code1 code2 code3 code4 code5
+.subckt roctan vdd vss sinp sinn cosp cosn vcm fast clk rst_n code0 code1 code2 code3 code4 code5 latency=30n
 
 * BIAS
 xbias vdd vss fast iamp_s iamp_c ifold icmp1 icmp2 icmp3 icmp4 icmp5 icmp6 icmp7 icmp_s icmp_c icmp_m
@@ -14,8 +14,14 @@ xamp_c vdd vss sum_cn sum_cp cp cn vcm iamp_c ota
 
 * OCTANT DECISIONS
 * The sign and magnitude comparators take their hysteresis from the held bit (R11).
-xcmp_s vdd vss sp sn s s_raw icmp_s ihys_s comparator
-xcmp_c vdd vss cp cn c c_raw icmp_c ihys_c comparator
+* The sign comparators read the amplifiers through 50 kOhm, the source resistance of tap 7
+* and of the subtraction pair, so that their input delay matches the other comparators'.
+xrs_p sp sp_in vss rppd w=2u l=386.7u b=0
+xrs_n sn sn_in vss rppd w=2u l=386.7u b=0
+xrc_p cp cp_in vss rppd w=2u l=386.7u b=0
+xrc_n cn cn_in vss rppd w=2u l=386.7u b=0
+xcmp_s vdd vss sp_in sn_in s s_raw icmp_s ihys_s comparator
+xcmp_c vdd vss cp_in cn_in c c_raw icmp_c ihys_c comparator
 xcmp_m vdd vss mp mn m m_raw icmp_m ihys_m comparator
 
 * FOLD
@@ -26,6 +32,6 @@ xcore vdd vss f1p f1n f2p f2n icmp1 icmp2 icmp3 icmp4 icmp5 icmp6 icmp7
 + ihys1 ihys2 ihys3 ihys4 ihys5 ihys6 ihys7 t1 t2 t3 t4 t5 t6 t7 core
 
 * ENCODER
-xencoder vdd vss clk rst_n s c m t1 t2 t3 t4 t5 t6 t7 code0 code1 code2 code3 code4 code5 encoder_digital
+xencoder vdd vss clk rst_n s c m t1 t2 t3 t4 t5 t6 t7 code0 code1 code2 code3 code4 code5 encoder_digital latency={latency}
 
 .ends roctan

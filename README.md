@@ -28,7 +28,7 @@ Roctan is an angle-to-digital converter IP for AMR position sensors on IHP SG13G
 | converter top | `ip/roctan.sp` | `benches/turn.sp` |
 | encoder | `rtl/encoder.sv`, `ip/encoder.sp` (co-simulation wrapper) | `tests/rtl/`, `flow/encoder/` |
 
-The fold has two more ports than the plan's list, `mp` and `mn`, which carry the subtraction pair's midpoints to the magnitude comparator.
+The fold has two more ports than the plan's list, `mp` and `mn`, which carry the subtraction pair's midpoints to the magnitude comparator. The sign comparators read the amplifier outputs through 50 kOhm of rppd, the source resistance of tap 7, so that their input delay comes nearer to the other comparators' (see the failure notes).
 
 ## Results
 
@@ -38,12 +38,13 @@ Every figure below is from the schematic (no block is drawn yet) and was printed
 |---|---|---|---|
 | codes in order, fast mode, 100 kHz | rotate, tt, fast=1 | 64 | 64 |
 | codes in order, low-power mode, 10 kHz | rotate, tt, fast=0 | 64 | 64 |
-| transition error, fast mode | rotate, tt, fast=1 | 0.84 LSB | 1 LSB |
+| transition error, fast mode | rotate, tt, fast=1 | 0.56 LSB | 1 LSB |
 | transition error, low-power mode | rotate, tt, fast=0 | 0.10 LSB | 1 LSB |
 | DNL, 4 mismatch samples, fast mode, 1 kHz | linearity, tt, fast=1, outside CI | 0.10 to 0.17 LSB | 0.5 LSB |
 | INL, 4 mismatch samples, fast mode, 1 kHz | linearity, tt, fast=1, outside CI | 0.18 to 0.79 LSB | 1 LSB |
 | supply current, fast mode | rotate, tt, fast=1 | 267 uA | 350 uA |
 | supply current, low-power mode | rotate, tt, fast=0 | 72.4 uA | 80 uA |
+| code changes beyond the one expected, sensor at rest past the 63/0 edge, low-power mode, 300 mV | standstill, tt and ss_cold | 0 | 0 (our own row) |
 | phase margin, differential loop | loop, tt, both modes | 74.4 deg (fast) | 55 deg |
 | phase margin, common-mode loop | loop, tt, both modes | 70.0 deg (fast) | 55 deg |
 | bias settling | startup, tt, both modes and ramps | 6.65 us | 100 us |

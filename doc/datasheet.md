@@ -27,7 +27,7 @@ The code is 8 x octant + t in even octants and 8 x octant + 7 - t in odd ones, w
 |---|---|---|---|---|
 | codes in order | fast mode, 100 kHz rotation | 64 | 64 | rotate, tt |
 | codes in order | low-power mode, 10 kHz rotation | 64 | 64 | rotate, tt |
-| transition error, common delay removed | fast mode, 100 kHz | 0.84 LSB | 1 LSB | rotate, tt |
+| transition error, common delay removed | fast mode, 100 kHz | 0.56 LSB | 1 LSB | rotate, tt |
 | transition error, common delay removed | low-power mode, 10 kHz | 0.10 LSB | 1 LSB | rotate, tt |
 | DNL, 4 mismatch samples | fast mode, 1 kHz turn | 0.10 to 0.17 LSB | 0.5 LSB | linearity, tt, outside CI |
 | INL, 4 mismatch samples | fast mode, 1 kHz turn | 0.18 to 0.79 LSB | 1 LSB | linearity, tt, outside CI |
@@ -35,6 +35,7 @@ The code is 8 x octant + t in even octants and 8 x octant + 7 - t in odd ones, w
 | supply current | low-power mode | 72.4 uA | 80 uA | rotate, tt |
 | amplifier phase margin, differential loop | both modes | 74.4 deg or more | 55 deg | loop, tt |
 | amplifier phase margin, common-mode loop | both modes | 70.0 deg or more | 55 deg | loop, tt |
+| code changes beyond the expected one, sensor at rest past the 63/0 edge | low-power mode, 300 mV | 0 | 0 | standstill, tt and ss_cold |
 | bias settling after a supply ramp | 1 us and 1 ms ramps, both modes | 6.65 us at most | 100 us | startup, tt |
 
 The DNL and INL figures come from the four mismatch samples of the linearity run made once at tt in fast mode (about 18 CPU minutes a sample). The low-power mode and the other corners of that run were not made.
@@ -43,7 +44,7 @@ The DNL and INL figures come from the four mismatch samples of the linearity run
 
 ![DNL and INL of one turn in fast mode](rotate_tt_fast.png)
 
-Both plots are of one 10 kHz (low-power) and one 100 kHz (fast) turn at tt, drawn by `python3 -m roctan_meas.turn_report` from the rotate runs. At 100 kHz the sign-edge codes (0, 16, 32, 48) enter 0.84 LSB early against the others, because the sign comparators read the amplifier outputs directly while the fine comparators read taps of up to 50 kOhm. The clock quantises every transition to 0.064 LSB.
+Both plots are of one 10 kHz (low-power) and one 100 kHz (fast) turn at tt, drawn by `python3 -m roctan_meas.turn_report` from the rotate runs made before the sign comparators got their 50 kOhm input resistors. In that fast-mode turn the sign-edge codes (0, 16, 32, 48) entered 0.84 LSB early against the others, because the sign comparators read the amplifier outputs directly while the fine comparators read taps of up to 50 kOhm. With the resistors the worst transition error at tt is 0.56 LSB. The clock quantises every transition to 0.064 LSB.
 
 ## Blocks at tt
 

@@ -32,24 +32,27 @@ The fold has two more ports than the plan's list, `mp` and `mn`, which carry the
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and was printed by `signoff sim signoff/roctan.toml BENCH --corner tt` with the bench and mode named. Corners other than tt are not closed; `signoff/pending` lists every row that is not met everywhere.
+Every figure below is from the schematic (no block is drawn yet). Unless the run column says otherwise, it comes from `signoff run signoff/roctan.toml` in a CI run on a clean clone, at every corner the row names (tt, ss_cold and ff_hot unless the row is held at tt alone), and the value is the worst of them. `signoff/pending` lists every row that is not met everywhere.
 
 | figure | run | value | limit |
 |---|---|---|---|
-| codes in order, fast mode, 100 kHz | rotate, tt, fast=1 | 64 | 64 |
-| codes in order, low-power mode, 10 kHz | rotate, tt, fast=0 | 64 | 64 |
-| transition error, fast mode | rotate, tt, fast=1 | 0.56 LSB | 1 LSB |
-| transition error, low-power mode | rotate, tt, fast=0 | 0.10 LSB | 1 LSB |
-| DNL, 4 mismatch samples, fast mode, 1 kHz | linearity, tt, fast=1, outside CI | 0.10 to 0.17 LSB | 0.5 LSB |
-| INL, 4 mismatch samples, fast mode, 1 kHz | linearity, tt, fast=1, outside CI | 0.18 to 0.79 LSB | 1 LSB |
-| supply current, fast mode | rotate, tt, fast=1 | 267 uA | 350 uA |
-| supply current, low-power mode | rotate, tt, fast=0 | 72.4 uA | 80 uA |
-| code changes beyond the one expected, sensor at rest past the 63/0 edge, low-power mode, 300 mV | standstill, tt and ss_cold | 0 | 0 (our own row) |
-| phase margin, differential loop | loop, tt, both modes | 74.4 deg (fast) | 55 deg |
-| phase margin, common-mode loop | loop, tt, both modes | 70.0 deg (fast) | 55 deg |
-| bias settling | startup, tt, both modes and ramps | 6.65 us | 100 us |
+| codes in order, fast mode, 100 kHz | rotate, all corners | 64 | 64 |
+| codes in order, low-power mode, 10 kHz | rotate, all corners | 64 | 64 |
+| codes in order, low-power mode, 300 mV (our own row) | rotate, ss_cold | 64 | 64 |
+| transition error, fast mode | rotate, all corners | 0.72 LSB (ff_hot) | 1 LSB |
+| transition error, low-power mode | rotate, all corners | 0.16 LSB (ff_hot) | 1 LSB |
+| supply current, fast mode | rotate, tt | 267 uA | 350 uA |
+| supply current, low-power mode | rotate, tt | 72.4 uA | 80 uA |
+| DNL, 4 mismatch samples, fast mode, 1 kHz | linearity, tt, `make linearity` outside CI | 0.10 to 0.17 LSB | 0.5 LSB |
+| INL, 4 mismatch samples, fast mode, 1 kHz | linearity, tt, `make linearity` outside CI | 0.18 to 0.79 LSB | 1 LSB |
+| code changes beyond the expected one, sensor at rest past the 63/0 edge, low-power mode, 300 mV (our own row) | standstill, tt and ss_cold (no value at ff_hot) | 0 | 0 |
+| phase margin, differential loop | loop, all corners, both modes | 73.9 deg | 55 deg |
+| phase margin, common-mode loop | loop, all corners, both modes | 69.5 deg | 55 deg |
+| bias settling | startup, tt (no value at ss_cold and ff_hot) | 6.65 us | 100 us |
 | encoder bench failures, unknown outputs after reset | encoder (Icarus, RTL) | 0, 0 | 0, 0 |
 | encoder route violations, setup and hold slack at 100 MHz | flow (stock OpenROAD flow) | 0, 4.71 ns, 0.106 ns | 0, 0 ns, 0 ns |
+
+The DNL and INL figures were taken before the sign comparators got their 50 kOhm input resistors.
 
 The loop bench breaks the amplifier's loop with the gain network, the bridge and a lumped load of the strings (67 kOhm and 1 pF a side), not yet inside the whole converter. Its common-mode figure comes from the closed-loop response of the output common mode to `vcm`, which read 2 to 9 degrees higher than a Tian break at the CMFB sense gate made once outside CI (lowest by Tian: 65.7 degrees).
 
@@ -66,7 +69,7 @@ The project needs these tools on the machine: ngspice with `d_cosim`, Icarus Ver
 
 ## Run time
 
-One whole-converter turn at tt took about 13 minutes in fast mode (100 kHz), about 20 minutes in low-power mode (10 kHz) and about 18 minutes for a 1 kHz linearity turn, each on one core with other simulations sharing the 8 cores. That is over the 5 CPU minutes the plan allows a turn. A 2 us piece of the fast turn spent half of its 190 s in the operating point (gmin stepping fails), and the transient rejects about half of its time points around the clock edges. The linearity rows need 24 such turns, so the linearity bench runs by `make linearity` and not in CI.
+One whole-converter turn at tt took about 13 minutes in fast mode (100 kHz), about 20 minutes in low-power mode (10 kHz) and about 18 minutes for a 1 kHz linearity turn, each on one core with other simulations sharing the 8 cores. That is over the 5 CPU minutes the plan allows a turn. The whole CI run (`.ci/run` on a clean clone, 8 cores) took 18 minutes of wall time and 92 minutes of CPU. A 2 us piece of the fast turn spent half of its 190 s in the operating point (gmin stepping fails), and the transient rejects about half of its time points around the clock edges. The linearity rows need 24 such turns, so the linearity bench runs by `make linearity` and not in CI.
 
 ## Documents
 

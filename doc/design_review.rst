@@ -16,17 +16,17 @@ The plan was reviewed before design work in three rounds by reviewers who saw on
      - Two fold gates and the amplifier output add about 4 kOhm at each string end at ss_cold, which moves tap 1 by 0.19 LSB and widens the eight octant-edge codes.
      - serious
      - End segments shortened by the nominal series resistance (0.6 kOhm), gates sized so that it moves less than 0.6 kOhm.
-     - ``benches/fold.sp`` prints the gate resistance at mid-rail and 150 mV either side (exists, tt only); rows dnl and model_agreement (not built yet).
+     - ``benches/fold.sp`` prints the gate resistance at mid-rail and 150 mV either side (exists, tt only); rows dnl (linearity runs outside CI, tt only so far) and model_agreement (model not built yet).
    * - R2
      - A two-pair magnitude comparator is fully steered at 141 mV per pair, so tail mismatch moves the 45 degree edge by up to 0.9 LSB.
      - serious
      - Two equal resistors subtract before the decision; a standard comparator cell decides at zero input.
-     - Subtraction pair in ``ip/fold.sp``; rotate rows at tt (exist); dnl at every corner (not built yet).
+     - Subtraction pair in ``ip/fold.sp``; rotate rows (met at every corner in CI); dnl at every corner (linearity runs outside CI, tt only so far).
    * - R3
      - The string current reverses in the amplifier output at a sign edge and kicks S back across the threshold, so the fold chatters.
      - serious
      - A lockout latch holds each octant decision for the kick recovery, with a bias-starved delay that scales with the mode.
-     - ``benches/fold.sp`` prints the hold in both modes (exists); rows codes_in_order_fast and codes_in_order_low (rotate exists); a row at ss_cold, low-power, 300 mV (not built yet).
+     - ``benches/fold.sp`` prints the hold in both modes (exists); rows codes_in_order_fast and codes_in_order_low (met at every corner in CI); row codes_in_order_low_300mv at ss_cold, low-power, 300 mV (met in CI).
    * - R4
      - Unwrapped transition angles read 63 LSB of error on a perfect converter with a common lag of 2 LSB.
      - serious
@@ -91,7 +91,7 @@ The plan was reviewed before design work in three rounds by reviewers who saw on
      - The sign comparators trip at h_s - D/2 while the others trip at h, so the sign-edge codes move by 0.07 LSB at 150 mV.
      - moderate
      - Booked; R20 replaced the separate sign hysteresis by a low Ro.
-     - Rows dnl and model_agreement (not built yet).
+     - Rows dnl (linearity runs outside CI, tt only so far) and model_agreement (model not built yet).
    * - R17
      - PMOS input pairs at half a supply starve at ss_cold.
      - serious
@@ -116,7 +116,7 @@ The plan was reviewed before design work in three rounds by reviewers who saw on
      - The magnitude comparator is driven from 136 kOhm and lags 70 to 165 ns.
      - moderate
      - Subtraction resistors of two 100 kOhm halves, a 50 kOhm source like tap 7.
-     - Row transition_error_fast (rotate exists; tt run made).
+     - Row transition_error_fast (met at every corner in CI, 0.72 LSB worst).
    * - R22
      - An NMOS finger switched off by the mode pin still leaks 3 to 40% at ff_hot.
      - minor

@@ -61,7 +61,7 @@ The plan was reviewed before design work in three rounds by reviewers who saw on
      - 250 um2 amplifier input devices give 0.2 mV only for the pair, and a larger pair costs phase margin.
      - moderate
      - Offset budget 0.3 mV including loads; input pole booked in the phase margin.
-     - Rows phase_margin_differential (exists); inl (not built yet).
+     - Rows phase_margin_differential (met in CI); inl (linearity runs outside CI, tt only so far).
    * - R11
      - A sensor at rest just past a sign edge: the kick drives the sign comparator back across its own hysteresis, the latch takes it, and the code toggles between 63 and 0 for ever.
      - serious
@@ -81,7 +81,7 @@ The plan was reviewed before design work in three rounds by reviewers who saw on
      - Hysteresis of I_h / gm rises 1.7 times over temperature and 1.5 times with the mode, so a 2 to 3 mV window cannot hold.
      - serious
      - Floor 2 mV at ss_cold low-power, up to 5 mV at ff_hot fast accepted.
-     - ``benches/comparator.sp`` at the three corners (exists); rows dnl (not built yet).
+     - ``benches/comparator.sp`` at the three corners (exists); rows dnl (linearity runs outside CI, tt only so far).
    * - R15
      - A standstill bench with fixed stop points can miss the case and costs 145 CPU minutes a corner.
      - serious
@@ -111,7 +111,7 @@ The plan was reviewed before design work in three rounds by reviewers who saw on
      - A larger sign-pair hysteresis grows with gm/I while D does not, so the sign edges lag 0.38 LSB at ff_hot fast.
      - serious
      - One hysteresis current in all ten comparators, with a low Ro.
-     - Rows dnl at ff_hot (not built yet).
+     - Rows dnl at ff_hot (linearity not run there yet).
    * - R21
      - The magnitude comparator is driven from 136 kOhm and lags 70 to 165 ns.
      - moderate

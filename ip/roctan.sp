@@ -15,7 +15,7 @@ xamp_c vdd vss sum_cn sum_cp cp cn vcm iamp_c ota
 * OCTANT DECISIONS
 * The sign and magnitude comparators take their hysteresis from the held bit (R11).
 * The sign comparators read the amplifiers through 50 kOhm, the source resistance of tap 7
-* and of the subtraction pair, so that their input delay matches the other comparators'.
+* and of the subtraction pair, so that their input delay comes nearer to the other comparators'.
 xrs_p sp sp_in vss rppd w=2u l=386.7u b=0
 xrs_n sn sn_in vss rppd w=2u l=386.7u b=0
 xrc_p cp cp_in vss rppd w=2u l=386.7u b=0

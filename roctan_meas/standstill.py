@@ -2,20 +2,14 @@
 
 import numpy as np
 
-from roctan_meas.transitions import RecordError, read_vcd
+from roctan_meas.transitions import RecordError, read_numbers
 
 HOLDS_AFTER_STOP = 4
 
 
 def read_params(path):
     """Settling time, hold time and the time spent stopped at the end of the run, in seconds."""
-    try:
-        settle_s, hold_s, stopped_s = (float(field) for field in open(path).read().split())
-    except OSError as error:
-        raise RecordError(f"{path}: cannot be read ({error.strerror})") from error
-    except ValueError as error:
-        raise RecordError(f"{path}: expected settle_s, hold_s and the stopped time") from error
-    return settle_s, hold_s, stopped_s
+    return read_numbers(path, ("settle_s", "hold_s", "stopped_s"))
 
 
 def extra_changes(time, code, settle_s, hold_s, stopped_s):

@@ -84,15 +84,23 @@ def _code(value):
     return sum(1 << bit for bit in range(6) if value[bit] == "1")
 
 
-def read_turn_params(path):
-    """Start angle (deg), rotation frequency (Hz, negative when turning backwards) and stop time (s)."""
+def read_numbers(path, names):
+    """The numbers of a one-line parameter file that a deck writes, one for each name."""
     try:
         fields = open(path).read().split()
-        start_deg, rotation_hz, stop_s = (float(field) for field in fields)
     except OSError as error:
         raise RecordError(f"{path}: cannot be read ({error.strerror})") from error
+    try:
+        if len(fields) != len(names):
+            raise ValueError
+        return [float(field) for field in fields]
     except ValueError as error:
-        raise RecordError(f"{path}: expected start_deg, rotation_hz and stop_s") from error
+        raise RecordError(f"{path}: expected {', '.join(names)}") from error
+
+
+def read_turn_params(path):
+    """Start angle (deg), rotation frequency (Hz, negative when turning backwards) and stop time (s)."""
+    start_deg, rotation_hz, stop_s = read_numbers(path, ("start_deg", "rotation_hz", "stop_s"))
     if rotation_hz == 0 or stop_s <= 0:
         raise RecordError(f"{path}: the rotation frequency and the stop time must be non-zero")
     return start_deg, rotation_hz, stop_s
@@ -179,11 +187,16 @@ def worst_dnl(theta):
 
 # TURN FIGURES
 
-def turn_figures(vcd_path, params_path):
-    """Figures of the last whole turn in a record, and the reasons for any that cannot be given."""
+def load_turn(vcd_path, params_path):
+    """Angle and code over the last whole turn of a deck's record, and the direction of turn."""
     start_deg, rotation_hz, stop_s = read_turn_params(params_path)
     time, code = read_vcd(vcd_path)
-    angle, code, direction = last_turn(time, code, rotation_hz, stop_s, start_deg)
+    return last_turn(time, code, rotation_hz, stop_s, start_deg)
+
+
+def turn_figures(vcd_path, params_path):
+    """Figures of the last whole turn in a record, and the reasons for any that cannot be given."""
+    angle, code, direction = load_turn(vcd_path, params_path)
     figures = {"codes_in_order": codes_in_order(code, direction)}
     missed = []
     try:

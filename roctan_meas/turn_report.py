@@ -10,9 +10,7 @@ from roctan_meas import transitions
 
 def report(folder, plot_path):
     folder = pathlib.Path(folder)
-    start_deg, rotation_hz, stop_s = transitions.read_turn_params(folder / "turn_params.txt")
-    time, code = transitions.read_vcd(folder / "code.vcd")
-    angle, code, direction = transitions.last_turn(time, code, rotation_hz, stop_s, start_deg)
+    angle, code, direction = transitions.load_turn(folder / "code.vcd", folder / "turn_params.txt")
     sequence = code[np.r_[True, np.diff(code) != 0]]
     print(f"{folder.name}: code sequence over the last turn")
     print(" ".join(str(value) for value in sequence))

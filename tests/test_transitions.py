@@ -15,9 +15,7 @@ def figures(name):
 
 
 def errors_of(name):
-    start_deg, rotation_hz, stop_s = transitions.read_turn_params(CASES / f"{name}.params")
-    time, code = transitions.read_vcd(CASES / f"{name}.vcd")
-    angle, code, direction = transitions.last_turn(time, code, rotation_hz, stop_s, start_deg)
+    angle, code, direction = transitions.load_turn(CASES / f"{name}.vcd", CASES / f"{name}.params")
     return transitions.transition_errors(transitions.transition_angles(angle, code, direction)), direction
 
 

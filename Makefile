@@ -19,11 +19,13 @@ test: all pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs, so that one failure hides no other verdict.
 signoff: all
-	@set -e; for config in $(CONFIGS); do \
+	@failed=""; for config in $(CONFIGS); do \
 	  echo "$(SIGNOFF) run $$config"; \
-	  $(SIGNOFF) run $$config; \
-	done
+	  $(SIGNOFF) run $$config || failed="$$failed $$config"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi
 
 # ONE TURN AT TYPICAL
 rotate: all

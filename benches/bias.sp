@@ -67,45 +67,67 @@ vlift lift 0 pwl(0 0 150u 0 200u 0.3)
 
 .control
 set num_threads=1
-tran 0.1u 250u 0 1u uic
+
+foreach mode 0 1
+  if $mode = 0
+    set label = low
+  else
+    set label = fast
+    alterparam fast=1
+    reset
+  end
+  tran 0.1u 250u 0 1u uic
+
+* Window means are taken from the vectors, not by meas, so that the log holds the figures
+* alone and an empty window stops the run with a divide error.
+  let settled = (time ge 120e-6) * (time le 150e-6)
+  let lifted = (time ge 230e-6) * (time le 250e-6)
 
 * OUTPUT CURRENTS
-let iu_min = 1
-let iu_max = 0
-let iu_sum = 0
-let k = 1
-while k <= 24
-  meas tran iout avg i(vm{$&k}) from=120u to=150u
-  let iu_sum = iu_sum + iout
-  if iout < iu_min
-    let iu_min = iout
+  let iu_min = 1
+  let iu_max = 0
+  let iu_sum = 0
+  let k = 1
+  while k <= 24
+    let iout = mean(i(vm{$&k}) * settled) / mean(settled)
+    let iu_sum = iu_sum + iout
+    if iout < iu_min
+      let iu_min = iout
+    end
+    if iout > iu_max
+      let iu_max = iout
+    end
+    let k = k + 1
   end
-  if iout > iu_max
-    let iu_max = iout
-  end
-  let k = k + 1
-end
-let iu_min_ua = iu_min * 1e6
-let iu_max_ua = iu_max * 1e6
-let iu_spread_pct = 100 * (iu_max - iu_min) / iu_min
-echo "iu_min_ua = $&iu_min_ua"
-echo "iu_max_ua = $&iu_max_ua"
-echo "iu_spread_pct = $&iu_spread_pct"
+  let iu_min_ua = iu_min * 1e6
+  let iu_max_ua = iu_max * 1e6
+  let iu_mean_ua = iu_sum * 1e6 / 24
+  let iu_spread_pct = 100 * (iu_max - iu_min) / iu_min
+  echo "iu_min_ua_$label = $&iu_min_ua"
+  echo "iu_max_ua_$label = $&iu_max_ua"
+  echo "iu_mean_ua_$label = $&iu_mean_ua"
+  echo "iu_spread_pct_$label = $&iu_spread_pct"
 
 * SUPPLY CURRENT
-meas tran idd_total avg i(vvdd) from=120u to=150u
-let idd_total_ua = -idd_total * 1e6
-let idd_ua = idd_total_ua - iu_sum * 1e6
-echo "idd_total_ua = $&idd_total_ua"
-echo "idd_ua = $&idd_ua"
+  let idd_total_ua = -mean(i(vvdd) * settled) / mean(settled) * 1e6
+  let idd_ua = idd_total_ua - iu_sum * 1e6
+  echo "idd_total_ua_$label = $&idd_total_ua"
+  echo "idd_ua_$label = $&idd_ua"
 
 * OUTPUT VOLTAGE RANGE
-meas tran vmon_low_v avg v(imon) from=120u to=150u
-meas tran vmon_high_v avg v(imon) from=230u to=250u
-meas tran imon_low avg i(vm24) from=120u to=150u
-meas tran imon_high avg i(vm24) from=230u to=250u
-let imon_shift_pct = 100 * (imon_high - imon_low) / imon_low
-echo "imon_shift_pct = $&imon_shift_pct"
+  let imon_bottom = mean(i(vm24) * settled) / mean(settled)
+  let imon_top = mean(i(vm24) * lifted) / mean(lifted)
+  let imon_shift_pct = 100 * (imon_top - imon_bottom) / imon_bottom
+  echo "imon_shift_pct_$label = $&imon_shift_pct"
+
+* MODE RATIO
+  if $mode = 0
+    set mean_low = "$&iu_mean_ua"
+  else
+    let mode_ratio = iu_mean_ua / $mean_low
+    echo "mode_ratio = $&mode_ratio"
+  end
+end
 .endc
 
 .end

@@ -62,14 +62,83 @@ xd23 load23 load23 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.
 vmon imon load24 0
 xd24 load24 load24 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 
-* Every node starts at 0 V because of uic, so the start-up circuit alone takes the core out of its zero state.
-.tran 20n {stop_time} 0 1u uic
+* REFERENCE COPY
+* A second bias starts from its running gate voltages with its kick node held low, so it
+* settles to the running current at this corner even where the start-up circuit fails.
+* The presets are keyed on the corner supply (1.14 V ss_cold, 1.2 V tt, 1.32 V ff_hot).
+.param ngate_preset={vdd < 1.17 ? 0.291 : (vdd < 1.26 ? 0.236 : 0.176)}
+.param pgate_preset={vdd - (vdd < 1.17 ? 0.532 : (vdd < 1.26 ? 0.500 : 0.465))}
+vvdd_ref vdd_ref 0 {vdd}
+vfast_ref fast_ref 0 {fast*vdd}
+vkick_ref xref.kick 0 0
+
+xref vdd_ref 0 fast_ref
++ iamp1_ref iamp2_ref ifold_ref icmp1_ref icmp2_ref icmp3_ref icmp4_ref icmp5_ref icmp6_ref icmp7_ref icmp8_ref icmp9_ref icmp10_ref
++ ihys1_ref ihys2_ref ihys3_ref ihys4_ref ihys5_ref ihys6_ref ihys7_ref ihys8_ref ihys9_ref ihys10_ref imon_ref
++ bias
+
+.ic v(xref.ngate)={ngate_preset} v(xref.pgate)={pgate_preset}
+
+* REFERENCE DIODES
+vmr1 iamp1_ref load1_ref 0
+xdr1 load1_ref load1_ref 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+vmr2 iamp2_ref load2_ref 0
+xdr2 load2_ref load2_ref 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+vmr3 ifold_ref load3_ref 0
+xdr3 load3_ref load3_ref 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+vmr4 icmp1_ref load4_ref 0
+xdr4 load4_ref load4_ref 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+vmr5 icmp2_ref load5_ref 0
+xdr5 load5_ref load5_ref 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+vmr6 icmp3_ref load6_ref 0
+xdr6 load6_ref load6_ref 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+vmr7 icmp4_ref load7_ref 0
+xdr7 load7_ref load7_ref 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+vmr8 icmp5_ref load8_ref 0
+xdr8 load8_ref load8_ref 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+vmr9 icmp6_ref load9_ref 0
+xdr9 load9_ref load9_ref 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+vmr10 icmp7_ref load10_ref 0
+xdr10 load10_ref load10_ref 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+vmr11 icmp8_ref load11_ref 0
+xdr11 load11_ref load11_ref 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+vmr12 icmp9_ref load12_ref 0
+xdr12 load12_ref load12_ref 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+vmr13 icmp10_ref load13_ref 0
+xdr13 load13_ref load13_ref 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+vmr14 ihys1_ref load14_ref 0
+xdr14 load14_ref load14_ref 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+vmr15 ihys2_ref load15_ref 0
+xdr15 load15_ref load15_ref 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+vmr16 ihys3_ref load16_ref 0
+xdr16 load16_ref load16_ref 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+vmr17 ihys4_ref load17_ref 0
+xdr17 load17_ref load17_ref 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+vmr18 ihys5_ref load18_ref 0
+xdr18 load18_ref load18_ref 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+vmr19 ihys6_ref load19_ref 0
+xdr19 load19_ref load19_ref 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+vmr20 ihys7_ref load20_ref 0
+xdr20 load20_ref load20_ref 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+vmr21 ihys8_ref load21_ref 0
+xdr21 load21_ref load21_ref 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+vmr22 ihys9_ref load22_ref 0
+xdr22 load22_ref load22_ref 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+vmr23 ihys10_ref load23_ref 0
+xdr23 load23_ref load23_ref 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+vmrmon imon_ref load24_ref 0
+xdr24 load24_ref load24_ref 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+
+* The run starts from an operating point without uic, because .ic under uic is not applied
+* to nodes that only the compact models touch. The main supply is 0 V at that point, so the
+* main copy still starts from its zero state and its own start-up circuit must lift it.
+.tran 20n {stop_time} 0 1u
 
 .control
 set num_threads=1
 run
 set wr_singlescale
-wrdata startup.dat v(vdd) i(vmon)
+wrdata startup.dat v(vdd) i(vmon) i(vmrmon)
 .endc
 
 .end

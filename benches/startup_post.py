@@ -29,8 +29,8 @@ def main():
         sys.exit("startup_post: SIGNOFF_VDD is missing or not a number")
 
     try:
-        time, supply, current = load_record(os.path.join(run_folder, "startup.dat"))
-        value = settle_us(time, supply, current, supply_final, design)
+        time, supply, current, reference = load_record(os.path.join(run_folder, "startup.dat"))
+        value = settle_us(time, supply, current, reference, supply_final, design)
     except SettleError as error:
         sys.exit(f"startup_post: no settle time: {error}")
     print(f"settle_us = {value:.3f}")

@@ -16,7 +16,10 @@ Kick device conducting in normal operation
    A single 0.15/40 um pull-up (140 nA) held the kick node at 0.65 V at ss_cold while the core ran. Two in series (60 nA) and a wider pull-down give three times margin, and the node sits at 15 to 26 mV at every corner.
 
 Start-up window missed at ss_cold and ff_hot
-   The beta multiplier's current follows T/R, so the final current is 0.66 (ss_cold) and 1.63 (ff_hot) times the 0.5 uA design value, outside the 30% window of the start-up figure. Not fixed: it needs a bias that holds its current over temperature, which is an architecture change. The row stays in ``signoff/pending``.
+   The settle figure compared the final current with the typical design value, but the beta multiplier's current follows T/R, so it carries 0.66 (ss_cold) to 1.63 (ff_hot) times that value by design and no value was printed at those corners. The figure now compares the final current with a second copy of the bias in the same deck, which starts from running gate voltages written in the deck with its kick node held low. That reference must lie within 0.5 to 2 times the design value and the final current within 5% of it. The row is met at every corner (``signoff sim startup``, schematic, worst 7.08 us at ss_cold), and the dead start-up fault fails it at ss_cold.
+
+Gate presets ignored under uic
+   The reference copy's ``.ic`` gate presets had no effect in a ``uic`` run (the gate read 0.042 V at t = 0 against 0.24 V). With its kick held low the copy then fell to the dead state at ss_cold (10 pA). The start-up bench now starts from an operating point without ``uic``, with the main supply at 0 V at that point, so the main copy still starts from its zero state.
 
 Channel amplifier
 -----------------

@@ -5,18 +5,19 @@ channel amplifier loop stability
 vamp vdda 0 {vdd}
 vaux vddb 0 {vdd}
 vbridge bsup 0 {vdd}
-rvcmtop vddb vcmdiv 200k
-rvcmbottom vcmdiv 0 200k
-vcmtest vcm vcmdiv dc 0 ac 0
+rvcmtop vddb vcm 200k
+rvcmbottom vcm 0 200k
 ibias vdda ibias {0.5u + 1.5u*fast}
 
 * CIRCUIT AROUND THE AMPLIFIER
+* The sense ports sit on the load side of the break with the gain network,
+* so an in-phase drive opens the CMFB loop as well as the resistive one.
 rarm1 bsup bridgep 2k
 rarm2 bridgep 0 2k
 rarm3 bsup bridgen 2k
 rarm4 bridgen 0 2k
 xnetwork bridgep bridgen outp outn sump sumn 0 gain_network
-xdut vdda 0 sumn sump drivep driven vcm ibias ota
+xdut vdda 0 sumn sump drivep driven outp outn vcm ibias ota
 rload outp outn 67k
 cloadp outp 0 1p
 cloadn outn 0 1p
@@ -64,19 +65,26 @@ else
   echo "error: differential loop gain never crosses unity"
 end
 
-* COMMON-MODE LOOP
-* The CMFB loop closes inside the cell, where no source can be inserted, so
-* it is read from the response of the sense node to vcm. The CMFB pair
-* compares its two gates, so that response is G = T/(1 + T) and T = G/(1 - G).
-* A Tian break at the sense gate, in a copy of the cell with that gate brought
-* out, gave 2 to 9 degrees less, because the pair is not purely differential
-* near the crossover.
+* COMMON-MODE LOOP, VOLTAGE INJECTION
 alter iinjp acmag = 0
 alter iinjn acmag = 0
-alter vcmtest acmag = 1
+alter iinjn acphase = 0
+alter vbreakp acmag = 1
+alter vbreakn acmag = 1
+alter vbreakn acphase = 0
 ac dec 40 1k 1g
-let gcm = v(xdut.sense)/v(vcm)
-let tcm = gcm/(1 - gcm)
+let tv = -(v(drivep) + v(driven))/(v(outp) + v(outn))
+
+* COMMON-MODE LOOP, CURRENT INJECTION
+alter vbreakp acmag = 0
+alter vbreakn acmag = 0
+alter iinjp acmag = 1
+alter iinjn acmag = 1
+ac dec 40 1k 1g
+let iload = -(i(vbreakp) + i(vbreakn))
+let ti = (2 - iload)/iload
+let tvcm = ac3.tv
+let tcm = (tvcm*ti - 1)/(tvcm + ti + 2)
 let tcm_mag = mag(tcm)
 let tcm_deg = 180/pi*cph(tcm)
 meas ac ugf_cm when tcm_mag=1 fall=1

@@ -21,7 +21,7 @@ vsign sign 0 dc 0 ac 1 180 sin(0 -20m 1k)
 
 * AMPLIFIER
 xnetwork bridgep bridgen outp outn sump sumn 0 gain_network
-xdut vdda 0 sumn sump outp outn vcm ibias ota
+xdut vdda 0 sumn sump outp outn outp outn vcm ibias ota
 
 * LOAD
 rload outp outn 67k
@@ -39,6 +39,7 @@ set num_threads=1
 op
 let vocm_mv = 1000*((v(outp) + v(outn))/2 - v(vcm))
 echo "vocm_mv = $&vocm_mv"
+let voutdiff = v(outp) - v(outn)
 
 * SUPPLY CURRENT
 * Taken over one period of the 20 mV bridge signal, after 1 ms of settling.
@@ -60,6 +61,16 @@ if bw_hz > 0
   echo "bw_mhz = $&bw_mhz"
 else
   echo "error: closed-loop bandwidth not found"
+end
+
+* INPUT OFFSET
+* The bridge is balanced at the operating point, so the output there is the
+* offset of the amplifier and its network, referred back through the gain.
+if gain > 0
+  let offset_mv = 1000*op1.voutdiff/gain
+  echo "offset_mv = $&offset_mv"
+else
+  echo "error: closed-loop gain not found"
 end
 
 * OUTPUT RESISTANCE

@@ -45,8 +45,23 @@ Common-mode loop gain of 1.4 at ss_cold fast
 Only 141 of 200 mV swing in low-power mode
    The 3.5 uA class-A sink could not carry the 5 uA peak drawn by the load, Rf and the sense resistors. The sense resistors are now 500 kOhm rhigh with a 75 fF bypass and the second stage carries 8 Iu, at the cost of 4.4 uA (low-power) an amplifier over the plan's budget.
 
-Closed-loop output resistance at ff_hot (open)
-   At ff_hot the output PMOS source-gate voltage is about 0.30 V, which is all the room that the top source and its cascode get, so the cascode sits in triode. Ro reads 486 to 504 Ohm against the plan's 250 Ohm. Open: it needs a headroom change in the first or second stage.
+Closed-loop output resistance at ff_hot
+   The output PMOS source-gate voltage was about 0.32 V at ff_hot in low-power mode, so the PMOS cascode of the folding branch sat in triode and Ro read 486 to 504 Ohm. The drivers are now 4/1 um at a lower gm/ID, which gives about 0.44 V there. Ro reads at most 123 Ohm at every corner in both modes (``signoff sim ota``, schematic).
+
+Common-mode margin read from vcm
+   The CMFB sense resistors ended on the amplifier's own outputs, so no break at the outputs could open the common-mode loop, and the bench read the margin from the response of the sense node to ``vcm``. The sense resistors now end on ``senp`` and ``senn``, which the top joins to the outputs. The loop bench breaks outside both the gain network and the sense and drives that break in phase. The first cut read 66.3 degrees this way.
+
+Amplifier offset 0.88 mV
+   Over 30 samples the folding sources (90 um2 at gm/ID near 16) and the sinks (3 Iu, 48 um2) added most of the offset. The sinks now carry 2 Iu at twice the density of the other mirrors, from a reference of their own, with 256 um2. The tops have 360 um2, the pair 1500 um2 and a 6 Iu tail, and the CMFB copies 27 um2. The offset reads 0.261 mV sigma in low-power mode and 0.226 mV in fast mode (``signoff sim ota``, 30 samples at tt, schematic).
+
+Common-mode margin of 46 degrees with larger CMFB copies
+   At 56 um2 each, the CMFB copies put a pole at their shared gate near the common-mode crossover. They were cut to 27 um2, and the Miller capacitors were raised to 1.2 pF.
+
+NMOS cascode in triode in fast mode
+   Sinks at four times the mirror density needed 0.36 to 0.47 V in fast mode, and the cascode bias stack, scaled with them, lifted the sink node to 0.6 V. The cascodes were left with 0.06 V and the output common mode moved by -42 mV. The sinks now run at twice the density, with the stack at 2.5 times the sink density.
+
+Slow start from power-up
+   With 706 um2 top sources and 500 um2 sinks, each reference fed with 1 Iu, the amplifier took 10 us (fast) and 20 us (low-power) to settle from a zero state. The top gates ride up with vdd and only the reference current pulls them down. The references now take 2 Iu, with 360 um2 tops and 256 um2 sinks, and the amplifier settles within 5 us (fast) and 10 us (low-power).
 
 Comparator
 ----------

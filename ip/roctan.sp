@@ -1,4 +1,4 @@
-.subckt roctan vdd vss sinp sinn cosp cosn vcm fast clk rst_n code0 code1 code2 code3 code4 code5 latency=30n
+.subckt roctan_analog vdd vss sinp sinn cosp cosn vcm fast s c m t1 t2 t3 t4 t5 t6 t7
 
 * BIAS
 xbias vdd vss fast iamp_s iamp_c ifold icmp1 icmp2 icmp3 icmp4 icmp5 icmp6 icmp7 icmp_s icmp_c icmp_m
@@ -8,9 +8,9 @@ ximon imon imon vss vss sg13_lv_nmos w=2u l=4u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4
 * CHANNEL AMPLIFIERS
 * The bridge's minus side feeds the network's plus input, so S = +10 (sinp - sinn).
 xnet_s sinn sinp sp sn sum_sp sum_sn vss gain_network
-xamp_s vdd vss sum_sn sum_sp sp sn vcm iamp_s ota
+xamp_s vdd vss sum_sn sum_sp sp sn sp sn vcm iamp_s ota
 xnet_c cosn cosp cp cn sum_cp sum_cn vss gain_network
-xamp_c vdd vss sum_cn sum_cp cp cn vcm iamp_c ota
+xamp_c vdd vss sum_cn sum_cp cp cn cp cn vcm iamp_c ota
 
 * OCTANT DECISIONS
 * The sign and magnitude comparators take their hysteresis from the held bit (R11).
@@ -31,7 +31,10 @@ xfold vdd vss sp sn cp cn s_raw c_raw m_raw ifold ap an bp bn f1p f1n f2p f2n s 
 xcore vdd vss f1p f1n f2p f2n icmp1 icmp2 icmp3 icmp4 icmp5 icmp6 icmp7
 + ihys1 ihys2 ihys3 ihys4 ihys5 ihys6 ihys7 t1 t2 t3 t4 t5 t6 t7 core
 
-* ENCODER
-xencoder vdd vss clk rst_n s c m t1 t2 t3 t4 t5 t6 t7 code0 code1 code2 code3 code4 code5 encoder_digital latency={latency}
+.ends roctan_analog
 
+
+.subckt roctan vdd vss sinp sinn cosp cosn vcm fast clk rst_n code0 code1 code2 code3 code4 code5 latency=30n
+xanalog vdd vss sinp sinn cosp cosn vcm fast s c m t1 t2 t3 t4 t5 t6 t7 roctan_analog
+xencoder vdd vss clk rst_n s c m t1 t2 t3 t4 t5 t6 t7 code0 code1 code2 code3 code4 code5 encoder_digital latency={latency}
 .ends roctan

@@ -72,6 +72,11 @@ let half = v(vdd)[0] / 2
 let unit = time[length(time) - 1] / 360
 let t_slow = 35 * unit
 
+* A failed measure keeps its old value, so every event measure starts from -1 and is checked.
+foreach name t_low_up t_low_down t_high_up t_high_down t_tied_up t_tied_down t_ref_up t_out_up t_ref_down t_out_down
+  let $name = -1
+end
+
 * TRIPS WITH HYS HELD
 meas tran t_low_up when v(out_low)=$&half rise=1 from=$&t_slow
 meas tran t_low_down when v(out_low)=$&half fall=1 from=$&t_low_up
@@ -104,23 +109,46 @@ meas tran out_high_level avg v(out_tied) from=$&t_high_from to=$&t_high_to
 meas tran idd_low avg i(v_sense) from=$&t_low_from to=$&t_low_to
 meas tran idd_high avg i(v_sense) from=$&t_high_from to=$&t_high_to
 
+* EVENT CHECK
+let failed = 0
+foreach name t_low_up t_low_down t_high_up t_high_down t_tied_up t_tied_down t_ref_up t_out_up t_ref_down t_out_down
+  if $name lt 0
+    echo "missing event: $name"
+    let failed = failed + 1
+  end
+end
+echo "failed_measures = $&failed"
+
 * FIGURES
-let trip_h0_mv = 500 * (v_low_up + v_low_down)
-let trip_h1_mv = 500 * (v_high_up + v_high_down)
-let hyst_mv = 500 * (v_tied_up - v_tied_down)
-let delay_up_ns = 1e9 * (t_out_up - t_ref_up)
-let delay_down_ns = 1e9 * (t_out_down - t_ref_down)
-let delay_ns = delay_up_ns * (delay_up_ns ge delay_down_ns) + delay_down_ns * (delay_up_ns lt delay_down_ns)
-let idd_ua = 1e6 * (idd_low * (idd_low ge idd_high) + idd_high * (idd_low lt idd_high))
-echo "trip_h0_mv = $&trip_h0_mv"
-echo "trip_h1_mv = $&trip_h1_mv"
-echo "hyst_mv = $&hyst_mv"
-echo "out_low_v = $&out_low_level"
-echo "out_high_v = $&out_high_level"
-echo "delay_up_ns = $&delay_up_ns"
-echo "delay_down_ns = $&delay_down_ns"
-echo "delay_ns = $&delay_ns"
-echo "idd_ua = $&idd_ua"
+* Input figures are differential, in mV. Figures are left out when an event is missing.
+if failed eq 0
+  let trip_hys_low_mv = 500 * (v_low_up + v_low_down)
+  let trip_hys_high_mv = 500 * (v_high_up + v_high_down)
+  let offset_mv = (trip_hys_low_mv + trip_hys_high_mv) / 2
+  let hyst_held_mv = (trip_hys_low_mv - trip_hys_high_mv) / 2
+  let trip_up_mv = 1000 * v_tied_up
+  let trip_down_mv = 1000 * v_tied_down
+  let hyst_mv = (trip_up_mv - trip_down_mv) / 2
+  let delay_up_ns = 1e9 * (t_out_up - t_ref_up)
+  let delay_down_ns = 1e9 * (t_out_down - t_ref_down)
+  let delay_ns = max(delay_up_ns, delay_down_ns)
+  let swing_pct = 100 * (out_high_level - out_low_level) / v(vdd)[0]
+  let idd_ua = 1e6 * max(idd_low, idd_high)
+  echo "trip_up_mv = $&trip_up_mv"
+  echo "trip_down_mv = $&trip_down_mv"
+  echo "trip_hys_low_mv = $&trip_hys_low_mv"
+  echo "trip_hys_high_mv = $&trip_hys_high_mv"
+  echo "offset_mv = $&offset_mv"
+  echo "hyst_mv = $&hyst_mv"
+  echo "hyst_held_mv = $&hyst_held_mv"
+  echo "delay_up_ns = $&delay_up_ns"
+  echo "delay_down_ns = $&delay_down_ns"
+  echo "delay_ns = $&delay_ns"
+  echo "out_low_v = $&out_low_level"
+  echo "out_high_v = $&out_high_level"
+  echo "swing_pct = $&swing_pct"
+  echo "idd_ua = $&idd_ua"
+end
 .endc
 
 .end

@@ -63,6 +63,9 @@ NMOS cascode in triode in fast mode
 Slow start from power-up
    With 706 um2 top sources and 500 um2 sinks, each reference fed with 1 Iu, the amplifier took 10 us (fast) and 20 us (low-power) to settle from a zero state. The top gates ride up with vdd and only the reference current pulls them down. The references now take 2 Iu, with 360 um2 tops and 256 um2 sinks, and the amplifier settles within 5 us (fast) and 10 us (low-power).
 
+Noise over budget in fast mode (open)
+   The largest noise at a comparator input, estimated from ``.noise`` over 10 Hz to 100 MHz, is 0.559 mV rms at ff_hot and 0.505 mV at tt in fast mode, against 0.5 mV, worst at the sign comparators (``signoff sim noise``, schematic). The bridge and gain network give about 220 nV/rtHz at the output of the 590 nV/rtHz seen there, so most of it is the amplifier's own input noise times the noise gain of 11, between 10 kHz and 1 MHz. The budget counted only the resistors. It needs a quieter amplifier input or less bandwidth in fast mode. The hysteresis of 4.0 mV there is still four times the noise.
+
 Comparator
 ----------
 
@@ -90,6 +93,9 @@ Fold
 Time step stalled at the bias input
    Fed from an ideal current source in the side deck, the ``ibias`` node of the fold stalled the time step at the end of each hold. A MIM decoupling capacitor made it worse (its 55 mOhm series resistance adds a femtosecond pole). The side deck now gives the bias feed the 100 MOhm output resistance of a mirror, and the sign-off options add ``abstol=1e-13 chgtol=1e-16``.
 
+End resistance spread at ss_cold (open)
+   Two fold gates in series read 0.276 kOhm at -150 mV and 1.588 kOhm at +150 mV at ss_cold, a spread of 1.31 kOhm against the 0.6 kOhm that the end-segment correction allows. Above mid-rail both devices of a gate are weak there (NMOS Vgs about 0.42 V, PMOS Vsg about 0.72 V). The string tap error that it causes is 0.0093 LSB (``signoff sim ladder``), well inside 0.03 LSB. A wider PMOS would lower it.
+
 Converter
 ---------
 
@@ -107,6 +113,9 @@ Standstill run too slow
 
 Unknown code for one clock
    The input bridges had an unknown band from 0.3 to 0.7 of the supply. A clock edge during a comparator edge sampled X, which ran through the synchronisers to the code. The bridges now have one threshold at mid-rail.
+
+Noise bench operating point
+   At ss_cold in low-power mode the operating point of the noise bench went to NaN, and gmin stepping, source stepping and the transient start all failed. The deck adds ``rshunt=1e12`` and moves the bridge arms with ``alter`` through 10, 5 and 3 degrees, so that each operating point starts from the last.
 
 Encoder testbench
 -----------------

@@ -6,12 +6,17 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all test pytest signoff rotate linearity clean
 
-all: build/encoder.vvp
+all: build/encoder.vvp build/replay.vvp
 
 # ENCODER
 build/encoder.vvp: rtl/encoder.sv
 	mkdir -p build
 	$(IVERILOG) -g2012 -o $@ $<
+
+# Replays the comparator events of a linearity turn through the encoder.
+build/replay.vvp: rtl/encoder.sv benches/replay.sv
+	mkdir -p build
+	$(IVERILOG) -g2012 -o $@ $^
 
 # TESTS
 test: all pytest signoff
@@ -33,9 +38,9 @@ rotate: all
 	$(PYTHON) -m roctan_meas.turn_report build/signoff/roctan.sim.rotate/spec/rotate/tt_*fast_1.0* build/rotate.png
 
 # LINEARITY AT TYPICAL
-# Four mismatch samples of the 1 kHz turn in each mode, too long for CI.
+# Four mismatch samples of the 1 kHz turn in each mode, the typical corner of the linearity rows.
 linearity: all
-	$(SIGNOFF) sim benches/long/linearity.toml linearity --corner tt --at fast=0,1 --at rotation_hz=1000 --at bridge_mv=20
+	$(SIGNOFF) sim signoff/roctan.toml linearity --corner tt --at fast=0,1 --at rotation_hz=1000 --at bridge_mv=20
 
 clean:
 	rm -rf build

@@ -2,14 +2,16 @@ import os
 import pathlib
 import sys
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
 
-from roctan_meas.transitions import RecordError, turn_figures
+from roctan_meas.replay import events_from_record, read_record, replay
+from roctan_meas.transitions import RecordError, read_turn_params, turn_figures
 
 # Figures of each bench, and the names under which they are printed.
 PRINTED = {
     "rotate": {"codes_in_order": "codes_in_order", "transition_error_lsb": "transition_error_lsb"},
-    "linearity": {"dnl_lsb": "dnl_lsb", "transition_error_lsb": "inl_lsb"},
+    "linearity": {"codes_in_order": "codes_in_order", "dnl_lsb": "dnl_lsb", "transition_error_lsb": "inl_lsb"},
 }
 
 
@@ -18,6 +20,10 @@ def main():
         sys.exit(f"usage: turn_post.py {'|'.join(PRINTED)}")
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
+        if sys.argv[1] == "linearity":
+            _, _, stop_s = read_turn_params(folder / "turn_params.txt")
+            time, states = events_from_record(*read_record(folder / "comparators.dat"))
+            replay(time, states, folder / "code.vcd", stop_s, ROOT / "build" / "replay.vvp", folder)
         figures, missed = turn_figures(folder / "code.vcd", folder / "turn_params.txt")
     except RecordError as error:
         sys.exit(f"turn_post: no figures: {error}")

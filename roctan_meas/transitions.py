@@ -12,10 +12,10 @@ class RecordError(ValueError):
 
 # READING
 
-def read_vcd(path):
-    """Event times in seconds and the code after each, from a VCD of code0 to code5.
+def read_signals(path, names):
+    """Times in seconds and the value of each named one-bit signal after each time, from a VCD.
 
-    An event that leaves any bit unknown gives the code -1.
+    Each value is one of 0, 1 and x (z reads as x). Every name must be declared once.
     """
     try:
         text = open(path).read()
@@ -25,25 +25,29 @@ def read_vcd(path):
     try:
         unit = words.index("$timescale")
         scale = _timescale(words[unit + 1:words.index("$end", unit)])
-    except ValueError as error:
+    except (ValueError, KeyError) as error:
         raise RecordError(f"{path}: no valid $timescale") from error
-    bits = {}
+    column = {}
     for index, word in enumerate(words):
-        if word == "$var":
-            identifier, name = words[index + 3], words[index + 4]
-            if name.startswith("code") and name[4:].isdigit():
-                bits[identifier] = int(name[4:])
-    if sorted(bits.values()) != list(range(6)):
-        raise RecordError(f"{path}: the VCD does not hold code0 to code5")
+        if word == "$var" and index + 4 < len(words) and words[index + 4] in names:
+            if words[index + 2] != "1":
+                raise RecordError(f"{path}: {words[index + 4]} is not one bit wide")
+            column[words[index + 3]] = names.index(words[index + 4])
+    if sorted(column.values()) != list(range(len(names))):
+        raise RecordError(f"{path}: the VCD does not hold each of {', '.join(names)} once")
     try:
         body = words[words.index("$enddefinitions") + 2:]
     except ValueError as error:
         raise RecordError(f"{path}: no $enddefinitions") from error
 
-    value = {bit: "x" for bit in range(6)}
-    times, codes = [], []
+    value = ["x"] * len(names)
+    times, states = [], []
     now = None
+    comment = False
     for word in body:
+        if comment or word == "$comment":
+            comment = word != "$end"
+            continue
         if word in ("$dumpvars", "$end", "$dumpall", "$dumpon", "$dumpoff"):
             continue
         if word.startswith("#"):
@@ -55,20 +59,30 @@ def read_vcd(path):
                 raise RecordError(f"{path}: time goes back at {word}")
             if now is not None:
                 times.append(now)
-                codes.append(_code(value))
+                states.append("".join(value))
             now = stamp
             continue
-        if word[0] not in "01xXzZ" or word[1:] not in bits:
+        if word[0] not in "01xXzZ":
             raise RecordError(f"{path}: unreadable change {word!r}")
-        value[bits[word[1:]]] = word[0].lower()
+        if word[1:] in column:
+            value[column[word[1:]]] = word[0] if word[0] in "01" else "x"
         if now is None:
             now = 0.0
     if now is not None:
         times.append(now)
-        codes.append(_code(value))
+        states.append("".join(value))
     if not times:
         raise RecordError(f"{path}: no events")
-    return np.array(times), np.array(codes)
+    return np.array(times), states
+
+
+def read_vcd(path):
+    """Event times in seconds and the code after each, from a VCD of code0 to code5.
+
+    An event that leaves any bit unknown gives the code -1.
+    """
+    time, states = read_signals(path, [f"code{bit}" for bit in range(6)])
+    return time, np.array([_code(state) for state in states])
 
 
 def _timescale(words):
@@ -78,10 +92,10 @@ def _timescale(words):
     return float(number) * units[text[len(number):]]
 
 
-def _code(value):
-    if any(value[bit] not in "01" for bit in range(6)):
+def _code(state):
+    if any(bit not in "01" for bit in state):
         return -1
-    return sum(1 << bit for bit in range(6) if value[bit] == "1")
+    return sum(1 << bit for bit, level in enumerate(state) if level == "1")
 
 
 def read_numbers(path, names):

@@ -1,0 +1,53 @@
+Roctan whole converter turning once at rotation_hz with no clock
+
+* The analog run records the ten comparator outputs that the encoder reads, after its input
+* buffers, and the post script replays their mid-rail crossings through the encoder RTL in
+* Icarus to form the code.
+.param fast=1 rotation_hz=1k bridge_mv=20
+.param start_deg=2.8
+.param settle_s={fast > 0.5 ? 20u : 50u}
+.param max_step=1u
+.csparam rotation_hz={rotation_hz}
+.csparam start_deg={start_deg}
+.csparam stop_s={settle_s + 1/rotation_hz}
+.csparam max_step={max_step}
+
+* SUPPLIES
+* The bridges and the vcm divider run from a bench supply of their own.
+* Every node starts at 0 V under uic, so the supplies rise over 1 us.
+vvdd vdd 0 pwl(0 0 1u {vdd})
+vbridge bridge 0 pwl(0 0 1u {vdd})
+vfast fast 0 pwl(0 0 1u {fast*vdd})
+
+* SENSOR
+xsensor bridge sinp sinn cosp cosn sensor deflection={bridge_mv*1m/vdd} start_deg={start_deg} rotation_hz={rotation_hz}
+
+* MID-RAIL REFERENCE
+rvcm1 bridge vcm 500k
+rvcm2 vcm 0 500k
+
+.include $ROOT/benches/sensor.sp
+.include $ROOT/ip/encoder.sp
+.include $ROOT/ip/core.sp
+.include $ROOT/ip/roctan.sp
+xdut vdd 0 sinp sinn cosp cosn vcm fast s c m t1 t2 t3 t4 t5 t6 t7 roctan_analog
+xbuffers vdd 0 s c m t1 t2 t3 t4 t5 t6 t7 s_buf c_buf m_buf t1_buf t2_buf t3_buf t4_buf t5_buf t6_buf t7_buf encoder_buffers
+
+* NUMERICS
+* The run starts with uic and no operating point. The sign-off tolerances hold each comparator
+* edge to about 400 time points, these to about 300. A truncation tolerance above 1 made the
+* Newton steps fail at the comparator edges.
+.option abstol=1e-12 chgtol=1e-15 reltol=3e-4 trtol=1
+
+.control
+set num_threads=1
+save vdd s_buf c_buf m_buf t1_buf t2_buf t3_buf t4_buf t5_buf t6_buf t7_buf
+tran $&max_step $&stop_s 0 $&max_step uic
+rusage all
+set wr_singlescale
+set wr_vecnames
+wrdata comparators.dat vdd s_buf c_buf m_buf t1_buf t2_buf t3_buf t4_buf t5_buf t6_buf t7_buf
+echo "$&start_deg $&rotation_hz $&stop_s" > turn_params.txt
+.endc
+
+.end

@@ -1,12 +1,11 @@
 Roctan whole converter turning at rotation_hz
 
-* The clock runs at 1000 times the rotation and at least 10 MHz, so that a 1 kHz
-* linearity turn is resolved to 0.0064 LSB. One turn is recorded after a settling time.
+* The clock runs at 1000 times the rotation. One turn is recorded after the bias has started
+* and the amplifiers and one lockout hold have settled.
 .param fast=1 rotation_hz=100k bridge_mv=20
 .param start_deg=2.8
-.param deflection={bridge_mv*1m/vdd}
-.param clock_hz={max(1000*rotation_hz, 1e7)}
-.param settle_s={min(0.25/rotation_hz, 2e-5)}
+.param clock_hz={1000*rotation_hz}
+.param settle_s=15u
 .csparam rotation_hz={rotation_hz}
 .csparam start_deg={start_deg}
 .csparam stop_s={settle_s + 1/rotation_hz}
@@ -15,21 +14,13 @@ Roctan whole converter turning at rotation_hz
 
 * SUPPLIES
 * The bridges and the vcm divider run from a bench supply of their own, so vvdd carries the converter alone.
-vvdd vdd 0 {vdd}
-vbridge bridge 0 {vdd}
-vfast fast 0 {fast*vdd}
+* Every node starts at 0 V under uic, so the supplies rise over 1 us.
+vvdd vdd 0 pwl(0 0 1u {vdd})
+vbridge bridge 0 pwl(0 0 1u {vdd})
+vfast fast 0 pwl(0 0 1u {fast*vdd})
 
 * SENSOR
-* Wheatstone bridges of 2 kOhm arms, 1 kOhm from each output, turning from start_deg.
-.func phase() {2*pi*rotation_hz*time + start_deg*pi/180}
-rs1 bridge sinp r = '2k*(1 - deflection*sin(phase()))'
-rs2 sinp 0      r = '2k*(1 + deflection*sin(phase()))'
-rs3 bridge sinn r = '2k*(1 + deflection*sin(phase()))'
-rs4 sinn 0      r = '2k*(1 - deflection*sin(phase()))'
-rc1 bridge cosp r = '2k*(1 - deflection*cos(phase()))'
-rc2 cosp 0      r = '2k*(1 + deflection*cos(phase()))'
-rc3 bridge cosn r = '2k*(1 + deflection*cos(phase()))'
-rc4 cosn 0      r = '2k*(1 - deflection*cos(phase()))'
+xsensor bridge sinp sinn cosp cosn sensor deflection={bridge_mv*1m/vdd} start_deg={start_deg} rotation_hz={rotation_hz}
 
 * MID-RAIL REFERENCE
 rvcm1 bridge vcm 500k
@@ -41,15 +32,22 @@ aclk 0 clk clock_source
 + init_phase=0 rise_delay=10p fall_delay=10p
 vrst rst_n 0 pwl(0 0 {3/clock_hz} 0 {3/clock_hz + 1n} {vdd})
 
+.include $ROOT/benches/sensor.sp
 .include $ROOT/ip/encoder.sp
 .include $ROOT/ip/core.sp
 .include $ROOT/ip/roctan.sp
 xdut vdd 0 sinp sinn cosp cosn vcm fast clk rst_n code0 code1 code2 code3 code4 code5 roctan
 
+* NUMERICS
+* The run starts with uic and no operating point, with the tolerances of the linearity turn.
+* The analog step stays under the encoder's 30 ns output latency.
+.option abstol=1e-12 chgtol=1e-15 reltol=3e-4
+
 .control
 set num_threads=1
 save vdd vvdd#branch
-tran $&step_s $&stop_s
+tran $&step_s $&stop_s 0 20n uic
+rusage all
 eprvcd code0 code1 code2 code3 code4 code5 > code.vcd
 echo "$&start_deg $&rotation_hz $&stop_s" > turn_params.txt
 meas tran idd avg i(vvdd) from=$&from_s to=$&stop_s

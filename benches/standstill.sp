@@ -9,9 +9,9 @@ Roctan sensor at rest just past a sign edge
 .param creep_deg_per_s={0.2/amplitude_mv*57.2957795*1e6}
 .param step_deg={0.25/amplitude_mv*57.2957795}
 .param hold_s=50u
-.param settle_s=20u
+.param settle_s=30u
 .param clock_hz=1e6
-.param dither_v=25u
+.param dither_v={fast > 0.5 ? 56u : 47u}
 .csparam settle_s={settle_s}
 .csparam hold_s={hold_s}
 .csparam stop_s={settle_s + 110u + 4*hold_s}
@@ -38,18 +38,22 @@ rsince since 0 1e15
 bangle angle 0 v = {start_deg} + v(travel) + {step_deg} * (lift(1) + lift(2) + lift(3))
 
 * BRIDGES
-* 2 kOhm arms. The dither stands for the front end's noise, 0.25 mV rms at S, taken from
-* the noise budget of the plan and not yet from a .noise run of the converter.
+* Each output is the Thevenin equivalent of its half bridge, 1 kOhm behind a B source.
 .func phase() {v(angle) * pi / 180}
-rs1 bridge sinpb r = '2k*(1 - deflection*sin(phase()))'
-rs2 sinpb 0      r = '2k*(1 + deflection*sin(phase()))'
-rs3 bridge sinn  r = '2k*(1 + deflection*sin(phase()))'
-rs4 sinn 0       r = '2k*(1 - deflection*sin(phase()))'
-rc1 bridge cosp  r = '2k*(1 - deflection*cos(phase()))'
-rc2 cosp 0       r = '2k*(1 + deflection*cos(phase()))'
-rc3 bridge cosn  r = '2k*(1 + deflection*cos(phase()))'
-rc4 cosn 0       r = '2k*(1 - deflection*cos(phase()))'
-vdither sinpb sinp dc 0 trrandom(2 1u 0 {dither_v})
+bsinp sinp_open 0 v = 0.5 * v(bridge) * (1 + {deflection} * sin(phase()))
+bsinn sinn_open 0 v = 0.5 * v(bridge) * (1 - {deflection} * sin(phase()))
+bcosp cosp_open 0 v = 0.5 * v(bridge) * (1 + {deflection} * cos(phase()))
+bcosn cosn_open 0 v = 0.5 * v(bridge) * (1 - {deflection} * cos(phase()))
+rsinp sinp_open sinp_dither 1k
+rsinn sinn_open sinn 1k
+rcosp cosp_open cosp 1k
+rcosn cosn_open cosn 1k
+
+* DITHER
+* The dither stands for the front end's noise at the sign comparator inputs, the upper end of
+* each mode's .noise estimate (0.47 mV rms low-power, 0.56 mV rms fast, 10 Hz to 100 MHz).
+* S is ten times the arm difference, so the dither on one arm is a tenth of that figure.
+vdither sinp_dither sinp dc 0 trrandom(2 1u 0 {dither_v})
 
 * MID-RAIL REFERENCE
 rvcm1 bridge vcm 500k
@@ -67,14 +71,21 @@ vrst rst_n 0 pwl(0 0 {3.5/clock_hz} 0 {3.5/clock_hz + 20n} {vdd})
 .include $ROOT/ip/roctan.sp
 xdut vdd 0 sinp sinn cosp cosn vcm fast clk rst_n code0 code1 code2 code3 code4 code5 roctan latency=300n
 
+* NUMERICS
+* This run starts from an operating point, not from uic as the turns do. Under uic the
+* start-up at tt crept along at about 3 ns a time point and the run passed 15 minutes,
+* while the operating point (found by the transient fallback) costs about 80 s.
+.option abstol=1e-12 chgtol=1e-15
+
 .control
 set num_threads=1
-save vdd since stopped xdut.s xdut.sp xdut.sn
+save vdd since stopped xdut.s xdut.xanalog.sp xdut.xanalog.sn
 tran $&step_s $&stop_s
+rusage all
 eprvcd code0 code1 code2 code3 code4 code5 > code.vcd
 meas tran since_end find v(since) at=$&stop_s
 echo "$&settle_s $&hold_s $&since_end" > standstill_params.txt
-let s_mv = (v(xdut.sp) - v(xdut.sn)) * 1000
+let s_mv = (v(xdut.xanalog.sp) - v(xdut.xanalog.sn)) * 1000
 meas tran flip when v(xdut.s)=0.6 rise=1 from=$&settle_s
 if flip gt 0
   meas tran stop_offset_mv find s_mv at=$&flip

@@ -41,7 +41,7 @@ xdut vdd 0 sinp sinn cosp cosn vcm fast clk rst_n code0 code1 code2 code3 code4 
 * NUMERICS
 * The run starts with uic and no operating point, with the tolerances of the linearity turn.
 * The analog step stays under the encoder's 30 ns output latency.
-.option abstol=1e-12 chgtol=1e-15 reltol=3e-4
+.option abstol=1e-12 chgtol=1e-15 vntol=1e-5
 
 .control
 set num_threads=1

@@ -48,6 +48,9 @@ Only 141 of 200 mV swing in low-power mode
 Closed-loop output resistance at ff_hot
    The output PMOS source-gate voltage was about 0.32 V at ff_hot in low-power mode, so the PMOS cascode of the folding branch sat in triode and Ro read 486 to 504 Ohm. The drivers are now 4/1 um at a lower gm/ID, which gives about 0.44 V there. Ro reads at most 123 Ohm at every corner in both modes (``signoff sim ota``, schematic).
 
+Output resistance at slow, hot and low supply (open)
+   At ss, 1.14 V and 125 C in fast mode the closed-loop output resistance reads 673 Ohm against 250 Ohm, and the closed-loop bandwidth 0.92 MHz (``signoff sim ota`` on a scratch configuration with that crossing corner, schematic). The PMOS driver needs 0.70 V of source-gate voltage there, which leaves the first stage's NMOS cascode 37 mV of drain-source voltage against a 0.21 V saturation voltage. A 6 um driver gave 267 Ohm and an 8 um one 156 Ohm, but the 8 um driver leaves the PMOS cascode little room at ff_hot (211 to 234 Ohm in low-power mode), so the fix needs more room on the NMOS side.
+
 Common-mode margin read from vcm
    The CMFB sense resistors ended on the amplifier's own outputs, so no break at the outputs could open the common-mode loop, and the bench read the margin from the response of the sense node to ``vcm``. The sense resistors now end on ``senp`` and ``senn``, which the top joins to the outputs. The loop bench breaks outside both the gain network and the sense and drives that break in phase. The first cut read 66.3 degrees this way.
 
@@ -98,6 +101,24 @@ End resistance spread at ss_cold (open)
 
 Converter
 ---------
+
+Whole-converter turn too slow for CI
+   A 1 kHz turn clocked at 10 MHz took about 18 CPU minutes, because the clock held the time step and the operating point took 28,000 of 45,000 Newton iterations. The linearity turn now has no clock: it records the ten buffered comparator outputs and the encoder RTL forms the code from their mid-rail crossings in Icarus. Every turn starts with ``uic``. One turn at tt with four mismatch samples now takes about 6 CPU minutes in fast mode and 10 in low-power mode (``signoff sim linearity``, schematic, with other runs sharing the cores).
+
+Turn stopped at its first time point
+   With ``uic`` and the supplies at full value from t = 0, mismatch runs stopped with "timestep too small" at the initial time point. The supplies now rise over 1 us, so every node starts consistent at 0 V.
+
+Presets of the bias gates ignored
+   ``.ic`` on the bias gates had no effect under ``uic`` (the gate read 1.145 V at the first point against a 0.7 V preset). The turns therefore start the bias with its own start-up and settle for 20 us (fast) or 50 us (low-power) before the recorded turn, more than the start-up, the amplifier settling and one lockout hold together.
+
+Comparator edges stalled the clock-free turn
+   Without XSPICE devices in the run, ngspice used its default truncation tolerance of 7 (XSPICE devices cut it to 1), and the run stopped with "timestep too small, trouble with node sinp" at a comparator edge 25 us into the turn. With ``trtol=1`` the same stop came back in two of four fast-mode samples at ss_cold and in all four low-power samples at ff_hot, at octant edges and comparator edges. In each case tried, the run went on with ``vntol=1e-5`` (10 uV, against the 1 uV default), which the turns now use. At the 1 mV/us of a tap in a 1 kHz turn, 10 uV is 10 ns, or 0.0006 LSB.
+
+Held octant bit flipped by itself
+   With ``reltol=3e-4``, two of four low-power mismatch samples stopped with "timestep too small" near 265 degrees, and a third read 43 codes in order, because the held magnitude bit fell from 1.2 V to 0 V within one 0.5 ns step while ``m_raw`` stayed high. The turns keep the sign-off ``reltol`` of 1e-4 and loosen only ``abstol`` and ``chgtol`` ten times, and all four samples then gave 64 codes.
+
+Standstill run stalled at ff_hot (fixed) and at ss_cold (open)
+   The first standstill deck stopped with "timestep too small" at the sign flip at ff_hot. With the bridges drawn as Thevenin sources behind 1 kOhm and ``chgtol=1e-15``, the run is met at tt and ff_hot in both modes (``signoff sim standstill``, schematic). Which of the two changes mended it was not isolated. The deck starts from an operating point, because under ``uic`` its start-up at tt crept along at about 3 ns a time point. At ss_cold that operating point, found only by the transient fallback, had not finished after 17 minutes in either mode. Open.
 
 Sign-edge codes early at 100 kHz
    The first whole-converter run at tt in fast mode put the four sign-edge transitions (codes 0, 16, 32 and 48) 0.84 LSB ahead of the others once the common delay was removed, and CI's run at ff_hot read 1.01 LSB against the limit of 1. The sign comparators read the amplifier outputs directly, while every other comparator reads a tap or the subtraction pair through 16 to 50 kOhm into its input pair's capacitance. Each sign comparator input now passes 50 kOhm of rppd, which brought the worst transition error to 0.56 LSB at tt and 0.72 LSB at ff_hot (rotate, fast mode, schematic). The sign edges still lead by about 0.7 LSB, so the delay match is not complete.

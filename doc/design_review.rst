@@ -101,12 +101,12 @@ The plan was reviewed before design work in three rounds by reviewers who saw on
      - Minimum-length fold gates reach 2.5 to 5.6 kOhm at mid-rail at ss_cold.
      - serious
      - Gate NMOS at 0.5 um (20/0.5 with a 20/0.13 PMOS).
-     - Gate resistance in ``benches/fold.sp`` (exists, tt only).
+     - Rows fold_gate_resistance (met, 0.794 kOhm worst at ss_cold) and fold_end_resistance_spread (missed at ss_cold, 1.31 kOhm, pending) from ``benches/fold.sp`` at every corner.
    * - R19
      - A plain first stage gains about 55, so Ro is 1.9 kOhm and the static kick eats the settled margin.
      - serious
      - Folded-cascode first stage, A1 gm2 of at least 45 mS for Ro under 0.25 kOhm.
-     - ``benches/ota.sp`` prints ro_ohm (exists); it is met at tt and ss_cold and missed at ff_hot (about 0.5 kOhm), see the failure notes.
+     - Row amplifier_output_resistance from ``benches/ota.sp`` at every corner in both modes (met, 123 Ohm worst); missed at the crossing corner ss, 1.14 V, 125 C in fast mode (673 Ohm, listed in ``signoff/pending``), see the failure notes.
    * - R20
      - A larger sign-pair hysteresis grows with gm/I while D does not, so the sign edges lag 0.38 LSB at ff_hot fast.
      - serious
@@ -127,3 +127,60 @@ The plan was reviewed before design work in three rounds by reviewers who saw on
      - serious
      - Same fix as R11 and R13: the sign comparators' hysteresis follows the held bit, and the hold outlasts the kick recovery plus the comparator delay. A low-power standstill run inside the hysteresis band at a sign edge covers it.
      - Wiring in ``ip/roctan.sp`` (exists); bench ``standstill`` with the row standstill_extra_changes at every corner (exists).
+
+The first cut was then read as a whole, and the plan was revised for the corners, mismatch and the drawn core. The revision went to one more reviewer with the specification, the plan, this table and the first cut. Each finding was checked against the netlists or the sign-off command's manual.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R23
+     - The main figure was not measured in CI. A 1 kHz turn took about 18 CPU minutes, held by the clock and a failing operating point, so linearity ran outside sign-off at tt only.
+     - serious
+     - The linearity turn has no clock: the buffered comparator outputs are recorded and the encoder RTL forms the code in Icarus. Every turn starts with ``uic``.
+     - Bench ``linearity`` in ``signoff/roctan.toml`` with rows dnl, inl and dnl_low_power_stretch at every corner, both modes, four samples (exists); pytest cases of the replay.
+   * - R24
+     - The start-up figure compared the final current with the typical design value, which a constant-gm bias misses at the corners by design, and a reference from the run's own end state can be the dead state.
+     - serious
+     - A second copy of the bias in the deck, started from gate voltages written in the deck with its kick held low, is the reference (0.5 to 2 times the design value, final current within 5%).
+     - Row bias_startup at every corner (met, 7.08 us worst); fault dead_startup (caught at ss_cold).
+   * - R25
+     - The CMFB sense ended on the amplifier's own outputs, so the common-mode margin came from a closed-loop formula that read 2 to 9 degrees high.
+     - serious
+     - Sense resistors end on ``senp`` and ``senn``, joined to the outputs by the top, and the loop bench breaks outside them and drives the break in phase.
+     - Row phase_margin_common_mode at every corner in both modes (met, 71.3 degrees worst).
+   * - R26
+     - The amplifier offset was 0.76 mV against 0.3 mV, about 0.4 LSB of INL at one sigma.
+     - serious
+     - Folding sources and sinks at low gm/ID with larger area, a larger pair.
+     - Row amplifier_offset, 30 samples at tt (met, 0.261 mV sigma in low-power mode).
+   * - R27
+     - The side decks ran only through a configuration outside the project, so the block figures had no source.
+     - moderate
+     - Every side deck is a bench of ``signoff/roctan.toml``.
+     - Benches bias, ota, comparator, fold, ladder and noise with rows of our own at every corner (exist).
+   * - R28
+     - The standstill row gave no value at ff_hot and fast mode was never run.
+     - serious
+     - The row runs in both modes at every corner, with the numerics of the turns.
+     - Row standstill_extra_changes, both modes, every corner (see ``signoff/pending`` for what is not met).
+   * - R29
+     - Feeding the model each comparator's own trip voltage returns the turn's angles, so the agreement figure tests nothing.
+     - serious
+     - Only the amplifier gains and offsets and the tap ratios are measured in place; comparator figures come from the block runs.
+     - Row model_agreement (model not built yet).
+   * - R30
+     - With ``uic`` the bias takes up to 7 us to start, longer than the 2.5 us settle of the fast rotate turn, and the CPU budget left out the faults.
+     - serious
+     - Turns settle 15 us (rotate), 20 us (linearity, fast) or 50 us (linearity, low-power) before the recorded turn. ``.ic`` presets had no effect under ``uic`` on the kit's transistors, so the bias starts from its own start-up inside that time. Faults aim at short rows.
+     - Rows function_typical_fast and codes_in_order_fast; CPU figures in the README.
+   * - R31
+     - The core configuration needed a locked limits file of its own name, and the Makefile stopped at the first failing configuration.
+     - serious
+     - ``signoff/core.limits.toml`` is copied from the lock; the Makefile runs every configuration and fails at the end.
+     - ``signoff lock`` (passes); the core configuration itself is not built yet.

@@ -25,8 +25,8 @@ Roctan is an angle-to-digital converter IP for AMR position sensors on IHP SG13G
 | fold and lockout | `ip/fold.sp` | `benches/fold.sp` |
 | strings | `ip/ladder.sp` | `benches/ladder.sp` |
 | core (strings and fine comparators) | `ip/core.sp` | |
-| converter top | `ip/roctan.sp` | `benches/turn.sp` |
-| encoder | `rtl/encoder.sv`, `ip/encoder.sp` (co-simulation wrapper) | `tests/rtl/`, `flow/encoder/` |
+| converter top | `ip/roctan.sp` (`roctan`, and `roctan_analog` without the encoder) | `benches/turn.sp`, `benches/linearity.sp`, `benches/standstill.sp`, `benches/noise.sp` |
+| encoder | `rtl/encoder.sv`, `ip/encoder.sp` (input buffers and co-simulation wrapper) | `tests/rtl/`, `flow/encoder/`, `benches/replay.sv` |
 
 The fold has two more ports than the plan's list, `mp` and `mn`, which carry the subtraction pair's midpoints to the magnitude comparator. The sign comparators read the amplifier outputs through 50 kOhm of rppd, the source resistance of tap 7, so that their input delay comes nearer to the other comparators' (see the failure notes).
 

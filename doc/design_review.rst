@@ -16,12 +16,12 @@ The plan was reviewed before design work in three rounds by reviewers who saw on
      - Two fold gates and the amplifier output add about 4 kOhm at each string end at ss_cold, which moves tap 1 by 0.19 LSB and widens the eight octant-edge codes.
      - serious
      - End segments shortened by the nominal series resistance (0.6 kOhm), gates sized so that it moves less than 0.6 kOhm.
-     - ``benches/fold.sp`` prints the gate resistance at mid-rail and 150 mV either side (exists, tt only); rows dnl (linearity runs outside CI, tt only so far) and model_agreement (model not built yet).
+     - Rows fold_gate_resistance and fold_end_resistance_spread from ``benches/fold.sp`` at every corner (the spread is missed at ss_cold, pending); rows dnl (linearity at every corner in both modes, met in fast mode, see ``signoff/pending`` for low-power mode) and model_agreement (model not built yet).
    * - R2
      - A two-pair magnitude comparator is fully steered at 141 mV per pair, so tail mismatch moves the 45 degree edge by up to 0.9 LSB.
      - serious
      - Two equal resistors subtract before the decision; a standard comparator cell decides at zero input.
-     - Subtraction pair in ``ip/fold.sp``; rotate rows (met at every corner in CI); dnl at every corner (linearity runs outside CI, tt only so far).
+     - Subtraction pair in ``ip/fold.sp``; rotate rows (met at every corner in CI); dnl at every corner (linearity, met in fast mode at every corner).
    * - R3
      - The string current reverses in the amplifier output at a sign edge and kicks S back across the threshold, so the fold chatters.
      - serious
@@ -61,7 +61,7 @@ The plan was reviewed before design work in three rounds by reviewers who saw on
      - 250 um2 amplifier input devices give 0.2 mV only for the pair, and a larger pair costs phase margin.
      - moderate
      - Offset budget 0.3 mV including loads; input pole booked in the phase margin.
-     - Rows phase_margin_differential (met in CI); inl (linearity runs outside CI, tt only so far).
+     - Rows phase_margin_differential (met, 66.96 degrees worst); inl (linearity, met in fast mode at every corner, 0.309 LSB worst).
    * - R11
      - A sensor at rest just past a sign edge: the kick drives the sign comparator back across its own hysteresis, the latch takes it, and the code toggles between 63 and 0 for ever.
      - serious
@@ -81,7 +81,7 @@ The plan was reviewed before design work in three rounds by reviewers who saw on
      - Hysteresis of I_h / gm rises 1.7 times over temperature and 1.5 times with the mode, so a 2 to 3 mV window cannot hold.
      - serious
      - Floor 2 mV at ss_cold low-power, up to 5 mV at ff_hot fast accepted.
-     - ``benches/comparator.sp`` at the three corners (exists); rows dnl (linearity runs outside CI, tt only so far).
+     - ``benches/comparator.sp`` at the three corners (exists); rows dnl (linearity, met in fast mode at every corner).
    * - R15
      - A standstill bench with fixed stop points can miss the case and costs 145 CPU minutes a corner.
      - serious
@@ -91,7 +91,7 @@ The plan was reviewed before design work in three rounds by reviewers who saw on
      - The sign comparators trip at h_s - D/2 while the others trip at h, so the sign-edge codes move by 0.07 LSB at 150 mV.
      - moderate
      - Booked; R20 replaced the separate sign hysteresis by a low Ro.
-     - Rows dnl (linearity runs outside CI, tt only so far) and model_agreement (model not built yet).
+     - Rows dnl (linearity, met in fast mode at every corner) and model_agreement (model not built yet).
    * - R17
      - PMOS input pairs at half a supply starve at ss_cold.
      - serious
@@ -111,7 +111,7 @@ The plan was reviewed before design work in three rounds by reviewers who saw on
      - A larger sign-pair hysteresis grows with gm/I while D does not, so the sign edges lag 0.38 LSB at ff_hot fast.
      - serious
      - One hysteresis current in all ten comparators, with a low Ro.
-     - Rows dnl at ff_hot (linearity not run there yet).
+     - Rows dnl at ff_hot (met in fast mode, 0.103 LSB; no value in low-power mode, pending).
    * - R21
      - The magnitude comparator is driven from 136 kOhm and lags 70 to 165 ns.
      - moderate

@@ -32,44 +32,61 @@ The fold has two more ports than the plan's list, `mp` and `mn`, which carry the
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet). Unless the run column says otherwise, it comes from `signoff run signoff/roctan.toml` in a CI run on a clean clone, at every corner the row names (tt, ss_cold and ff_hot unless the row is held at tt alone), and the value is the worst of them. `signoff/pending` lists every row that is not met everywhere.
+Every figure below is from the schematic (no block is drawn yet). Each comes from `signoff sim signoff/roctan.toml BENCH --corner CORNER` runs made while working, with the same decks, models and seeds that `signoff run` uses, at every corner the row names (tt, ss_cold and ff_hot unless the row is held at tt alone), and the value is the worst of them. `signoff/pending` lists every row that is not met everywhere, with its best figure.
 
 | figure | run | value | limit |
 |---|---|---|---|
 | codes in order, fast mode, 100 kHz | rotate, all corners | 64 | 64 |
 | codes in order, low-power mode, 10 kHz | rotate, all corners | 64 | 64 |
 | codes in order, low-power mode, 300 mV (our own row) | rotate, ss_cold | 64 | 64 |
-| transition error, fast mode | rotate, all corners | 0.72 LSB (ff_hot) | 1 LSB |
-| transition error, low-power mode | rotate, all corners | 0.16 LSB (ff_hot) | 1 LSB |
-| supply current, fast mode | rotate, tt | 267 uA | 350 uA |
-| supply current, low-power mode | rotate, tt | 72.4 uA | 80 uA |
-| DNL, 4 mismatch samples, fast mode, 1 kHz | linearity, tt, `make linearity` outside CI | 0.10 to 0.17 LSB | 0.5 LSB |
-| INL, 4 mismatch samples, fast mode, 1 kHz | linearity, tt, `make linearity` outside CI | 0.18 to 0.79 LSB | 1 LSB |
-| code changes beyond the expected one, sensor at rest past the 63/0 edge, low-power mode, 300 mV (our own row) | standstill, tt and ss_cold (no value at ff_hot) | 0 | 0 |
-| phase margin, differential loop | loop, all corners, both modes | 73.9 deg | 55 deg |
-| phase margin, common-mode loop | loop, all corners, both modes | 69.5 deg | 55 deg |
-| bias settling | startup, tt (no value at ss_cold and ff_hot) | 6.65 us | 100 us |
+| transition error, fast mode | rotate, all corners | 0.67 LSB (ff_hot) | 1 LSB |
+| transition error, low-power mode | rotate, all corners | 0.124 LSB (ss_cold) | 1 LSB |
+| supply current, fast mode | rotate, tt | 278 uA | 350 uA |
+| supply current, low-power mode | rotate, tt | 75.8 uA | 80 uA |
+| DNL, 4 mismatch samples, fast mode, 1 kHz | linearity, all corners | 0.103 LSB (ff_hot) | 0.5 LSB |
+| INL, 4 mismatch samples, fast mode, 1 kHz | linearity, all corners | 0.309 LSB (ff_hot) | 1 LSB |
+| DNL and INL, 4 mismatch samples, low-power mode, 1 kHz | linearity, ss_cold; tt 3 samples; ff_hot none (pending) | 0.130 LSB, 0.280 LSB | 0.5 LSB, 1 LSB |
+| DNL, low-power mode, typical (stretch) | linearity, tt, 3 of 4 samples | 0.127 LSB | 0.25 LSB |
+| phase margin, differential loop | loop, all corners, both modes | 66.96 deg (ss_cold, fast) | 55 deg |
+| phase margin, common-mode loop, break outside the CMFB sense | loop, all corners, both modes | 71.27 deg (tt, fast) | 55 deg |
+| bias settling, 1 us and 1 ms supply ramps | startup, all corners, both modes | 7.08 us (ss_cold, fast) | 100 us |
+| amplifier input offset, sigma of 30 samples (our own row) | ota, tt, both modes | 0.261 mV (low-power) | 0.3 mV |
+| amplifier closed-loop output resistance (our own row) | ota, all corners, both modes | 123 Ohm (ff_hot, low-power) | 250 Ohm |
+| code changes beyond the expected one, sensor at rest past the 63/0 edge, 300 mV (our own row) | standstill, tt and ff_hot, both modes (no value at ss_cold, pending) | 0 | 0 |
+| comparator hysteresis half-width (our own row) | comparator, all corners, both modes | 2.30 to 4.24 mV | 2 to 5 mV |
+| comparator delay at the tap slew, fast mode (our own row) | comparator, all corners | 113.9 ns (ss_cold) | 120 ns |
+| worst tap error seen from the amplifier outputs (our own row) | ladder, all corners | 0.0093 LSB (ss_cold) | 0.03 LSB |
+| noise at a comparator input, fast mode, estimate from .noise (our own row) | noise, ff_hot | 559 uV rms (pending) | 500 uV rms |
 | encoder bench failures, unknown outputs after reset | encoder (Icarus, RTL) | 0, 0 | 0, 0 |
-| encoder route violations, setup and hold slack at 100 MHz | flow (stock OpenROAD flow) | 0, 4.71 ns, 0.106 ns | 0, 0 ns, 0 ns |
+| encoder route violations, setup and hold slack at 100 MHz | flow (stock OpenROAD flow), CI run of the first cut | 0, 4.71 ns, 0.106 ns | 0, 0 ns, 0 ns |
 
-The DNL and INL figures were taken before the sign comparators got their 50 kOhm input resistors.
+The loop bench breaks each amplifier at its output pins, outside the gain network and the CMFB sense, with the bridge and a lumped load of the strings (67 kOhm and 1 pF a side). The common-mode margin is the loop gain of that break driven in phase.
 
-The loop bench breaks the amplifier's loop with the gain network, the bridge and a lumped load of the strings (67 kOhm and 1 pF a side), not yet inside the whole converter. Its common-mode figure comes from the closed-loop response of the output common mode to `vcm`, which read 2 to 9 degrees higher than a Tian break at the CMFB sense gate made once outside CI (lowest by Tian: 65.7 degrees).
+The block benches were also run once outside CI at five crossings of the supply, temperature and process ranges (slow and hot at 1.14 V, fast and cold at 1.32 V, fast and hot at 1.14 V, and the passives at the opposite corner to the transistors). Every figure held its bound except the amplifier's output resistance at ss, 1.14 V, 125 C in fast mode (673 Ohm), which is listed in `signoff/pending`.
 
 ## Use
 
 | command | what it does |
 |---|---|
-| `make` | builds everything from source (the encoder for ngspice's `d_cosim`) |
+| `make` | builds everything from source (the encoder for ngspice's `d_cosim` and the replay bench of the linearity turn) |
 | `make test` | runs the pytest cases, then `signoff run` on every configuration in `signoff/` |
 | `make rotate` | turns the whole converter once at tt in fast mode, prints the code sequence, DNL and INL, and writes `build/rotate.png` |
-| `make linearity` | runs the 1 kHz linearity turn at tt, four mismatch samples in each mode (several CPU hours) |
+| `make linearity` | runs the 1 kHz linearity turn at tt, four mismatch samples in each mode (about 1 CPU hour) |
 
 The project needs these tools on the machine: ngspice with `d_cosim`, Icarus Verilog, Yosys, OpenROAD with its flow scripts (`$FLOW_HOME`), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row. Its last line is the verdict, and only SIGNOFF PASS is signed off. `.ci/run` installs the pinned Python packages of `requirements.txt`, calls `make test` and prints `signoff/pending`.
 
 ## Run time
 
-One whole-converter turn at tt took about 13 minutes in fast mode (100 kHz), about 20 minutes in low-power mode (10 kHz) and about 18 minutes for a 1 kHz linearity turn, each on one core with other simulations sharing the 8 cores. That is over the 5 CPU minutes the plan allows a turn. The whole CI run (`.ci/run` on a clean clone, 8 cores) took 18 minutes of wall time and 92 minutes of CPU. A 2 us piece of the fast turn spent half of its 190 s in the operating point (gmin stepping fails), and the transient rejects about half of its time points around the clock edges. The linearity rows need 24 such turns, so the linearity bench runs by `make linearity` and not in CI.
+Every whole-converter deck starts with `uic` and no operating point after a 1 us supply ramp, and the linearity turn has no clock in the analog run. It records the ten buffered comparator outputs, and `benches/turn_post.py` forms the code from their mid-rail crossings with the encoder RTL in Icarus (`benches/replay.sv`). The figures below are ngspice's own counts from `rusage all`, each run on one core while up to twelve other simulations shared the 8 cores, so the CPU times are high by up to about a third.
+
+| turn | before | after |
+|---|---|---|
+| rotate, tt, fast mode, 100 kHz | about 13 CPU min, operating point 28,000 of 45,000 Newton iterations in a 2 us piece, 4,078 of 8,303 time points rejected | 8.5 CPU min, 122,000 iterations, 25,500 accepted and 12,000 rejected time points |
+| rotate, tt, low-power mode, 10 kHz | about 20 CPU min | 5.7 CPU min |
+| linearity, tt, fast mode, 1 kHz | about 18 CPU min, clocked at 10 MHz | 6.3 to 6.6 CPU min, about 93,000 iterations, 19,000 accepted and 8,800 rejected time points |
+| linearity, tt, low-power mode, 1 kHz | not run | 8.7 to 10 CPU min, about 125,000 iterations, 25,000 to 27,000 accepted and 12,000 rejected time points |
+
+The rotate figures after the change were taken with `reltol=3e-4`, before the turns went back to the sign-off `reltol` of 1e-4 and `vntol` was raised (see the failure notes), and the linearity fast-mode figures with `reltol=3e-4` as well. A turn is still over the plan's 5 CPU minutes in low-power mode. Each comparator edge costs about 300 time points, because XSPICE devices, or in their absence our own `trtol=1`, hold the truncation tolerance at 1. The 24 linearity runs of `signoff run` come to about 200 CPU minutes.
 
 ## Documents
 

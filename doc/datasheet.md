@@ -2,7 +2,7 @@
 
 Roctan converts the sine and cosine outputs of an AMR bridge sensor into a 6-bit absolute angle, 64 codes per electrical period (one LSB is 5.625 degrees). It runs from 1.14 to 1.32 V over -40 to 125 C on IHP SG13G2. The conversion is continuous in time. Two channel amplifiers with a gain of 10 lift the bridge signals, a transmission-gate fold maps them into one octant, and two nonlinear rppd strings with seven comparators resolve the angle inside it as a ratio, so the code does not depend on the signal amplitude. A clocked encoder registers the code.
 
-This is a first cut: every figure below is from the schematic at the typical corner (tt, 1.2 V, 27 C) unless the table says otherwise. No block is drawn yet, and the corners are not closed.
+Every figure below is from the schematic, at the typical corner (tt, 1.2 V, 27 C) unless the table says otherwise, from `signoff sim` runs of the benches in `signoff/roctan.toml`. No block is drawn yet, and the items still open are listed in `signoff/pending`.
 
 ## Pins
 
@@ -25,39 +25,42 @@ The code is 8 x octant + t in even octants and 8 x octant + 7 - t in odd ones, w
 
 | parameter | condition | value | limit | run |
 |---|---|---|---|---|
-| codes in order | fast mode, 100 kHz rotation | 64 | 64 | rotate, tt |
-| codes in order | low-power mode, 10 kHz rotation | 64 | 64 | rotate, tt |
-| transition error, common delay removed | fast mode, 100 kHz | 0.56 LSB | 1 LSB | rotate, tt |
-| transition error, common delay removed | low-power mode, 10 kHz | 0.10 LSB | 1 LSB | rotate, tt |
-| DNL, 4 mismatch samples | fast mode, 1 kHz turn | 0.10 to 0.17 LSB | 0.5 LSB | linearity, tt, outside CI |
-| INL, 4 mismatch samples | fast mode, 1 kHz turn | 0.18 to 0.79 LSB | 1 LSB | linearity, tt, outside CI |
-| supply current | fast mode | 267 uA | 350 uA | rotate, tt |
-| supply current | low-power mode | 72.4 uA | 80 uA | rotate, tt |
-| amplifier phase margin, differential loop | both modes | 74.4 deg or more | 55 deg | loop, tt |
-| amplifier phase margin, common-mode loop | both modes | 70.0 deg or more | 55 deg | loop, tt |
-| code changes beyond the expected one, sensor at rest past the 63/0 edge | low-power mode, 300 mV | 0 | 0 | standstill, tt and ss_cold |
-| bias settling after a supply ramp | 1 us and 1 ms ramps, both modes | 6.65 us at most | 100 us | startup, tt |
+| codes in order | fast mode, 100 kHz rotation | 64 | 64 | rotate, every corner |
+| codes in order | low-power mode, 10 kHz rotation | 64 | 64 | rotate, every corner |
+| transition error, common delay removed | fast mode, 100 kHz | 0.60 LSB (tt), 0.67 LSB (ff_hot) | 1 LSB | rotate |
+| transition error, common delay removed | low-power mode, 10 kHz | 0.074 LSB (tt), 0.124 LSB (ss_cold) | 1 LSB | rotate |
+| DNL, 4 mismatch samples | fast mode, 1 kHz turn | 0.070 to 0.099 LSB (tt), 0.103 LSB worst (ff_hot) | 0.5 LSB | linearity, every corner |
+| INL, 4 mismatch samples | fast mode, 1 kHz turn | 0.12 to 0.26 LSB (tt), 0.309 LSB worst (ff_hot) | 1 LSB | linearity, every corner |
+| DNL, mismatch samples | low-power mode, 1 kHz turn | 0.076 to 0.127 LSB (tt, 3 of 4 samples), 0.130 LSB worst (ss_cold) | 0.5 LSB | linearity, tt and ss_cold |
+| INL, mismatch samples | low-power mode, 1 kHz turn | 0.23 to 0.28 LSB (tt, 3 of 4 samples), 0.274 LSB worst (ss_cold) | 1 LSB | linearity, tt and ss_cold |
+| supply current | fast mode | 278 uA | 350 uA | rotate, tt |
+| supply current | low-power mode | 75.8 uA | 80 uA | rotate, tt |
+| amplifier phase margin, differential loop | both modes | 66.96 deg or more | 55 deg | loop, every corner |
+| amplifier phase margin, common-mode loop | both modes | 71.27 deg or more | 55 deg | loop, every corner |
+| code changes beyond the expected one, sensor at rest past the 63/0 edge | both modes, 300 mV | 0 | 0 | standstill, tt and ff_hot |
+| bias settling after a supply ramp | 1 us and 1 ms ramps, both modes | 7.08 us at most | 100 us | startup, every corner |
 
-The DNL and INL figures come from the four mismatch samples of the linearity run made once at tt in fast mode (about 18 CPU minutes a sample). The low-power mode and the other corners of that run were not made.
+In low-power mode ngspice stopped with "timestep too small" in one of the four linearity samples at tt and in all four at ff_hot, so those runs gave no figure.
 
 ![DNL and INL of one turn in low-power mode](rotate_tt_low.png)
 
 ![DNL and INL of one turn in fast mode](rotate_tt_fast.png)
 
-Both plots are of one 10 kHz (low-power) and one 100 kHz (fast) turn at tt, drawn by `python3 -m roctan_meas.turn_report` from the rotate runs made before the sign comparators got their 50 kOhm input resistors. In that fast-mode turn the sign-edge codes (0, 16, 32, 48) entered 0.84 LSB early against the others, because the sign comparators read the amplifier outputs directly while the fine comparators read taps of up to 50 kOhm. With the resistors the worst transition error at tt is 0.56 LSB. The clock quantises every transition to 0.064 LSB.
+Both plots are of one 10 kHz (low-power) and one 100 kHz (fast) turn at tt, drawn by `python3 -m roctan_meas.turn_report` from the rotate runs made before the sign comparators got their 50 kOhm input resistors. In that fast-mode turn the sign-edge codes (0, 16, 32, 48) entered 0.84 LSB early against the others, because the sign comparators read the amplifier outputs directly while the fine comparators read taps of up to 50 kOhm. With the resistors and the present amplifier the worst transition error at tt is 0.60 LSB (rotate, tt). The clock quantises every transition to 0.064 LSB.
 
 ## Blocks at tt
 
 | block | figure | low-power | fast | run |
 |---|---|---|---|---|
 | bias | unit current into a diode | 0.499 uA | 1.99 uA | bias deck |
-| channel amplifier | closed-loop gain from the bridge | 9.95 | 9.97 | ota deck |
-| channel amplifier | closed-loop bandwidth | 0.35 MHz | 1.64 MHz | ota deck |
-| channel amplifier | closed-loop output resistance | 105 Ohm | 54 Ohm | ota deck |
-| channel amplifier | supply current | 16.4 uA | 62.2 uA | ota deck |
+| channel amplifier | closed-loop gain from the bridge | 9.965 | 9.975 | ota deck |
+| channel amplifier | closed-loop bandwidth | 0.300 MHz | 1.63 MHz | ota deck |
+| channel amplifier | closed-loop output resistance | 71 Ohm | 31 Ohm | ota deck |
+| channel amplifier | supply current | 18.1 uA | 68.2 uA | ota deck |
+| channel amplifier | input offset, sigma of 30 samples | 0.261 mV | 0.226 mV | ota deck |
 | comparator | hysteresis half-width | 2.92 mV | 2.99 mV | comparator deck |
 | comparator | delay at the tap slew | 181 ns | 104 ns | comparator deck |
 | comparator | supply current | 3.88 uA | 14.6 uA | comparator deck |
 | fold | gate resistance at mid-rail | 0.22 kOhm | 0.22 kOhm | fold deck |
 | fold | lockout hold | 4.8 us | 1.26 us | fold deck |
-| strings | worst tap error seen from the amplifier | 1e-4 LSB | | ladder deck |
+| strings | worst tap error seen from the amplifier outputs through the fold | 0.0025 LSB | | ladder deck |

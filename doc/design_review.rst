@@ -41,12 +41,12 @@ The plan was reviewed before design work in three rounds by reviewers who saw on
      - A plain inverter after a cross-coupled Schmitt load never toggles.
      - serious
      - A differential-to-single-ended stage ahead of the inverter; the hysteresis is now set by the ``hys`` input (R11).
-     - ``benches/comparator.sp`` prints both output levels (exists, tt).
+     - Row comparator_swing from ``benches/comparator.sp`` at every corner in both modes (met, at least 99.997% of the supply).
    * - R7
      - Gain-network noise of 0.34 mV rms at 1 MHz with 20 kOhm input resistance.
      - moderate
      - Rin = 9 kOhm and Rf = 100 kOhm.
-     - ``.noise`` estimate at each comparator input (not built yet).
+     - Bench ``noise`` with rows noise_fast_hot and noise_all_corners (stretch): 0.559 mV rms at ff_hot in fast mode against 0.5 mV, pending; the amplifier's own input noise, which the fix left out, dominates.
    * - R8
      - The yield row needs all twelve populations at 196 of 200, which a 3.5 sigma budget misses.
      - serious
@@ -71,7 +71,7 @@ The plan was reviewed before design work in three rounds by reviewers who saw on
      - The subtraction pair's current adds to the kick; with Ro = 0.8 kOhm the settled margin after a sign fold is only 1.3 noise sigmas.
      - serious
      - The kick books both currents; margin of four noise sigmas through a low Ro (R19).
-     - Standstill at bridge_mv = 30 with a seeded dither (exists; the dither is sized from the plan's noise budget, not yet from a ``.noise`` run).
+     - Standstill at bridge_mv = 30 with a seeded dither sized from the ``.noise`` estimate at the sign comparator inputs (0.47 mV rms low-power, 0.56 mV rms fast); met at tt and ff_hot in both modes, no value at ss_cold (pending).
    * - R13
      - A hold of three time constants plus one comparator delay ends before S recrosses the threshold.
      - serious

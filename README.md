@@ -86,7 +86,7 @@ Every whole-converter deck starts with `uic` and no operating point after a 1 us
 | linearity, tt, fast mode, 1 kHz | about 18 CPU min, clocked at 10 MHz | 6.3 to 6.6 CPU min, about 93,000 iterations, 19,000 accepted and 8,800 rejected time points |
 | linearity, tt, low-power mode, 1 kHz | not run | 8.7 to 10 CPU min, about 125,000 iterations, 25,000 to 27,000 accepted and 12,000 rejected time points |
 
-The rotate figures after the change were taken with `reltol=3e-4`, before the turns went back to the sign-off `reltol` of 1e-4 and `vntol` was raised (see the failure notes), and the linearity fast-mode figures with `reltol=3e-4` as well. A turn is still over the plan's 5 CPU minutes in low-power mode. Each comparator edge costs about 300 time points, because XSPICE devices, or in their absence our own `trtol=1`, hold the truncation tolerance at 1. The 24 linearity runs of `signoff run` come to about 200 CPU minutes.
+The rotate figures after the change were taken with `reltol=3e-4`, before the turns went back to the sign-off `reltol` of 1e-4 and `vntol` was raised (see the failure notes), and the linearity fast-mode figures with `reltol=3e-4` as well. A turn is still over the plan's 5 CPU minutes in low-power mode. Each comparator edge costs about 300 time points, because XSPICE devices, or in their absence our own `trtol=1`, hold the truncation tolerance at 1. The 24 linearity runs of `signoff run` come to about 200 CPU minutes. A whole CI run (`.ci/run` on a clean clone of commit b81fb2b with an empty HOME, 8 cores) took 36.6 minutes of wall time and 262 CPU minutes. The two standstill runs at ss_cold spend their whole time-out there (8 minutes, which sign-off's patience triples).
 
 ## Documents
 

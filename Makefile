@@ -35,7 +35,7 @@ signoff: all
 # ONE TURN AT TYPICAL
 rotate: all
 	$(SIGNOFF) sim signoff/roctan.toml rotate --corner tt --at fast=1 --at rotation_hz=100000 --at bridge_mv=20
-	$(PYTHON) -m roctan_meas.turn_report build/signoff/roctan.sim.rotate/spec/rotate/tt_*fast_1.0* build/rotate.png
+	$(PYTHON) -m roctan_meas.turn_report build/signoff/roctan.sim.rotate/spec/rotate/tt_*fast_1* build/rotate.png
 
 # LINEARITY AT TYPICAL
 # Four mismatch samples of the 1 kHz turn in each mode, the typical corner of the linearity rows.

@@ -58,7 +58,7 @@ Every figure below is from the schematic (no block is drawn yet). Each comes fro
 | worst tap error seen from the amplifier outputs (our own row) | ladder, all corners | 0.0093 LSB (ss_cold) | 0.03 LSB |
 | noise at a comparator input, fast mode, estimate from .noise (our own row) | noise, ff_hot | 559 uV rms (pending) | 500 uV rms |
 | encoder bench failures, unknown outputs after reset | encoder (Icarus, RTL) | 0, 0 | 0, 0 |
-| encoder route violations, setup and hold slack at 100 MHz | flow (stock OpenROAD flow), CI run of the first cut | 0, 4.71 ns, 0.106 ns | 0, 0 ns, 0 ns |
+| encoder route violations, setup and hold slack at 100 MHz | flow (stock OpenROAD flow), clean-clone CI run of 8a5e453 | 0, 4.71 ns, 0.106 ns | 0, 0 ns, 0 ns |
 
 The loop bench breaks each amplifier at its output pins, outside the gain network and the CMFB sense, with the bridge and a lumped load of the strings (67 kOhm and 1 pF a side). The common-mode margin is the loop gain of that break driven in phase.
 
@@ -86,7 +86,7 @@ Every whole-converter deck starts with `uic` and no operating point after a 1 us
 | linearity, tt, fast mode, 1 kHz | about 18 CPU min, clocked at 10 MHz | 6.3 to 6.6 CPU min, about 93,000 iterations, 19,000 accepted and 8,800 rejected time points |
 | linearity, tt, low-power mode, 1 kHz | not run | 8.7 to 10 CPU min, about 125,000 iterations, 25,000 to 27,000 accepted and 12,000 rejected time points |
 
-The rotate figures after the change were taken with `reltol=3e-4`, before the turns went back to the sign-off `reltol` of 1e-4 and `vntol` was raised (see the failure notes), and the linearity fast-mode figures with `reltol=3e-4` as well. A turn is still over the plan's 5 CPU minutes in low-power mode. Each comparator edge costs about 300 time points, because XSPICE devices, or in their absence our own `trtol=1`, hold the truncation tolerance at 1. The 24 linearity runs of `signoff run` come to about 200 CPU minutes. A whole CI run (`.ci/run` on a clean clone of commit b81fb2b with an empty HOME, 8 cores) took 36.6 minutes of wall time and 262 CPU minutes. The two standstill runs at ss_cold spend their whole time-out there (8 minutes, which sign-off's patience triples).
+The rotate figures after the change were taken with `reltol=3e-4`, before the turns went back to the sign-off `reltol` of 1e-4 and `vntol` was raised (see the failure notes), and the linearity fast-mode figures with `reltol=3e-4` as well. A turn is still over the plan's 5 CPU minutes in low-power mode. Each comparator edge costs about 300 time points, because XSPICE devices, or in their absence our own `trtol=1`, hold the truncation tolerance at 1. The 24 linearity runs of `signoff run` come to about 200 CPU minutes. Two whole CI runs (`.ci/run` on clean clones of commits b81fb2b and 8a5e453 with an empty HOME, 8 cores) took 36.6 and 44.6 minutes of wall time and 262 and 322 CPU minutes. The second ended SIGNOFF OPEN, with every failure on the pending list. The two standstill runs at ss_cold spend their whole time-out (8 minutes, which sign-off's patience triples), and the linearity rows are about two thirds of the CPU time.
 
 ## Documents
 

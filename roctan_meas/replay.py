@@ -53,12 +53,12 @@ def events_from_record(time, supply, outputs):
             fraction = before / (before - after)
             crossings.append((time[index] + fraction * (time[index + 1] - time[index]), row, bool(above[row, index + 1])))
     crossings.sort()
-    state = list(above[:, 0])
-    times, states = [time[0]], ["".join("1" if bit else "0" for bit in state)]
+    state = ["1" if bit else "0" for bit in above[:, 0]]
+    times, states = [time[0]], ["".join(state)]
     for stamp, row, level in crossings:
-        state[row] = level
+        state[row] = "1" if level else "0"
         times.append(stamp)
-        states.append("".join("1" if bit else "0" for bit in state))
+        states.append("".join(state))
     return np.array(times), states
 
 

@@ -1,47 +1,47 @@
 .subckt comparator vdd vss inp inn hys out ibias ihys
 
 * BIAS INPUTS
-xm_bias        ibias       ibias    vss         vss sg13_lv_nmos w=4u l=8u ng=2 ad=1.2p as=1.2p pd=8.6u ps=8.6u    ; two units of Iu, 8 um long against DIBL in the copies
-xm_tail        tail        ibias    vss         vss sg13_lv_nmos w=12u l=8u ng=6 ad=3.6p as=3.6p pd=24.6u ps=24.6u ; 3 Iu, wide to keep Vdsat near 0.1 V at ss_cold
-xm_second_tail second_tail ibias    vss         vss sg13_lv_nmos w=4u l=8u ng=2 ad=1.2p as=1.2p pd=8.6u ps=8.6u    ; Iu for the output stage
-xm_hys_bias    ihys        ihys     vss         vss sg13_lv_nmos w=17u l=8u ng=17 ad=5.1p as=5.1p pd=34.6u ps=34.6u ; seventeen units against two in the sink
-xm_hys_sink    hys_tail    ihys     vss         vss sg13_lv_nmos w=2u l=8u ng=2 ad=0.6p as=0.6p pd=4.6u ps=4.6u    ; 2 Iu/17 puts h near 2.9 mV at tt and 2.3 mV at ss_cold
+xm_bias        ibias       ibias    vss         vss sg13_lv_nmos w=4u l=8u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u    ; two units of Iu, 8 um long against DIBL in the copies
+xm_tail        tail        ibias    vss         vss sg13_lv_nmos w=12u l=8u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u ; 3 Iu, wide to keep Vdsat near 0.1 V at ss_cold
+xm_second_tail second_tail ibias    vss         vss sg13_lv_nmos w=4u l=8u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u    ; Iu for the output stage
+xm_hys_bias    ihys        ihys     vss         vss sg13_lv_nmos w=17u l=8u ng=17 ad=3.38p as=3.38p pd=24.76u ps=24.76u ; seventeen units against two in the sink
+xm_hys_sink    hys_tail    ihys     vss         vss sg13_lv_nmos w=2u l=8u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u    ; 2 Iu/17 puts h near 2.9 mV at tt and 2.3 mV at ss_cold
 
 * PREAMPLIFIER
-xm_in_p        load_p      inp      tail        vss sg13_lv_nmos w=80u l=2u ng=8 ad=24p as=24p pd=160.6u ps=160.6u ; 160 um2 for 0.3 mV sigma, weak inversion in both modes
-xm_in_n        load_n      inn      tail        vss sg13_lv_nmos w=80u l=2u ng=8 ad=24p as=24p pd=160.6u ps=160.6u
-xm_load_p      load_p      common   vdd         vdd sg13_lv_pmos w=12u l=6u ng=1 ad=3.6p as=3.6p pd=24.6u ps=24.6u  ; 72 um2, Vsg under 0.7 V at ss_cold in fast mode
-xm_load_n      load_n      common   vdd         vdd sg13_lv_pmos w=12u l=6u ng=1 ad=3.6p as=3.6p pd=24.6u ps=24.6u
+xm_in_p        load_p      inp      tail        vss sg13_lv_nmos w=80u l=2u ng=8 ad=15.2p as=27.2p pd=83.04u ps=165.4u ; 160 um2 for 0.3 mV sigma, weak inversion in both modes
+xm_in_n        load_n      inn      tail        vss sg13_lv_nmos w=80u l=2u ng=8 ad=15.2p as=27.2p pd=83.04u ps=165.4u
+xm_load_p      load_p      common   vdd         vdd sg13_lv_pmos w=12u l=6u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u  ; 72 um2, Vsg under 0.7 V at ss_cold in fast mode
+xm_load_n      load_n      common   vdd         vdd sg13_lv_pmos w=12u l=6u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
 
 * COMMON-MODE SENSE
 * The loads take their gate from the midpoint of two long NMOS in triode, about 430 kOhm each at tt.
 * Do not use rppd here. Its model stalls gear wherever its current crosses zero in a fast edge.
-xm_sense_p     load_p      vdd      common      vss sg13_lv_nmos w=0.15u l=8u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u ; narrow, so little channel charge on the load nodes
-xm_sense_n     load_n      vdd      common      vss sg13_lv_nmos w=0.15u l=8u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+xm_sense_p     load_p      vdd      common      vss sg13_lv_nmos w=0.15u l=8u ng=1 ad=0.1005p as=0.1005p pd=1.34u ps=1.34u ; narrow, so little channel charge on the load nodes
+xm_sense_n     load_n      vdd      common      vss sg13_lv_nmos w=0.15u l=8u ng=1 ad=0.1005p as=0.1005p pd=1.34u ps=1.34u
 
 * HYSTERESIS STEERING
 * The sink is switched onto the load of the side that must win, so a high hys lowers the threshold to -h.
 * Both switch gates come through slow inverters of equal delay. A direct drive from hys made the Schmitt
 * edge so fast that gear stalled in it.
-xm_steer_p     load_p      hys_true hys_tail    vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u ; small, it carries 0.24 uA at most
-xm_steer_n     load_n      hys_bar  hys_tail    vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
-xm_invert_n    hys_bar     hys      vss         vss sg13_lv_nmos w=0.5u l=2u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u ; long, for an edge of a few ns
-xm_invert_p    hys_bar     hys      vdd         vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xm_restore_n   hys_true    hys_bar  vss         vss sg13_lv_nmos w=0.5u l=2u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
-xm_restore_p   hys_true    hys_bar  vdd         vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xm_steer_p     load_p      hys_true hys_tail    vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; small, it carries 0.24 uA at most
+xm_steer_n     load_n      hys_bar  hys_tail    vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xm_invert_n    hys_bar     hys      vss         vss sg13_lv_nmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; long, for an edge of a few ns
+xm_invert_p    hys_bar     hys      vdd         vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xm_restore_n   hys_true    hys_bar  vss         vss sg13_lv_nmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xm_restore_p   hys_true    hys_bar  vdd         vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * OUTPUT STAGE
-xm_second_n    drain_down  load_n   second_tail vss sg13_lv_nmos w=16u l=1u ng=2 ad=4.8p as=4.8p pd=32.6u ps=32.6u ; 16 um2, its offset is divided by the preamplifier gain
-xm_second_p    drain_up    load_p   second_tail vss sg13_lv_nmos w=16u l=1u ng=2 ad=4.8p as=4.8p pd=32.6u ps=32.6u
-xm_diode_down  drain_down  drain_down vdd       vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u    ; small, behind the preamplifier gain
-xm_diode_up    drain_up    drain_up vdd         vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-xm_copy_down   mirror      drain_down vdd       vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-xm_copy_up     stage       drain_up vdd         vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-xm_mirror      mirror      mirror   vss         vss sg13_lv_nmos w=0.5u l=4u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u ; narrow, so its Vgs comes near the inverter threshold
-xm_pull        stage       mirror   vss         vss sg13_lv_nmos w=0.5u l=4u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+xm_second_n    drain_down  load_n   second_tail vss sg13_lv_nmos w=16u l=1u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u ; 16 um2, its offset is divided by the preamplifier gain
+xm_second_p    drain_up    load_p   second_tail vss sg13_lv_nmos w=16u l=1u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
+xm_diode_down  drain_down  drain_down vdd       vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u    ; small, behind the preamplifier gain
+xm_diode_up    drain_up    drain_up vdd         vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xm_copy_down   mirror      drain_down vdd       vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xm_copy_up     stage       drain_up vdd         vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xm_mirror      mirror      mirror   vss         vss sg13_lv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; narrow, so its Vgs comes near the inverter threshold
+xm_pull        stage       mirror   vss         vss sg13_lv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * OUTPUT INVERTER
-xm_out_n       out         stage    vss         vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u ; drives one standard-cell input
-xm_out_p       out         stage    vdd         vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u ; equal widths put the threshold near the mirror voltage
+xm_out_n       out         stage    vss         vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; drives one standard-cell input
+xm_out_p       out         stage    vdd         vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; equal widths put the threshold near the mirror voltage
 
 .ends comparator

@@ -5,7 +5,7 @@ import gdstk
 
 from pcells import SPLIT, cell_name, devices, microns, piece
 
-M1, V1, M2, V2, M3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
+M1, V1, M2, V2, M3, V3, M4 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0)
 CONT, POLY, NWELL = (6, 0), (5, 0), (31, 0)
 LABEL = (8, 25)
 
@@ -25,21 +25,22 @@ class Drawing:
     def place(self, name, x, y, mirror=False):
         self.cell.add(gdstk.Reference(self.pcells[name], (x, y), x_reflection=mirror))
 
-    def via1(self, x, y):
-        self.box(M1, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-        self.box(V1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        self.box(M2, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    def via(self, x, y, lower, cut, upper):
+        self.box(lower, x - 0.13, y - 0.3, x + 0.13, y + 0.3)
+        self.box(cut, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        self.box(upper, x - 0.13, y - 0.3, x + 0.13, y + 0.3)
 
-    def via2(self, x, y):
-        self.box(M2, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-        self.box(V2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        self.box(M3, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-
-    def stub(self, x, y_from, y_to):
-        """Metal2 from a Metal1 pad at y_from down or up to a Metal3 track at y_to."""
-        self.via1(x, y_from)
-        self.box(M2, x - 0.15, y_from, x + 0.15, y_to)
-        self.via2(x, y_to)
+    def stub(self, x, y_from, y_to, upper=False):
+        """From a Metal1 pad at y_from to a Metal3 track at y_to, on Metal2 or over it on Metal4."""
+        self.via(x, y_from, M1, V1, M2)
+        if upper:
+            self.via(x, y_from, M2, V2, M3)
+            self.via(x, y_from, M3, V3, M4)
+            self.box(M4, x - 0.13, y_from, x + 0.13, y_to)
+            self.via(x, y_to, M3, V3, M4)
+        else:
+            self.box(M2, x - 0.13, y_from, x + 0.13, y_to)
+            self.via(x, y_to, M2, V2, M3)
 
     def track(self, y, x0, x1):
         self.box(M3, x0 - 0.2, y - 0.2, x1 + 0.2, y + 0.2)
@@ -117,12 +118,147 @@ def ladder_alone(pcells):
     return drawing.cell
 
 
+
+# COMPARATOR
+# The preamplifier, tails and output stage sit in a row below the channel, the PMOS (in one
+# NWell) and the hysteresis bias above it. Every finger's source or drain and every gate
+# reaches the Metal3 track of its net on its own stub: Metal2 from the row below, Metal4
+# from the row above, so that stubs of the two rows never meet in the channel.
+BELOW = ["xm_bias", "xm_tail", "xm_in", "xm_second_tail", "xm_hys_sink", "xm_steer_p",
+         "xm_steer_n", "xm_sense_p", "xm_sense_n", "xm_second_n", "xm_second_p"]
+ABOVE = ["xm_load_p", "xm_load_n", "xm_invert_p", "xm_restore_p", "xm_diode_down", "xm_diode_up",
+         "xm_copy_down", "xm_copy_up", "xm_out_p", "xm_hys_bias", "xm_invert_n", "xm_restore_n",
+         "xm_mirror", "xm_pull", "xm_out_n"]
+PAIR = "pnnppnnp"  # ABBA twice, a dummy finger at each end
+GAP = 1.0
+TIE = 15.0       # tap spacing along a row, inside the 20 um latch-up reach
+
+
+def boxes(cell, layer):
+    return [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == layer]
+
+
+def reach(cell):
+    """Far edge of the gate contact bar above the channel's far side of a MOS PCell."""
+    return max(b[1] for a, b in boxes(cell, POLY)) + 0.5
+
+
+def draw_device(drawing, stubs, name, nets, x, y, flip):
+    """One MOS PCell with its gate contact beyond its right edge; returns the next free x."""
+    cell = drawing.pcells[name]
+    (left, bottom), (right, top) = boxes(cell, (1, 0))[-1]
+    strips = sorted({round((a[0] + b[0]) / 2, 3) for a, b in boxes(cell, M1)})
+    gates = boxes(cell, POLY)
+    poly_top = reach(cell) - 0.5
+    sign = -1 if flip else 1
+    drawing.place(name, x, y, mirror=flip)
+
+    def box(layer, x0, y0, x1, y1):
+        drawing.box(layer, x + x0, y + sign * y0, x + x1, y + sign * y1)
+
+    for number, strip in enumerate(strips):
+        stubs.setdefault(nets["d" if number % 2 else "s"], []).append((x + strip, y + sign * 0.2, not flip))
+    contact = right + 0.45
+    box(POLY, min(a[0] for a, b in gates), poly_top, right + 0.7, poly_top + 0.5)
+    box(CONT, contact - 0.08, poly_top + 0.17, contact + 0.08, poly_top + 0.33)
+    stubs.setdefault(nets["g"], []).append((x + contact, y + sign * (poly_top + 0.25), not flip))
+    return x + right + 0.7 + GAP
+
+
+def draw_ties(drawing, kind, x0, x1, y, flip):
+    """Taps every TIE um along a row's far edge, joined by a Metal1 strap."""
+    length = 1.0 if kind == "ntap1" else 0.5
+    name = cell_name(kind, {"l": f"{length:g}u", "w": "2u"})
+    sign = -1 if flip else 1
+    x = x0
+    while x + 2.0 <= x1:
+        drawing.place(name, x, y, mirror=flip)
+        x += TIE
+    drawing.box(M1, x0 + 0.07, y + sign * 0.12, x - TIE + 1.93, y + sign * (length - 0.12))
+    return y + sign * length / 2
+
+
+def draw_comparator(drawing, x0, y0):
+    """Returns the channel tracks, net -> [y, x_min, x_max], and the width."""
+    parts = {}
+    for name, kind, nodes, params in devices(os.path.join(ROOT, "ip/comparator.sp")):
+        count = SPLIT.get(name, 1)
+        parts[name] = (cell_name(kind, piece(kind, params, count)), dict(zip("dgsb", nodes)), kind)
+    dummy = cell_name("nmos", {"w": "10u", "l": "2u", "ng": "1"})
+    tied = {"d": "vss", "g": "vss", "s": "vss"}
+    channel = 1.0 + 24 * TRACK
+    stubs = {}
+
+    # Row below, mirrored; the left column carries the tap strap's stub
+    x = x0 + 2.0 + GAP
+    for name in BELOW:
+        if name != "xm_in":
+            x = draw_device(drawing, stubs, parts[name][0], parts[name][1], x, y0, True)
+            continue
+        x = draw_device(drawing, stubs, dummy, tied, x, y0, True)
+        for side in PAIR:
+            x = draw_device(drawing, stubs, parts["xm_in_" + side][0], parts["xm_in_" + side][1], x, y0, True)
+        x = draw_device(drawing, stubs, dummy, tied, x, y0, True)
+    edge = max(reach(drawing.pcells[parts[n][0]]) for n in parts if n in BELOW or n.startswith("xm_in"))
+    strap = draw_ties(drawing, "ptap1", x0, x, y0 - edge - 0.4, True)
+    stubs["vss"].append((x0 + 1.0, strap, False))
+    width = x
+
+    # Row above: the PMOS in one NWell with ntaps, then the rest of the NMOS with ptaps
+    x, y = x0 + 2.0 + GAP, y0 + channel
+    for name in ABOVE:
+        cell, nets, kind = parts[name]
+        if kind == "nmos" and parts[ABOVE[ABOVE.index(name) - 1]][2] == "pmos":
+            pmos = [parts[n][0] for n in ABOVE if parts[n][2] == "pmos"]
+            edge = max(reach(drawing.pcells[n]) for n in pmos) + 0.4
+            strap = draw_ties(drawing, "ntap1", x0, x - GAP, y + edge, False)
+            stubs["vdd"].append((x0 + 1.0, strap, True))
+            drawing.box(NWELL, x0 - 0.5, y - 0.5, x - GAP + 0.5, y + edge + 1.5)
+            x += 2.0
+            nmos_start = x
+        x = draw_device(drawing, stubs, cell, nets, x, y, False)
+    edge = max(reach(drawing.pcells[parts[n][0]]) for n in ABOVE[ABOVE.index("xm_hys_bias"):]) + 0.4
+    strap = draw_ties(drawing, "ptap1", nmos_start - 1.4, x, y + edge, False)
+    stubs["vss"].append((nmos_start - 0.9, strap, True))
+    width = max(width, x) - x0
+
+    # Channel
+    tracks = {}
+    order = ["vss"] + sorted(set(stubs) - {"vss", "vdd"}) + ["vdd"]
+    for number, net in enumerate(order):
+        y = y0 + 1.0 + number * TRACK
+        xs = [x for x, _, _ in stubs[net]]
+        for x, pad, upper in stubs[net]:
+            drawing.stub(x, pad, y, upper)
+        tracks[net] = [y, min(xs), max(xs)]
+    return tracks, width
+
+
+def port(drawing, net, x, y):
+    """Metal3 down to a labelled Metal1 pad."""
+    drawing.via(x, y, M2, V2, M3)
+    drawing.via(x, y, M1, V1, M2)
+    drawing.label(net, x, y)
+
+
+def comparator_alone(pcells):
+    drawing = Drawing("comparator", pcells)
+    tracks, width = draw_comparator(drawing, 0, 0)
+    for net, (y, x_min, x_max) in tracks.items():
+        left = net in ("inp", "inn", "vss", "vdd")
+        edge = -2.0 if left else width + 1.0
+        drawing.track(y, min(x_min, edge), max(x_max, edge))
+        if net in ("vdd", "vss", "inp", "inn", "hys", "out", "ibias", "ihys"):
+            port(drawing, net, edge, y)
+    return drawing.cell
+
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 if __name__ == "__main__":
     folder = sys.argv[1]
     pcells = {cell.name: cell for cell in gdstk.read_gds(os.path.join(folder, "pcells.gds")).cells}
-    for make in (ladder_alone,):
+    for make in (ladder_alone, comparator_alone):
         top = make(pcells)
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(top, *top.dependencies(True))

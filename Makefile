@@ -1,12 +1,13 @@
 PYTHON   ?= python3
 IVERILOG ?= iverilog
 SIGNOFF  ?= signoff
+PYTHON_EXE ?= python3
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all test pytest signoff rotate linearity clean
 
-all: build/encoder.vvp build/replay.vvp
+all: build/encoder.vvp build/replay.vvp build/layout/core.gds
 
 # ENCODER
 build/encoder.vvp: rtl/encoder.sv
@@ -17,6 +18,15 @@ build/encoder.vvp: rtl/encoder.sv
 build/replay.vvp: rtl/encoder.sv benches/replay.sv
 	mkdir -p build
 	$(IVERILOG) -g2012 -o $@ $^
+
+# LAYOUT
+# The kit's PCells run only in KLayout's Python, so they are made apart and read back by gdstk.
+build/layout/pcells.gds: layout/pcells.py ip/ladder.sp ip/comparator.sp
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/pcells.py . $@
+
+build/layout/core.gds: layout/core.py build/layout/pcells.gds
+	$(PYTHON) layout/core.py build/layout
 
 # TESTS
 test: all pytest signoff

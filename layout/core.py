@@ -5,6 +5,8 @@ import gdstk
 
 from pcells import SPLIT, cell_name, devices, microns, piece
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
 M1, V1, M2, V2, M3, V3, M4 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0)
 CONT, POLY, NWELL = (6, 0), (5, 0), (31, 0)
 LABEL = (8, 25)
@@ -51,8 +53,8 @@ class Drawing:
 
 # LADDER
 def draw_ladder(drawing, x0, y0):
-    """Both strings, interleaved segment by segment between two dummies, with a channel of
-    Metal3 tracks below. Returns each tap's track: net -> (y, x_min, x_max)."""
+    """Both strings between two dummies, with a channel of Metal3 tracks below.
+    Returns net -> (track y, track x_min, track x_max, one Metal1 pad of the net)."""
     strings = {"a": [], "b": []}
     for name, kind, nodes, params in devices(os.path.join(ROOT, "ip/ladder.sp")):
         segment = int(name[3:].split("_")[0])
@@ -118,7 +120,6 @@ def ladder_alone(pcells):
     return drawing.cell
 
 
-
 # COMPARATOR
 # The preamplifier, tails and output stage sit in a row below the channel, the PMOS (in one
 # NWell) and the hysteresis bias above it. Every finger's source or drain and every gate
@@ -139,7 +140,7 @@ def boxes(cell, layer):
 
 
 def reach(cell):
-    """Far edge of the gate contact bar above the channel's far side of a MOS PCell."""
+    """Top of the gate contact bar drawn above a MOS PCell."""
     return max(b[1] for a, b in boxes(cell, POLY)) + 0.5
 
 
@@ -186,7 +187,8 @@ def draw_comparator(drawing, x0, y0):
         parts[name] = (cell_name(kind, piece(kind, params, count)), dict(zip("dgsb", nodes)), kind)
     dummy = cell_name("nmos", {"w": "10u", "l": "2u", "ng": "1"})
     tied = {"d": "vss", "g": "vss", "s": "vss"}
-    channel = 1.0 + 24 * TRACK
+    nets = {node for _, nodes, _ in parts.values() for pin, node in nodes.items() if pin != "b"}
+    channel = 1.5 + len(nets) * TRACK
     stubs = {}
 
     # Row below, mirrored; the left column carries the tap strap's stub
@@ -253,12 +255,64 @@ def comparator_alone(pcells):
     return drawing.cell
 
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+# CORE
+# The ladder sits above the seven comparators, comparator 1 nearest to it. Each tap runs
+# from the ladder's channel to its comparator's input track on a Metal2 spine at the left.
+# Bias, hysteresis and trip ports leave on the right, where vdd has its spine too.
+SPINE = 0.8
+ROW = 48.0
+
+
+def core_cell(pcells):
+    drawing = Drawing("core", pcells)
+    left = 20.0
+    spines = {net: left - 5.0 - number * SPINE
+              for number, net in enumerate(["vss"] + [s + str(k) for k in range(1, 8) for s in "ab"])}
+    reached = {net: [] for net in list(spines) + ["vdd"]}
+
+    for net, (y, x_min, x_max, (x, pad)) in draw_ladder(drawing, left, ROW + 6.0).items():
+        if net in spines:
+            drawing.track(y, spines[net], x_min)
+            reached[net].append(y)
+        if net in ("f1p", "f1n", "f2p", "f2n", "vss"):
+            drawing.label(net, x, pad)
+
+    for k in range(1, 8):
+        tracks, width = draw_comparator(drawing, left, -(k - 1) * ROW)
+        trip, power, pads = left + width + 1.0, left + width + 2.0, left + width + 3.5
+        inputs = {"inp": "a" + str(k), "inn": "b" + str(k), "vss": "vss"}
+        for net, (y, x_min, x_max) in tracks.items():
+            if net in inputs:
+                drawing.track(y, spines[inputs[net]], x_max)
+                reached[inputs[net]].append(y)
+            elif net == "vdd":
+                drawing.track(y, x_min, power)
+                reached["vdd"].append(y)
+            elif net == "hys":
+                drawing.track(y, x_min, trip)
+                drawing.via(trip, y, M2, V2, M3)
+                drawing.box(M2, trip - 0.13, y, trip + 0.13, tracks["out"][0])
+            elif net in ("out", "ibias", "ihys"):
+                drawing.track(y, x_min, pads)
+                port(drawing, {"out": "t"}.get(net, net) + str(k), pads, y)
+                if net == "out":
+                    drawing.via(trip, y, M2, V2, M3)
+            else:
+                drawing.track(y, x_min, x_max)
+    spines["vdd"] = power
+    port(drawing, "vdd", power, reached["vdd"][0])
+
+    for net, ys in reached.items():
+        for y in ys:
+            drawing.via(spines[net], y, M2, V2, M3)
+        drawing.box(M2, spines[net] - 0.13, min(ys), spines[net] + 0.13, max(ys))
+    return drawing.cell
+
 
 if __name__ == "__main__":
     folder = sys.argv[1]
     pcells = {cell.name: cell for cell in gdstk.read_gds(os.path.join(folder, "pcells.gds")).cells}
-    for make in (ladder_alone, comparator_alone):
+    for make in (ladder_alone, comparator_alone, core_cell):
         top = make(pcells)
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(top, *top.dependencies(True))

@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test pytest signoff rotate linearity clean
+.PHONY: all test pytest signoff rotate linearity plot clean
 
 all: build/encoder.vvp build/replay.vvp build/layout/core.gds
 
@@ -27,6 +27,9 @@ build/layout/pcells.gds: layout/pcells.py ip/ladder.sp ip/comparator.sp
 
 build/layout/core.gds: layout/core.py build/layout/pcells.gds
 	$(PYTHON) layout/core.py build/layout
+
+plot: build/layout/core.gds
+	$(PYTHON) layout/plot.py build/layout/core.gds doc/core_layout.png
 
 # TESTS
 test: all pytest signoff

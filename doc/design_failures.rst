@@ -146,3 +146,18 @@ Encoder testbench
 
 Bubbles that cannot be corrected
    A bit flipped one or two places from the thermometer edge gives the pattern of another valid input, so no three-input majority can remove it. The bench flips only bits whose neighbours agree on both sides. A comparator error next to a transition therefore moves the code by one.
+
+Layout
+------
+
+Stubs of the two comparator rows shorted in the channel
+   Both device rows of a comparator reached the channel tracks on Metal2, so stubs from above and below met wherever their x positions came within 0.47 um (M2.b), and the shorted nets made Magic's extraction run for more than ten minutes. The row above the channel now reaches the tracks on Metal4, so the two rows never share a layer there.
+
+Latch-up reach of single taps
+   One ptap and one ntap at a row's end left most of the NMOS and PMOS more than 20 um from a tie (LU.a, LU.b). Taps now sit every 15 um along the far edge of each row, joined by a Metal1 strap.
+
+Sense gates left unconnected
+   The ntap strap's stub replaced the vdd stubs already collected from the sense transistor gates, which left their contacts without Metal1 (Cnt.h, M1.c). The strap's stub is now added to the list.
+
+Via pads under the minimum area
+   A via pad of 0.26 x 0.4 um left alone at a port is 0.104 um2, under the 0.144 um2 Metal2 minimum (M2.d). Every via pad is now 0.26 x 0.6 um.

@@ -161,3 +161,9 @@ Sense gates left unconnected
 
 Via pads under the minimum area
    A via pad of 0.26 x 0.4 um left alone at a port is 0.104 um2, under the 0.144 um2 Metal2 minimum (M2.d). Every via pad is now 0.26 x 0.6 um.
+
+Comparator slower once drawn (open)
+   With the drawn comparator extracted (C only) in place of its schematic, ``comparator_delay_fast`` reads 171 ns at tt against 120 ns (``signoff sim comparator``, 102 ns on the schematic). The wiring adds 25 to 45 fF on the load, common-mode and output-stage nodes, most of it between neighbouring stubs and tracks. Narrow tracks at a wider pitch, with the inputs kept apart from the loads and vdd between the loads and the switching nets, gave 155 ns. Placing the output stage's PMOS right above its NMOS gave 156 ns. A 0.9 um pitch gave 163 ns. With the wiring on the load and common-mode nodes removed from the netlist the delay is 139 ns, and with that on the output-stage nodes removed it is 122 ns, so the layout alone will not recover it. The comparator itself needs more margin (a faster output stage) before the core is simulated extracted.
+
+Tied hysteresis lost in low-power mode
+   Two of the drawn variants above read a hysteresis of -0.0001 mV with hys tied to out at tt in low-power mode, where the output fell back at once after its first edge. The variant now drawn reads 2.93 mV, so this depends on small couplings into the load nodes and is a margin concern for the comparator.

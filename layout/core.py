@@ -45,7 +45,7 @@ class Drawing:
             self.via(x, y_to, M2, V2, M3)
 
     def track(self, y, x0, x1):
-        self.box(M3, x0 - 0.2, y - 0.2, x1 + 0.2, y + 0.2)
+        self.box(M3, x0 - 0.13, y - 0.1, x1 + 0.13, y + 0.1)
 
     def label(self, text, x, y):
         self.cell.add(gdstk.Label(text, (x, y), layer=LABEL[0], texttype=LABEL[1]))
@@ -125,11 +125,21 @@ def ladder_alone(pcells):
 # NWell) and the hysteresis bias above it. Every finger's source or drain and every gate
 # reaches the Metal3 track of its net on its own stub: Metal2 from the row below, Metal4
 # from the row above, so that stubs of the two rows never meet in the channel.
-BELOW = ["xm_bias", "xm_tail", "xm_in", "xm_second_tail", "xm_hys_sink", "xm_steer_p",
-         "xm_steer_n", "xm_sense_p", "xm_sense_n", "xm_second_n", "xm_second_p"]
+# The loads sit above the input pair, and the output stage's PMOS right above its NMOS, to
+# keep the high-impedance tracks short. The long bias devices go to the right.
+BELOW = ["xm_in", "xm_second_n", "xm_second_p", "xm_mirror", "xm_pull", "xm_out_n", "xm_steer_p",
+         "xm_steer_n", "xm_sense_p", "xm_sense_n", "xm_hys_sink", "xm_tail", "xm_bias",
+         "xm_second_tail"]
 ABOVE = ["xm_load_p", "xm_load_n", "xm_invert_p", "xm_restore_p", "xm_diode_down", "xm_diode_up",
-         "xm_copy_down", "xm_copy_up", "xm_out_p", "xm_hys_bias", "xm_invert_n", "xm_restore_n",
-         "xm_mirror", "xm_pull", "xm_out_n"]
+         "xm_copy_down", "xm_copy_up", "xm_out_p", "xm_invert_n", "xm_restore_n", "xm_hys_bias"]
+OVER = {"xm_diode_down": "xm_second_n"}  # starts no further left than the device below
+
+# Channel tracks from the row below upwards. The inputs sit apart from the loads against
+# kickback, and vdd shields the loads and the common-mode node from the switching nets.
+CHANNEL = ["vss", "inp", "tail", "inn", "ibias", "second_tail", "ihys", "hys_tail", "load_p",
+           "common", "load_n", "vdd", "drain_down", "mirror", "stage", "drain_up", "hys_bar",
+           "hys_true", "hys", "out"]
+WIRE = 1.2       # comparator track pitch, wide against coupling
 PAIR = "pnnppnnp"  # ABBA twice, a dummy finger at each end
 GAP = 1.0
 TIE = 15.0       # tap spacing along a row, inside the 20 um latch-up reach
@@ -187,13 +197,14 @@ def draw_comparator(drawing, x0, y0):
         parts[name] = (cell_name(kind, piece(kind, params, count)), dict(zip("dgsb", nodes)), kind)
     dummy = cell_name("nmos", {"w": "10u", "l": "2u", "ng": "1"})
     tied = {"d": "vss", "g": "vss", "s": "vss"}
-    nets = {node for _, nodes, _ in parts.values() for pin, node in nodes.items() if pin != "b"}
-    channel = 1.5 + len(nets) * TRACK
+    channel = 1.5 + len(CHANNEL) * WIRE
     stubs = {}
 
     # Row below, mirrored; the left column carries the tap strap's stub
     x = x0 + 2.0 + GAP
+    placed = {}
     for name in BELOW:
+        placed[name] = x
         if name != "xm_in":
             x = draw_device(drawing, stubs, parts[name][0], parts[name][1], x, y0, True)
             continue
@@ -210,6 +221,7 @@ def draw_comparator(drawing, x0, y0):
     x, y = x0 + 2.0 + GAP, y0 + channel
     for name in ABOVE:
         cell, nets, kind = parts[name]
+        x = max(x, placed.get(OVER.get(name), x))
         if kind == "nmos" and parts[ABOVE[ABOVE.index(name) - 1]][2] == "pmos":
             pmos = [parts[n][0] for n in ABOVE if parts[n][2] == "pmos"]
             edge = max(reach(drawing.pcells[n]) for n in pmos) + 0.4
@@ -226,12 +238,15 @@ def draw_comparator(drawing, x0, y0):
 
     # Channel
     tracks = {}
-    order = ["vss"] + sorted(set(stubs) - {"vss", "vdd"}) + ["vdd"]
-    for number, net in enumerate(order):
-        y = y0 + 1.0 + number * TRACK
+    assert set(stubs) == set(CHANNEL)
+    for number, net in enumerate(CHANNEL):
+        y = y0 + 1.0 + number * WIRE
         xs = [x for x, _, _ in stubs[net]]
         for x, pad, upper in stubs[net]:
             drawing.stub(x, pad, y, upper)
+        for left, right in zip(sorted(xs), sorted(xs)[1:]):
+            if right - left < 0.5:  # close pads would leave a notch under the Metal3 spacing
+                drawing.box(M3, left, y - 0.3, right, y + 0.3)
         tracks[net] = [y, min(xs), max(xs)]
     return tracks, width
 
@@ -260,7 +275,7 @@ def comparator_alone(pcells):
 # from the ladder's channel to its comparator's input track on a Metal2 spine at the left.
 # Bias, hysteresis and trip ports leave on the right, where vdd has its spine too.
 SPINE = 0.8
-ROW = 48.0
+ROW = 54.0
 
 
 def core_cell(pcells):

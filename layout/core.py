@@ -121,12 +121,12 @@ def ladder_alone(pcells):
 
 
 # COMPARATOR
-# The preamplifier, tails and output stage sit in a row below the channel, the PMOS (in one
-# NWell) and the hysteresis bias above it. Every finger's source or drain and every gate
-# reaches the Metal3 track of its net on its own stub: Metal2 from the row below, Metal4
-# from the row above, so that stubs of the two rows never meet in the channel.
-# The loads sit above the input pair, and the output stage's PMOS right above its NMOS, to
-# keep the high-impedance tracks short. The long bias devices go to the right.
+# The NMOS of the preamplifier and output stage sit in a row below the channel, the PMOS (in
+# one NWell) and the hysteresis inverters above it. The loads sit above the input pair and
+# the output stage's PMOS above its NMOS, to keep the high-impedance tracks short, and the
+# long bias devices go to the right. Every finger's source or drain and every gate reaches
+# the Metal3 track of its net on its own stub: Metal2 from the row below, Metal4 from the
+# row above, so that stubs of the two rows never meet in the channel.
 BELOW = ["xm_in", "xm_second_n", "xm_second_p", "xm_mirror", "xm_pull", "xm_out_n", "xm_steer_p",
          "xm_steer_n", "xm_sense_p", "xm_sense_n", "xm_hys_sink", "xm_tail", "xm_bias",
          "xm_second_tail"]

@@ -146,3 +146,24 @@ Encoder testbench
 
 Bubbles that cannot be corrected
    A bit flipped one or two places from the thermometer edge gives the pattern of another valid input, so no three-input majority can remove it. The bench flips only bits whose neighbours agree on both sides. A comparator error next to a transition therefore moves the code by one.
+
+Layout
+------
+
+Stubs of the two comparator rows shorted in the channel
+   Both device rows of a comparator reached the channel tracks on Metal2, so stubs from above and below met wherever their x positions came within 0.47 um (M2.b), and the shorted nets made Magic's extraction run for more than ten minutes. The row above the channel now reaches the tracks on Metal4, so the two rows never share a layer there.
+
+Latch-up reach of single taps
+   One ptap and one ntap at a row's end left most of the NMOS and PMOS more than 20 um from a tie (LU.a, LU.b). Taps now sit every 15 um along the far edge of each row, joined by a Metal1 strap.
+
+Sense gates left unconnected
+   The ntap strap's stub replaced the vdd stubs already collected from the sense transistor gates, which left their contacts without Metal1 (Cnt.h, M1.c). The strap's stub is now added to the list.
+
+Via pads under the minimum area
+   A via pad of 0.26 x 0.4 um left alone at a port is 0.104 um2, under the 0.144 um2 Metal2 minimum (M2.d). Every via pad is now 0.26 x 0.6 um.
+
+Comparator slower once drawn (open)
+   With the drawn comparator extracted (C only) in place of its schematic, ``comparator_delay_fast`` reads 171 ns at tt against 120 ns (``signoff sim comparator``, 102 ns on the schematic). The wiring adds 25 to 45 fF on the load, common-mode and output-stage nodes, most of it between neighbouring stubs and tracks. Narrow tracks at a wider pitch, with the inputs kept apart from the loads and vdd between the loads and the switching nets, gave 155 ns. Placing the output stage's PMOS right above its NMOS gave 156 ns. A 0.9 um pitch gave 163 ns. With the wiring on the load and common-mode nodes removed from the netlist the delay is 139 ns, and with that on the output-stage nodes removed it is 122 ns, so the layout alone will not recover it. The comparator itself needs more margin (a faster output stage) before the core is simulated extracted.
+
+Tied hysteresis lost in low-power mode
+   Two of the drawn variants above read a hysteresis of -0.0001 mV with hys tied to out at tt in low-power mode, where the output fell back at once after its first edge. The variant now drawn reads 2.93 mV, so this depends on small couplings into the load nodes and is a margin concern for the comparator.

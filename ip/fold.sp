@@ -55,8 +55,10 @@ xrs4 mn an vss rppd w=2u l=773.6u b=0
 
 .subckt fold_gate a b on off vdd vss
 * NMOS at 0.5 um, where the threshold stays near 0.3 V at ss_cold (R18)
+* The PMOS carries the upper half of the swing at ss_cold, where the NMOS is nearly off.
+* Keep its fingers at 20 um: a single 60 um finger reads as off in the kit's model.
 xmn a on  b vss sg13_lv_nmos w=20u l=0.5u  ng=1 ad=6p as=6p pd=40.6u ps=40.6u
-xmp a off b vdd sg13_lv_pmos w=20u l=0.13u ng=1 ad=6p as=6p pd=40.6u ps=40.6u
+xmp a off b vdd sg13_lv_pmos w=80u l=0.13u ng=4 ad=24p as=24p pd=161.6u ps=161.6u $ four times the NMOS width, same gate area
 .ends fold_gate
 
 

@@ -4,7 +4,7 @@
 * Mirrors repeat the fingers of their reference diode, because the kit's
 * narrow-width effect makes a 2u finger carry about 30% less per micron than an 8u one.
 xmref ibias ibias vss vss sg13_lv_nmos w=2u l=8u ad=0.6p as=0.6p pd=4.6u ps=4.6u $ one unit, long for matching
-xmtail tail ibias vss vss sg13_lv_nmos w=12u l=8u ng=6 ad=3.6p as=3.6p pd=24.6u ps=24.6u $ 6 Iu for the pair
+xmtail tail ibias vss vss sg13_lv_nmos w=16u l=8u ng=8 ad=4.8p as=4.8p pd=32.6u ps=32.6u $ 8 Iu, the pair outweighs the folding sources in noise
 xmcmtail cmtail ibias vss vss sg13_lv_nmos w=4u l=8u ng=2 ad=1.2p as=1.2p pd=8.6u ps=8.6u $ 2 Iu for the CMFB pair
 xmprefsink prefsink ibias vss vss sg13_lv_nmos w=4u l=8u ng=2 ad=1.2p as=1.2p pd=8.6u ps=8.6u $ 2 Iu into the PMOS reference
 xmprefsinkcas pgate ncas prefsink vss sg13_lv_nmos w=8u l=2u ad=2.4p as=2.4p pd=16.6u ps=16.6u $ holds the same Vds as the sinks
@@ -15,13 +15,14 @@ xmpcassink pcas ibias vss vss sg13_lv_nmos w=1u l=8u ad=0.3p as=0.3p pd=2.6u ps=
 xmpref prefcas pgate vdd vdd sg13_lv_pmos w=20u l=8u ng=4 ad=6p as=6p pd=40.6u ps=40.6u $ four fingers of the top sources
 xmprefcas pgate pcas prefcas prefcas sg13_lv_pmos w=10.8u l=2u ad=3.24p as=3.24p pd=22.4u ps=22.4u $ density of the folding cascodes
 
-* The folding sinks run at twice the density of the other NMOS mirrors for a
-* lower gm/ID and less offset, so they take their gate from a reference of
-* their own, fed from the PMOS reference.
+* The folding sinks take their gate from a reference of their own, fed from
+* the PMOS reference. The reference carries 2 Iu for a quick start and the
+* sinks 1 Iu each, so that their saturation voltage leaves the NMOS cascode
+* room under the driver at ss, 1.14 V and 125 C.
 xmsinksrc sinksrccas pgate vdd vdd sg13_lv_pmos w=20u l=8u ng=4 ad=6p as=6p pd=40.6u ps=40.6u $ 2 Iu, four fingers of the top sources
 xmsinksrccas sinkgate pcas sinksrccas sinksrccas sg13_lv_pmos w=10.8u l=2u ad=3.24p as=3.24p pd=22.4u ps=22.4u $ density of the folding cascodes
 xmsinkrefcas sinkgate ncas sinkref vss sg13_lv_nmos w=8u l=2u ad=2.4p as=2.4p pd=16.6u ps=16.6u $ holds the same Vds as the sinks
-xmsinkref sinkref sinkgate vss vss sg13_lv_nmos w=8u l=32u ng=2 ad=2.4p as=2.4p pd=16.6u ps=16.6u $ a copy of one sink
+xmsinkref sinkref sinkgate vss vss sg13_lv_nmos w=16u l=16u ng=4 ad=4.8p as=4.8p pd=32.6u ps=32.6u $ two sinks in parallel
 
 * CASCODE BIAS
 * Each cascode gate comes from a stack whose outer device runs in triode at a
@@ -34,7 +35,7 @@ xmpcasdiode pcas pcas pcasstack pcasstack sg13_lv_pmos w=2.6u l=2u ad=0.78p as=0
 * and the two could otherwise rest at zero current.
 xmncassourcestack ncassource pcas vdd vdd sg13_lv_pmos w=0.6u l=4u ad=0.18p as=0.18p pd=1.8u ps=1.8u $ copy of the PMOS stack
 xmncassource ncas pcas ncassource ncassource sg13_lv_pmos w=2.6u l=2u ad=0.78p as=0.78p pd=5.8u ps=5.8u $ copy of the PMOS stack
-xmncasstack ncasstack ncas vss vss sg13_lv_nmos w=0.5u l=20u ad=0.15p as=0.15p pd=1.6u ps=1.6u $ 2.5 times the density of the sinks
+xmncasstack ncasstack ncas vss vss sg13_lv_nmos w=1.2u l=20u ad=0.3p as=0.3p pd=2.6u ps=2.6u $ 4 times the density of the sinks
 xmncasdiode ncas ncas ncasstack vss sg13_lv_nmos w=2u l=2u ad=0.6p as=0.6p pd=4.6u ps=4.6u $ density of the folding cascodes
 
 * INPUT PAIR
@@ -42,31 +43,32 @@ xminp foldp inp tail vss sg13_lv_nmos w=150u l=10u ng=15 ad=45p as=45p pd=301u p
 xminn foldn inn tail vss sg13_lv_nmos w=150u l=10u ng=15 ad=45p as=45p pd=301u ps=301u $ 1500 um2 for 0.1 mV of Vth sigma
 
 * FOLDED CASCODE
-* A full overload steers 6 Iu into one side, more than the 5 Iu of its top
+* A full overload steers 8 Iu into one side, more than the 5 Iu of its top
 * source and CMFB copy, so that side's cascode turns off until the loop recovers.
-xmtopp foldp pgate vdd vdd sg13_lv_pmos w=45u l=8u ng=9 ad=13.5p as=13.5p pd=91.6u ps=91.6u $ 4.5 Iu, 360 um2 for offset
-xmtopn foldn pgate vdd vdd sg13_lv_pmos w=45u l=8u ng=9 ad=13.5p as=13.5p pd=91.6u ps=91.6u $ 4.5 Iu, 360 um2 for offset
-xmpcasp stagep pcas foldp foldp sg13_lv_pmos w=10.8u l=2u ad=3.24p as=3.24p pd=22.4u ps=22.4u $ 2 um for an NMOS-like self-gain near 43
-xmpcasn stagen pcas foldn foldn sg13_lv_pmos w=10.8u l=2u ad=3.24p as=3.24p pd=22.4u ps=22.4u $ 2 um for an NMOS-like self-gain near 43
-xmncasp stagep ncas sinkp vss sg13_lv_nmos w=8u l=2u ad=2.4p as=2.4p pd=16.6u ps=16.6u $ self-gain near 43 at 2 um
-xmncasn stagen ncas sinkn vss sg13_lv_nmos w=8u l=2u ad=2.4p as=2.4p pd=16.6u ps=16.6u $ self-gain near 43 at 2 um
-xmsinkp sinkp sinkgate vss vss sg13_lv_nmos w=8u l=32u ng=2 ad=2.4p as=2.4p pd=16.6u ps=16.6u $ 2 Iu, 256 um2 for offset
-xmsinkn sinkn sinkgate vss vss sg13_lv_nmos w=8u l=32u ng=2 ad=2.4p as=2.4p pd=16.6u ps=16.6u $ 2 Iu, 256 um2 for offset
+xmtopp foldp pgate vdd vdd sg13_lv_pmos w=46u l=8u ng=9 ad=13.8p as=13.8p pd=93.6u ps=93.6u $ 4.5 Iu, 368 um2; 5.1 um fingers centre the output common mode
+xmtopn foldn pgate vdd vdd sg13_lv_pmos w=46u l=8u ng=9 ad=13.8p as=13.8p pd=93.6u ps=93.6u $ 4.5 Iu, 368 um2; 5.1 um fingers centre the output common mode
+xmpcasp stagep pcas foldp foldp sg13_lv_pmos w=5.4u l=2u ad=1.62p as=1.62p pd=11.6u ps=11.6u $ 1 Iu, 2 um for an NMOS-like self-gain near 43
+xmpcasn stagen pcas foldn foldn sg13_lv_pmos w=5.4u l=2u ad=1.62p as=1.62p pd=11.6u ps=11.6u $ 1 Iu, 2 um for an NMOS-like self-gain near 43
+xmncasp stagep ncas sinkp vss sg13_lv_nmos w=4u l=2u ad=1.2p as=1.2p pd=8.6u ps=8.6u $ 1 Iu, self-gain near 43 at 2 um
+xmncasn stagen ncas sinkn vss sg13_lv_nmos w=4u l=2u ad=1.2p as=1.2p pd=8.6u ps=8.6u $ 1 Iu, self-gain near 43 at 2 um
+xmsinkp sinkp sinkgate vss vss sg13_lv_nmos w=8u l=16u ng=2 ad=2.4p as=2.4p pd=16.6u ps=16.6u $ 1 Iu, 128 um2, half the density of the other mirrors
+xmsinkn sinkn sinkgate vss vss sg13_lv_nmos w=8u l=16u ng=2 ad=2.4p as=2.4p pd=16.6u ps=16.6u $ 1 Iu, 128 um2, half the density of the other mirrors
 
 * SECOND STAGE
-* The drivers run at a low gm/ID, because their Vsg is all the room that the
-* top source and the PMOS cascode get, and it must stay near 0.44 V at ff_hot
-* in low-power mode to keep that cascode out of triode.
-xmoutp outp stagep vdd vdd sg13_lv_pmos w=4u l=1u ad=1.2p as=1.2p pd=8.6u ps=8.6u $ gm2 near 50 uS at 8 Iu
-xmoutn outn stagen vdd vdd sg13_lv_pmos w=4u l=1u ad=1.2p as=1.2p pd=8.6u ps=8.6u $ gm2 near 50 uS at 8 Iu
+* The driver's Vsg is all the room that the top source and the PMOS cascode
+* get, and it is 0.40 V at ff_hot in low-power mode. Its drop
+* below vdd is the room of the NMOS cascode and sink at ss, 1.14 V and 125 C
+* in fast mode, where the driver needs 0.66 V.
+xmoutp outp stagep vdd vdd sg13_lv_pmos w=5u l=1u ad=1.5p as=1.5p pd=10.6u ps=10.6u $ gm2 near 50 uS at 8 Iu
+xmoutn outn stagen vdd vdd sg13_lv_pmos w=5u l=1u ad=1.5p as=1.5p pd=10.6u ps=10.6u $ gm2 near 50 uS at 8 Iu
 xmloadp outp ibias vss vss sg13_lv_nmos w=16u l=8u ng=8 ad=4.8p as=4.8p pd=32.6u ps=32.6u $ 8 Iu, sinks the 4 uA peak of the load in low-power mode
 xmloadn outn ibias vss vss sg13_lv_nmos w=16u l=8u ng=8 ad=4.8p as=4.8p pd=32.6u ps=32.6u $ 8 Iu, sinks the 4 uA peak of the load in low-power mode
 
 * MILLER COMPENSATION
 xrzp stagep zerop vss rppd w=2u l=168u b=0 $ 22 kOhm, near 1/gm2 in low-power mode
 xrzn stagen zeron vss rppd w=2u l=168u b=0 $ 22 kOhm, near 1/gm2 in low-power mode
-xccp zerop outp cap_cmim w=28.5u l=28.5u $ 1.2 pF for phase margin, still over 1 MHz of closed-loop bandwidth in fast mode
-xccn zeron outn cap_cmim w=28.5u l=28.5u $ 1.2 pF for phase margin, still over 1 MHz of closed-loop bandwidth in fast mode
+xccp zerop outp cap_cmim w=33u l=33u $ 1.6 pF sets the noise bandwidth, still over 1 MHz closed loop at ss_cold in fast mode
+xccn zeron outn cap_cmim w=33u l=33u $ 1.6 pF sets the noise bandwidth, still over 1 MHz closed loop at ss_cold in fast mode
 
 * COMMON-MODE FEEDBACK
 * The CMFB steers about an eighth of each top source. That keeps the

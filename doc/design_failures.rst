@@ -48,8 +48,8 @@ Only 141 of 200 mV swing in low-power mode
 Closed-loop output resistance at ff_hot
    The output PMOS source-gate voltage was about 0.32 V at ff_hot in low-power mode, so the PMOS cascode of the folding branch sat in triode and Ro read 486 to 504 Ohm. The drivers are now 4/1 um at a lower gm/ID, which gives about 0.44 V there. Ro reads at most 123 Ohm at every corner in both modes (``signoff sim ota``, schematic).
 
-Output resistance at slow, hot and low supply (open)
-   At ss, 1.14 V and 125 C in fast mode the closed-loop output resistance reads 673 Ohm against 250 Ohm, and the closed-loop bandwidth 0.92 MHz (``signoff sim ota`` on a scratch configuration with that crossing corner, schematic). The PMOS driver needs 0.70 V of source-gate voltage there, which leaves the first stage's NMOS cascode 37 mV of drain-source voltage against a 0.21 V saturation voltage. A 6 um driver gave 267 Ohm and an 8 um one 156 Ohm, but the 8 um driver leaves the PMOS cascode little room at ff_hot (211 to 234 Ohm in low-power mode), so the fix needs more room on the NMOS side.
+Output resistance at slow, hot and low supply
+   At ss, 1.14 V and 125 C in fast mode the closed-loop output resistance read 673 Ohm against 250 Ohm (``signoff sim ota`` on a scratch configuration with that crossing corner, schematic). The PMOS driver needed 0.70 V of source-gate voltage there, which left the first stage's NMOS cascode 37 mV of drain-source voltage against a 0.21 V saturation voltage, because the sinks at 2 Iu needed 0.37 V. Widening the driver alone could not close it: a 6 um driver gave 267 Ohm, and an 8 um one 156 Ohm but left the PMOS cascode little room at ff_hot in low-power mode (211 to 234 Ohm). The sinks now carry 1 Iu each at a quarter of their old density (8/16 um), the cascodes carry 1 Iu at their old density, the pair takes the freed 2 Iu (8 Iu tail), and the driver is 5/1 um. The sink node sits 54 mV over its saturation voltage and the NMOS cascode 27 mV over its own at the crossing corner. Ro reads 48.9 Ohm there in fast mode and 125 Ohm in low-power mode, and at most 114 Ohm at the three corners (``signoff sim ota``, schematic).
 
 Common-mode margin read from vcm
    The CMFB sense resistors ended on the amplifier's own outputs, so no break at the outputs could open the common-mode loop, and the bench read the margin from the response of the sense node to ``vcm``. The sense resistors now end on ``senp`` and ``senn``, which the top joins to the outputs. The loop bench breaks outside both the gain network and the sense and drives that break in phase. The first cut read 66.3 degrees this way.
@@ -66,8 +66,8 @@ NMOS cascode in triode in fast mode
 Slow start from power-up
    With 706 um2 top sources and 500 um2 sinks, each reference fed with 1 Iu, the amplifier took 10 us (fast) and 20 us (low-power) to settle from a zero state. The top gates ride up with vdd and only the reference current pulls them down. The references now take 2 Iu, with 360 um2 tops and 256 um2 sinks, and the amplifier settles within 5 us (fast) and 10 us (low-power).
 
-Noise over budget in fast mode (open)
-   The largest noise at a comparator input, estimated from ``.noise`` over 10 Hz to 100 MHz, is 0.559 mV rms at ff_hot and 0.505 mV at tt in fast mode, against 0.5 mV, worst at the sign comparators (``signoff sim noise``, schematic). The bridge and gain network give about 220 nV/rtHz at the output of the 590 nV/rtHz seen there, so most of it is the amplifier's own input noise times the noise gain of 11, between 10 kHz and 1 MHz. The budget counted only the resistors. It needs a quieter amplifier input or less bandwidth in fast mode. The hysteresis of 4.0 mV there is still four times the noise.
+Noise over budget in fast mode
+   The largest noise at a comparator input, estimated from ``.noise`` over 10 Hz to 100 MHz, was 0.559 mV rms at ff_hot in fast mode against 0.5 mV, worst at the sign comparators (``signoff sim noise``, schematic). The density there was flat at about 375 nV/rtHz up to the closed-loop bandwidth of 1.35 MHz. The top sources gave 31% of the noise power, the input pair 20%, the input resistors 20% and the sinks 5%. Moving 2 Iu from the sinks to the pair alone gave 0.547 mV, because the larger pair transconductance also raised the bandwidth to 1.68 MHz. With the Miller capacitors raised from 1.2 to 1.6 pF the bandwidth is 1.15 MHz at ff_hot and 1.54 MHz at ss_cold in fast mode, and the noise reads 0.484 mV. The differential margin rose to 69.3 degrees and the common-mode one to 75.9 degrees (``signoff sim loop``, worst of the three corners). The amplifier offset reads 0.244 mV sigma in low-power mode and 0.224 mV in fast mode (``signoff sim ota``, 30 samples at tt).
 
 Comparator
 ----------
@@ -96,8 +96,8 @@ Fold
 Time step stalled at the bias input
    Fed from an ideal current source in the side deck, the ``ibias`` node of the fold stalled the time step at the end of each hold. A MIM decoupling capacitor made it worse (its 55 mOhm series resistance adds a femtosecond pole). The side deck now gives the bias feed the 100 MOhm output resistance of a mirror, and the sign-off options add ``abstol=1e-13 chgtol=1e-16``.
 
-End resistance spread at ss_cold (open)
-   Two fold gates in series read 0.276 kOhm at -150 mV and 1.588 kOhm at +150 mV at ss_cold, a spread of 1.31 kOhm against the 0.6 kOhm that the end-segment correction allows. Above mid-rail both devices of a gate are weak there (NMOS Vgs about 0.42 V, PMOS Vsg about 0.72 V). The string tap error that it causes is 0.0093 LSB (``signoff sim ladder``), well inside 0.03 LSB. A wider PMOS would lower it.
+End resistance spread at ss_cold
+   Two fold gates in series read 0.276 kOhm at -150 mV and 1.588 kOhm at +150 mV at ss_cold, a spread of 1.31 kOhm against the 0.6 kOhm that the end-segment correction allows. Above mid-rail the NMOS is nearly off there, so the 20/0.13 um PMOS carries the current at a source-gate voltage of about 0.72 V. A single 60 um PMOS finger made it worse (3.77 kOhm at +150 mV), because the kit's model reads so wide a finger as off. The PMOS is now four 20 um fingers. The spread reads 0.30 kOhm at ss_cold, 0.14 kOhm at tt and 0.15 kOhm at ff_hot, and one gate at most 0.29 kOhm (``signoff sim fold``, schematic). The string tap error stays at most 0.0093 LSB (``signoff sim ladder``).
 
 Converter
 ---------

@@ -34,12 +34,14 @@ xdut vdd 0 sinp sinn cosp cosn vcm fast s c m t1 t2 t3 t4 t5 t6 t7 roctan_analog
 xbuffers vdd 0 s c m t1 t2 t3 t4 t5 t6 t7 s_buf c_buf m_buf t1_buf t2_buf t3_buf t4_buf t5_buf t6_buf t7_buf encoder_buffers
 
 * NUMERICS
-* The run starts with uic and no operating point. Charge and current tolerances ten times
-* looser than the sign-off options take about 40% of the time points out of a turn. A truncation
-* tolerance above 1 made the Newton steps fail at the comparator edges, and reltol=3e-4 let a
-* held octant bit flip by itself within one step in low-power mode, so both stay tight. Runs at
-* ss_cold and ff_hot stopped with "trouble with node sinp" at the default vntol of 1 uV.
-.option abstol=1e-12 chgtol=1e-15 trtol=1 vntol=1e-5
+* The run starts with uic and no operating point. A charge tolerance ten times looser than the
+* sign-off options takes time points out of a turn. The current tolerance stays at the sign-off
+* 0.1 pA: at 1 pA the step grew to its 1 us maximum into a low-power comparator edge, the Newton
+* step failed there and no shorter step recovered. A truncation tolerance above 1 made the Newton
+* steps fail at the comparator edges, and reltol=3e-4 let a held octant bit flip by itself within
+* one step in low-power mode, so both stay tight. Runs at ss_cold and ff_hot stopped at the
+* default vntol of 1 uV.
+.option chgtol=1e-15 trtol=1 vntol=1e-5
 
 .control
 set num_threads=1

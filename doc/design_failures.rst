@@ -117,8 +117,17 @@ Comparator edges stalled the clock-free turn
 Held octant bit flipped by itself
    With ``reltol=3e-4``, two of four low-power mismatch samples stopped with "timestep too small" near 265 degrees, and a third read 43 codes in order, because the held magnitude bit fell from 1.2 V to 0 V within one 0.5 ns step while ``m_raw`` stayed high. The turns keep the sign-off ``reltol`` of 1e-4 and loosen only ``abstol`` and ``chgtol`` ten times, and all four samples then gave 64 codes.
 
+Low-power turns stopped at a comparator edge
+   In low-power mode the turn stopped with "timestep too small, trouble with node sinp" in all four samples at ff_hot (at 215.5, 874.6, 166.6 and 197.8 us) and in one of four at tt (at 962.8 us), while fast mode ran at every corner. Node sinp was not the cause. It is the first node of the deck that no source holds, and ngspice names the first node that fails its convergence test. With the mid-rail divider placed ahead of the sensor in the deck, the same sample stopped at 452.6 us with "trouble with node vcm". A record of every node of sample 4 at ff_hot showed that the run was taking its full 1 us step into the regenerative edge of fine comparator 3 (its output stage rose from 62 to 139 mV in the last two steps). The Newton step failed on that edge, and no shorter step recovered. The turn had loosened the current tolerance to ``abstol=1e-12``, ten times the sign-off value, and that let the step grow so far. With the sign-off ``abstol=1e-13`` restored in the deck, all four low-power samples at ff_hot ran to their end in 6.9 to 8.8 CPU minutes each, with 64 codes in order, DNL 0.084 to 0.127 LSB and INL 0.164 to 0.292 LSB (``signoff sim linearity``, ff_hot, low-power, schematic). Attempts on that sample that did not mend it, each with the stop they gave:
+
+   - 5 pF at each sensor pin: 373.8 us
+   - ``itl4=100``: 197.8 us, unchanged
+   - ``chgtol=1e-16``: 483.1 us
+
+   A 0.25 us maximum step also ran sample 4 to its end, in the same CPU time as the tighter ``abstol``, with the same DNL of 0.084 LSB and INL of 0.278 LSB.
+
 Standstill run stalled at ff_hot (fixed) and at ss_cold (open)
-   The first standstill deck stopped with "timestep too small" at the sign flip at ff_hot. With the bridges drawn as Thevenin sources behind 1 kOhm and ``chgtol=1e-15``, the run is met at tt and ff_hot in both modes (``signoff sim standstill``, schematic). Which of the two changes mended it was not isolated. The deck starts from an operating point, because under ``uic`` its start-up at tt crept along at about 3 ns a time point. At ss_cold that operating point, found only by the transient fallback, had not finished after 17 minutes in either mode. Open.
+   The first standstill deck stopped with "timestep too small" at the sign flip at ff_hot. With the bridges drawn as Thevenin sources behind 1 kOhm and ``chgtol=1e-15``, the run is met at tt and ff_hot in both modes (``signoff sim standstill``, schematic). Which of the two changes mended it was not isolated. The deck starts from an operating point, because under ``uic`` its start-up at tt crept along at about 3 ns a time point. At ss_cold that operating point, found only by the transient fallback, had not finished after 17 minutes in either mode. A start under ``uic`` after a 1 us supply ramp, settling 50 us in low-power mode as the turns do, had not finished after 8 minutes at ss_cold either. Its first 4 us alone took 39 CPU seconds, with time points of about 0.3 ns through the ramp and 10 ns after it, so the start-up and not the operating point sets the cost there. Open.
 
 Sign-edge codes early at 100 kHz
    The first whole-converter run at tt in fast mode put the four sign-edge transitions (codes 0, 16, 32 and 48) 0.84 LSB ahead of the others once the common delay was removed, and CI's run at ff_hot read 1.01 LSB against the limit of 1. The sign comparators read the amplifier outputs directly, while every other comparator reads a tap or the subtraction pair through 16 to 50 kOhm into its input pair's capacitance. Each sign comparator input now passes 50 kOhm of rppd, which brought the worst transition error to 0.56 LSB at tt and 0.72 LSB at ff_hot (rotate, fast mode, schematic). The sign edges still lead by about 0.7 LSB, so the delay match is not complete.

@@ -118,7 +118,7 @@ Held octant bit flipped by itself
    With ``reltol=3e-4``, two of four low-power mismatch samples stopped with "timestep too small" near 265 degrees, and a third read 43 codes in order, because the held magnitude bit fell from 1.2 V to 0 V within one 0.5 ns step while ``m_raw`` stayed high. The turns keep the sign-off ``reltol`` of 1e-4 and loosen only ``abstol`` and ``chgtol`` ten times, and all four samples then gave 64 codes.
 
 Low-power turns stopped at a comparator edge
-   In low-power mode the turn stopped with "timestep too small, trouble with node sinp" in all four samples at ff_hot (at 215.5, 874.6, 166.6 and 197.8 us) and in one of four at tt (at 962.8 us), while fast mode ran at every corner. Node sinp was not the cause. It is the first node of the deck that no source holds, and ngspice names the first node that fails its convergence test. With the mid-rail divider placed ahead of the sensor in the deck, the same sample stopped at 452.6 us with "trouble with node vcm". A record of every node of sample 4 at ff_hot showed that the run was taking its full 1 us step into the regenerative edge of fine comparator 3 (its output stage rose from 62 to 139 mV in the last two steps). The Newton step failed on that edge, and no shorter step recovered. The turn had loosened the current tolerance to ``abstol=1e-12``, ten times the sign-off value, and that let the step grow so far. With the sign-off ``abstol=1e-13`` restored in the deck, all four low-power samples at ff_hot ran to their end in 6.9 to 8.8 CPU minutes each, with 64 codes in order, DNL 0.084 to 0.127 LSB and INL 0.164 to 0.292 LSB (``signoff sim linearity``, ff_hot, low-power, schematic). Attempts on that sample that did not mend it, each with the stop they gave:
+   In low-power mode the turn stopped with "timestep too small, trouble with node sinp" in all four samples at ff_hot (at 215.5, 874.6, 166.6 and 197.8 us) and in one of four at tt (at 962.8 us), while fast mode ran at every corner. Node sinp was not the cause. It is the first node of the deck that no source holds, and ngspice names the first node that fails its convergence test. With the mid-rail divider placed ahead of the sensor in the deck, the same sample stopped at 452.6 us with "trouble with node vcm". A record of every node of sample 4 at ff_hot showed that the run was taking its full 1 us step into the regenerative edge of fine comparator 3 (its output stage rose from 62 to 139 mV in the last two steps). The Newton step failed on that edge, and no shorter step recovered. The turn had loosened the current tolerance to ``abstol=1e-12``, ten times the sign-off value, and that let the step grow so far. With the sign-off ``abstol=1e-13`` restored in the deck, all four low-power samples at ff_hot ran to their end in 6.9 to 8.8 CPU minutes each, with 64 codes in order, DNL 0.084 to 0.127 LSB and INL 0.164 to 0.292 LSB (``signoff sim linearity``, ff_hot, low-power, schematic). The tt sample that had stopped at 962.8 us ran to its end as well (9.1 CPU minutes, DNL 0.085 LSB, INL 0.153 LSB), and fast mode still ran all four samples at ff_hot (6.3 to 6.8 CPU minutes each). Attempts on that sample that did not mend it, each with the stop they gave:
 
    - 5 pF at each sensor pin: 373.8 us
    - ``itl4=100``: 197.8 us, unchanged

@@ -50,8 +50,9 @@ ih7 vdd ihys7 {iu}
 xdut vdd 0 f1p f1n f2p f2n ibias1 ibias2 ibias3 ibias4 ibias5 ibias6 ibias7
 + ihys1 ihys2 ihys3 ihys4 ihys5 ihys6 ihys7 t1 t2 t3 t4 t5 t6 t7 core
 
-* The Schmitt edges stall gear at second order, as in the comparator bench.
-.option rshunt=1e12 maxord=1
+* A 1 TOhm shunt on every node, as in the comparator bench. Backward Euler is left out here,
+* because on the extracted core it took seven times the CPU of second-order gear.
+.option rshunt=1e12
 
 .csparam hold_time={hold}
 .csparam ramp_time={ramp}

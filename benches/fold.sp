@@ -26,6 +26,8 @@ vcraw c_raw 0 pwl(0.0000u {vdd} 10.0000u {vdd} 10.0100u {vdd} 20.0000u {vdd} 20.
 vmraw m_raw 0 pwl(0.0000u 0 10.0000u 0 10.0100u {vdd} 20.0000u {vdd} 20.0100u {vdd} 30.0000u {vdd} 30.0100u 0 40.0000u 0 40.0100u 0 50.0000u 0 50.0100u {vdd} 60.0000u {vdd} 60.0100u {vdd} 70.0000u {vdd} 70.0100u 0 80.0000u 0)
 
 xdut vdd 0 sp sn cp cn s_raw c_raw m_raw ibias ap an bp bn f1p f1n f2p f2n s c m mp mn fold
+* The strings are drawn inside the core, so their schematic is read here.
+.include $ROOT/ip/ladder.sp
 xladder f1p f1n f2p f2n a1 a2 a3 a4 a5 a6 a7 b1 b2 b3 b4 b5 b6 b7 0 ladder
 
 * GATE RESISTANCE

@@ -27,7 +27,7 @@ bcp300 cp300 0 v = v(cm) + 0.15*cos(v(phi))
 bcn300 cn300 0 v = v(cm) - 0.15*cos(v(phi))
 
 * FOLD AND STRINGS
-* Octant 0 decisions (s = 1, c = 1, m = 0) are held by DC sources.
+* Octant 0 decisions (s = 1, c = 1, m = 0) come from DC sources.
 i150 vdd ibias150 0.5u
 i200 vdd ibias200 0.5u
 i300 vdd ibias300 0.5u
@@ -37,6 +37,22 @@ xfold200 vdd 0 sp200 sn200 cp200 cn200 one one zero ibias200 ap200 an200 bp200 b
 + f1p200 f1n200 f2p200 f2n200 s200 c200 m200 mp200 mn200 fold
 xfold300 vdd 0 sp300 sn300 cp300 cn300 one one zero ibias300 ap300 an300 bp300 bn300
 + f1p300 f1n300 f2p300 f2n300 s300 c300 m300 mp300 mn300 fold
+
+* HELD BITS
+* The lockout latches can rest at mid-rail in a DC sweep, so their outputs are driven too.
+vs150 s150 0 {vdd}
+vc150 c150 0 {vdd}
+vm150 m150 0 0
+vs200 s200 0 {vdd}
+vc200 c200 0 {vdd}
+vm200 m200 0 0
+vs300 s300 0 {vdd}
+vc300 c300 0 {vdd}
+vm300 m300 0 0
+
+* STRINGS
+* The strings are drawn inside the core, so their schematic is read here.
+.include $ROOT/ip/ladder.sp
 xladder150 f1p150 f1n150 f2p150 f2n150 a1_150 a2_150 a3_150 a4_150 a5_150 a6_150 a7_150
 + b1_150 b2_150 b3_150 b4_150 b5_150 b6_150 b7_150 0 ladder
 xladder200 f1p200 f1n200 f2p200 f2n200 a1_200 a2_200 a3_200 a4_200 a5_200 a6_200 a7_200

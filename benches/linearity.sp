@@ -28,7 +28,6 @@ rvcm2 vcm 0 500k
 
 .include $ROOT/benches/sensor.sp
 .include $ROOT/ip/encoder.sp
-.include $ROOT/ip/core.sp
 .include $ROOT/ip/roctan.sp
 xdut vdd 0 sinp sinn cosp cosn vcm fast s c m t1 t2 t3 t4 t5 t6 t7 roctan_analog
 xbuffers vdd 0 s c m t1 t2 t3 t4 t5 t6 t7 s_buf c_buf m_buf t1_buf t2_buf t3_buf t4_buf t5_buf t6_buf t7_buf encoder_buffers

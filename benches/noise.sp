@@ -76,6 +76,8 @@ xcmp_m vdd 0 mp mn low out_m icmp_m ihys_m comparator
 * The fine comparators take hys from sources set to their state at the angle, in place of
 * their own outputs, so the operating point has one solution.
 xfold vdd 0 sp sn cp cn high high low ifold ap an bp bn f1p f1n f2p f2n s c m mp mn fold
+* The strings are drawn inside the core, so their schematic is read here.
+.include $ROOT/ip/ladder.sp
 xladder f1p f1n f2p f2n a1 a2 a3 a4 a5 a6 a7 b1 b2 b3 b4 b5 b6 b7 0 ladder
 xcmp1 vdd 0 a1 b1 hys1 out1 icmp1 ihys1 comparator
 xcmp2 vdd 0 a2 b2 hys2 out2 icmp2 ihys2 comparator

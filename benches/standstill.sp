@@ -67,7 +67,6 @@ aclk 0 clk clock_source
 vrst rst_n 0 pwl(0 0 {3.5/clock_hz} 0 {3.5/clock_hz + 20n} {vdd})
 
 .include $ROOT/ip/encoder.sp
-.include $ROOT/ip/core.sp
 .include $ROOT/ip/roctan.sp
 xdut vdd 0 sinp sinn cosp cosn vcm fast clk rst_n code0 code1 code2 code3 code4 code5 roctan latency=300n
 

@@ -34,7 +34,6 @@ vrst rst_n 0 pwl(0 0 {3/clock_hz} 0 {3/clock_hz + 1n} {vdd})
 
 .include $ROOT/benches/sensor.sp
 .include $ROOT/ip/encoder.sp
-.include $ROOT/ip/core.sp
 .include $ROOT/ip/roctan.sp
 xdut vdd 0 sinp sinn cosp cosn vcm fast clk rst_n code0 code1 code2 code3 code4 code5 roctan
 

@@ -140,6 +140,9 @@ CHANNEL = ["vss", "inp", "tail", "inn", "ibias", "second_tail", "ihys", "hys_tai
            "common", "load_n", "vdd", "drain_down", "mirror", "stage", "drain_up", "hys_bar",
            "hys_true", "hys", "out"]
 WIRE = 1.2       # comparator track pitch, wide against coupling
+SPACE = 1.5      # between two tracks in one lane
+LEFT = ("vss", "inp", "inn", "vdd")  # tracks that leave the comparator on the left
+RIGHT = ("vdd", "hys", "out", "ibias", "ihys")
 PAIR = "pnnppnnp"  # ABBA twice, a dummy finger at each end
 GAP = 1.0
 TIE = 15.0       # tap spacing along a row, inside the 20 um latch-up reach
@@ -189,15 +192,14 @@ def draw_ties(drawing, kind, x0, x1, y, flip):
     return y + sign * length / 2
 
 
-def draw_comparator(drawing, x0, y0):
-    """Returns the channel tracks, net -> [y, x_min, x_max], and the width."""
+def draw_rows(drawing, x0, y0, channel):
+    """Both device rows; returns the stubs of each net and the width."""
     parts = {}
     for name, kind, nodes, params in devices(os.path.join(ROOT, "ip/comparator.sp")):
         count = SPLIT.get(name, 1)
         parts[name] = (cell_name(kind, piece(kind, params, count)), dict(zip("dgsb", nodes)), kind)
     dummy = cell_name("nmos", {"w": "10u", "l": "2u", "ng": "1"})
     tied = {"d": "vss", "g": "vss", "s": "vss"}
-    channel = 1.5 + len(CHANNEL) * WIRE
     stubs = {}
 
     # Row below, mirrored; the left column carries the tap strap's stub
@@ -234,13 +236,35 @@ def draw_comparator(drawing, x0, y0):
     edge = max(reach(drawing.pcells[parts[n][0]]) for n in ABOVE[ABOVE.index("xm_hys_bias"):]) + 0.4
     strap = draw_ties(drawing, "ptap1", nmos_start - 1.4, x, y + edge, False)
     stubs["vss"].append((nmos_start - 0.9, strap, True))
-    width = max(width, x) - x0
+    return stubs, max(width, x) - x0
+
+
+def lanes(stubs, x0, width):
+    """Lane of each net, the lowest in CHANNEL order that its span shares with no other net."""
+    taken, lane = [], {}
+    for net in CHANNEL:
+        xs = [x for x, _, _ in stubs[net]]
+        low = x0 - 3.0 if net in LEFT else min(xs)
+        high = x0 + width + 4.0 if net in RIGHT else max(xs)
+        number = 0
+        while any(n == number and low < b + SPACE and a < high + SPACE for n, a, b in taken):
+            number += 1
+        taken.append((number, low, high))
+        lane[net] = number
+    return lane
+
+
+def draw_comparator(drawing, x0, y0):
+    """Returns the channel tracks, net -> [y, x_min, x_max], and the width."""
+    stubs, width = draw_rows(Drawing("scratch", drawing.pcells), x0, y0, 0.0)
+    assert set(stubs) == set(CHANNEL)
+    lane = lanes(stubs, x0, width)
+    stubs, width = draw_rows(drawing, x0, y0, 1.5 + (max(lane.values()) + 1) * WIRE)
 
     # Channel
     tracks = {}
-    assert set(stubs) == set(CHANNEL)
-    for number, net in enumerate(CHANNEL):
-        y = y0 + 1.0 + number * WIRE
+    for net in CHANNEL:
+        y = y0 + 1.0 + lane[net] * WIRE
         xs = [x for x, _, _ in stubs[net]]
         for x, pad, upper in stubs[net]:
             drawing.stub(x, pad, y, upper)
@@ -262,11 +286,12 @@ def comparator_alone(pcells):
     drawing = Drawing("comparator", pcells)
     tracks, width = draw_comparator(drawing, 0, 0)
     for net, (y, x_min, x_max) in tracks.items():
-        left = net in ("inp", "inn", "vss", "vdd")
-        edge = -2.0 if left else width + 1.0
+        if net not in LEFT + RIGHT:
+            drawing.track(y, x_min, x_max)
+            continue
+        edge = -2.0 if net in LEFT else width + 1.0
         drawing.track(y, min(x_min, edge), max(x_max, edge))
-        if net in ("vdd", "vss", "inp", "inn", "hys", "out", "ibias", "ihys"):
-            port(drawing, net, edge, y)
+        port(drawing, net, edge, y)
     return drawing.cell
 
 

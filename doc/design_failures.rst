@@ -162,8 +162,16 @@ Sense gates left unconnected
 Via pads under the minimum area
    A via pad of 0.26 x 0.4 um left alone at a port is 0.104 um2, under the 0.144 um2 Metal2 minimum (M2.d). Every via pad is now 0.26 x 0.6 um.
 
-Comparator slower once drawn (open)
-   With the drawn comparator extracted (C only) in place of its schematic, ``comparator_delay_fast`` reads 171 ns at tt against 120 ns (``signoff sim comparator``, 102 ns on the schematic). The wiring adds 25 to 45 fF on the load, common-mode and output-stage nodes, most of it between neighbouring stubs and tracks. Narrow tracks at a wider pitch, with the inputs kept apart from the loads and vdd between the loads and the switching nets, gave 155 ns. Placing the output stage's PMOS right above its NMOS gave 156 ns. A 0.9 um pitch gave 163 ns. With the wiring on the load and common-mode nodes removed from the netlist the delay is 139 ns, and with that on the output-stage nodes removed it is 122 ns, so the layout alone will not recover it. The comparator itself needs more margin (a faster output stage) before the core is simulated extracted.
+Comparator slower once drawn
+   With the drawn comparator extracted (C only) in place of its schematic, ``comparator_delay_fast`` read 171 ns at tt against 120 ns (``signoff sim comparator``, 102 ns on the schematic). The wiring added 25 to 45 fF on the load, common-mode and output-stage nodes, most of it between neighbouring stubs and tracks. Narrow tracks at a wider pitch, with the inputs kept apart from the loads and vdd between the loads and the switching nets, gave 155 ns. Placing the output stage's PMOS right above its NMOS gave 156 ns, and a 0.9 um pitch gave 163 ns. With the wiring on the load and common-mode nodes removed from the netlist the delay was 139 ns, and with that on the output-stage nodes removed it was 122 ns.
+
+   Removing only the couplings between ``stage`` and ``mirror``, ``stage`` and ``drain_up``, and ``drain_down`` and ``mirror`` (25 fF in all) gave 136 ns, and moving the same capacitance to vss gave 148 ns, so the couplings act as Miller capacitance across the mirror and the copy. We made two changes:
+
+   - The output stage is smaller. The second pair is 8 um wide instead of 16 um and the four PMOS of the mirrors are 1 x 1 um instead of 2 x 2 um, which takes gate capacitance off the load nodes and the mirror nodes at the same currents. On the schematic at tt the delay went from 102 ns to 88 ns (96 ns with the PMOS alone, 94 ns with the pair alone), and every comparator row is still met at tt, ss_cold and ff_hot. Drawn as before, the extracted delay went from 156 ns to 141 ns.
+   - Channel tracks whose spans do not meet now share a lane, so the channel holds 15 lanes instead of 20 tracks and every stub that crosses it is shorter. The comparator drawn alone also used to run every inner track out to its right edge, which the core never did, so it read slower than the comparators in the core. Only its ports now leave the cell. Together these gave 114.6 ns at tt and 114.2 ns at ff_hot.
+
+Comparator delay at ss_cold once drawn (open)
+   The extracted comparator reads 124.3 ns at ss_cold against 120 ns (96 ns on the schematic). The load nodes still carry their long tracks across the preamplifier, so a compact floorplan with the loads and the output stage around the input pair is the next step.
 
 Tied hysteresis lost in low-power mode
-   Two of the drawn variants above read a hysteresis of -0.0001 mV with hys tied to out at tt in low-power mode, where the output fell back at once after its first edge. The variant now drawn reads 2.93 mV, so this depends on small couplings into the load nodes and is a margin concern for the comparator.
+   Two of the drawn variants above read a hysteresis of -0.0001 mV with hys tied to out at tt in low-power mode, where the output fell back at once after its first edge. The variant drawn in the first round read 2.93 mV, so this depends on small couplings into the load nodes and is a margin concern for the comparator. With the output stage smaller and the channel packed, the extracted comparator reads 2.93 mV at tt and 4.25 mV at ff_hot but 0 mV at ss_cold in low-power mode (2.30 mV on the schematic), so the loss is open at ss_cold.

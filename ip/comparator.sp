@@ -31,7 +31,7 @@ xm_restore_n   hys_true    hys_bar  vss         vss sg13_lv_nmos w=0.5u l=2u ng=
 xm_restore_p   hys_true    hys_bar  vdd         vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * OUTPUT STAGE
-xm_second_n    drain_down  load_n   second_tail vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u ; 16 um2, its offset is divided by the preamplifier gain
+xm_second_n    drain_down  load_n   second_tail vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u ; 8 um2, its offset is divided by the preamplifier gain
 xm_second_p    drain_up    load_p   second_tail vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 xm_diode_down  drain_down  drain_down vdd       vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u    ; small, behind the preamplifier gain
 xm_diode_up    drain_up    drain_up vdd         vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u

@@ -127,6 +127,7 @@ def ladder_alone(pcells):
 # long bias devices go to the right. Every finger's source or drain and every gate reaches
 # the Metal3 track of its net on its own stub: Metal2 from the row below, Metal4 from the
 # row above, so that stubs of the two rows never meet in the channel.
+# Tracks whose spans do not meet share a lane, which keeps the channel and its stubs short.
 BELOW = ["xm_in", "xm_second_n", "xm_second_p", "xm_mirror", "xm_pull", "xm_out_n", "xm_steer_p",
          "xm_steer_n", "xm_sense_p", "xm_sense_n", "xm_hys_sink", "xm_tail", "xm_bias",
          "xm_second_tail"]

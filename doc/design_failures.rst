@@ -129,6 +129,16 @@ Low-power turns stopped at a comparator edge
 Standstill run stalled at ff_hot (fixed) and at ss_cold (open)
    The first standstill deck stopped with "timestep too small" at the sign flip at ff_hot. With the bridges drawn as Thevenin sources behind 1 kOhm and ``chgtol=1e-15``, the run is met at tt and ff_hot in both modes (``signoff sim standstill``, schematic). Which of the two changes mended it was not isolated. The deck starts from an operating point, because under ``uic`` its start-up at tt crept along at about 3 ns a time point. At ss_cold that operating point, found only by the transient fallback, had not finished after 17 minutes in either mode. A start under ``uic`` after a 1 us supply ramp, settling 50 us in low-power mode as the turns do, had not finished after 8 minutes at ss_cold either. Its first 4 us alone took 39 CPU seconds, with time points of about 0.3 ns through the ramp and 10 ns after it, so the start-up and not the operating point sets the cost there. Open.
 
+   We then ran the ss_cold deck of ``signoff sim standstill`` by hand from its run folder (extracted core, one thread, with other runs sharing the cores). The attempts and what they gave:
+
+   - The operating point alone: dynamic gmin stepping failed after 18 s, true gmin stepping after 9 s and source stepping after 5 s. The transient fallback (ngspice's default of 10 us, supplies not ramped) then ran on and was stopped after a minute.
+   - ``.nodeset`` on every node, from a ``uic`` start settled for 25 us in low-power mode: plain Newton still failed, also with ``itl1=1000`` and also with the encoder, the clock and the sensor integrators taken out. The transient fallback then finished in 2 s (317 iterations). So Newton fails on the analog netlist itself, even next to the solution, while the fallback is cheap once it starts close.
+   - ``.nodeset`` on 16 nodes only (the bias gates and start-up node, the held and raw octant bits, the seven taps' outputs), with gmin and source stepping skipped: the transient fallback had not finished after 100 s in either mode.
+   - A ``uic`` start after a 1 us supply ramp, a settle of 50 us and the linearity turn's tolerances (sign-off ``abstol``, ``chgtol=1e-15 trtol=1 vntol=1e-5``), low-power: ran to its end in 388 CPU seconds with 0 extra code changes. The first 20 us took 240 s and 7,000 time points, at about 0.26 ns through each comparator and Schmitt edge of the start-up (fine comparators 6 and 7 at 2.3 us, more at 8 to 16 us). After that the run needs about 13 time points a microsecond, most of them just after the two clock edges, and 0.4 to 0.9 CPU seconds a microsecond. The sign flip itself took 544 time points.
+   - The same start in fast mode with a 20 us settle: the first 20 us took 265 CPU seconds, and the run was stopped there.
+
+   The clock is therefore not what holds the start back. The cost is the start-up's comparator edges under ``uic``, or the fallback's walk from a state far from the solution. The deck is unchanged. What is still to try is a ``.nodeset`` that also covers each comparator's output stage and the lockout ramps, which may bring the fallback's start close enough to cost seconds.
+
 Sign-edge codes early at 100 kHz
    The first whole-converter run at tt in fast mode put the four sign-edge transitions (codes 0, 16, 32 and 48) 0.84 LSB ahead of the others once the common delay was removed, and CI's run at ff_hot read 1.01 LSB against the limit of 1. The sign comparators read the amplifier outputs directly, while every other comparator reads a tap or the subtraction pair through 16 to 50 kOhm into its input pair's capacitance. Each sign comparator input now passes 50 kOhm of rppd, which brought the worst transition error to 0.56 LSB at tt and 0.72 LSB at ff_hot (rotate, fast mode, schematic). The sign edges still lead by about 0.7 LSB, so the delay match is not complete.
 

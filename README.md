@@ -24,7 +24,7 @@ Roctan is an angle-to-digital converter IP for AMR position sensors on IHP SG13G
 | comparator | `ip/comparator.sp` | `benches/comparator.sp` |
 | fold and lockout | `ip/fold.sp` | `benches/fold.sp` |
 | strings | `ip/ladder.sp` | `benches/ladder.sp` |
-| core (strings and fine comparators) | `ip/core.sp` | |
+| core (strings and fine comparators), drawn | `ip/core.sp`, layout by `layout/pcells.py` and `layout/core.py` | `benches/core_trip.sp` (`signoff/core.toml`) |
 | converter top | `ip/roctan.sp` (`roctan`, and `roctan_analog` without the encoder) | `benches/turn.sp`, `benches/linearity.sp`, `benches/standstill.sp`, `benches/noise.sp` |
 | encoder | `rtl/encoder.sv`, `ip/encoder.sp` (input buffers and co-simulation wrapper) | `tests/rtl/`, `flow/encoder/`, `benches/replay.sv` |
 
@@ -68,12 +68,13 @@ The block benches were also run once outside CI at five crossings of the supply,
 
 | command | what it does |
 |---|---|
-| `make` | builds everything from source (the encoder for ngspice's `d_cosim` and the replay bench of the linearity turn) |
+| `make` | builds everything from source (the encoder for ngspice's `d_cosim`, the replay bench of the linearity turn and the core's GDS in `build/layout/`) |
+| `make plot` | draws `doc/core_layout.png` from the core's GDS |
 | `make test` | runs the pytest cases, then `signoff run` on every configuration in `signoff/` |
 | `make rotate` | turns the whole converter once at tt in fast mode, prints the code sequence, DNL and INL, and writes `build/rotate.png` |
 | `make linearity` | runs the 1 kHz linearity turn at tt, four mismatch samples in each mode (about 1 CPU hour) |
 
-The project needs these tools on the machine: ngspice with `d_cosim`, Icarus Verilog, Yosys, OpenROAD with its flow scripts (`$FLOW_HOME`), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row. Its last line is the verdict, and only SIGNOFF PASS is signed off. `.ci/run` installs the pinned Python packages of `requirements.txt`, calls `make test` and prints `signoff/pending`.
+The project needs these tools on the machine: ngspice with `d_cosim`, Icarus Verilog, Yosys, OpenROAD with its flow scripts (`$FLOW_HOME`), KLayout with its Python module (`$PYTHON_EXE`, for the kit's PCells), Magic and Netgen (for sign-off's LVS and extraction), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row. Its last line is the verdict, and only SIGNOFF PASS is signed off. `.ci/run` installs the pinned Python packages of `requirements.txt`, calls `make test` and prints `signoff/pending`.
 
 ## Run time
 

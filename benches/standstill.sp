@@ -71,10 +71,15 @@ vrst rst_n 0 pwl(0 0 {3.5/clock_hz} 0 {3.5/clock_hz + 20n} {vdd})
 xdut vdd 0 sinp sinn cosp cosn vcm fast clk rst_n code0 code1 code2 code3 code4 code5 roctan latency=300n
 
 * NUMERICS
-* This run starts from an operating point, not from uic as the turns do. Under uic the
-* start-up at tt crept along at about 3 ns a time point and the run passed 15 minutes,
-* while the operating point (found by the transient fallback) costs about 80 s.
-.option abstol=1e-12 chgtol=1e-15
+* The operating point starts from a nodeset of the state at rest (standstill_start.sp), in
+* which every bit, latch, lockout and comparator stage holds its value at the start angle and
+* the bias and amplifier nodes sit near their levels in each mode. Its levels come from a run
+* settled at ss_cold, as fractions of the supply. Newton cannot find the seven Schmitt loops
+* without it, and the transient fallback ran past 8 minutes at tt and 17 at ss_cold.
+* The 1 TOhm shunt on every node (1 pA at 1 V) gives the floating nets of the extracted core
+* a DC path, as in the comparator bench. Newton fails without it, even from the settled state.
+.include $ROOT/benches/standstill_start.sp
+.option abstol=1e-12 chgtol=1e-15 rshunt=1e12
 
 .control
 set num_threads=1

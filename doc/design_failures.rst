@@ -126,8 +126,8 @@ Low-power turns stopped at a comparator edge
 
    A 0.25 us maximum step also ran sample 4 to its end, in the same CPU time as the tighter ``abstol``, with the same DNL of 0.084 LSB and INL of 0.278 LSB.
 
-Standstill run stalled at ff_hot (fixed) and at ss_cold (open)
-   The first standstill deck stopped with "timestep too small" at the sign flip at ff_hot. With the bridges drawn as Thevenin sources behind 1 kOhm and ``chgtol=1e-15``, the run is met at tt and ff_hot in both modes (``signoff sim standstill``, schematic). Which of the two changes mended it was not isolated. The deck starts from an operating point, because under ``uic`` its start-up at tt crept along at about 3 ns a time point. At ss_cold that operating point, found only by the transient fallback, had not finished after 17 minutes in either mode. A start under ``uic`` after a 1 us supply ramp, settling 50 us in low-power mode as the turns do, had not finished after 8 minutes at ss_cold either. Its first 4 us alone took 39 CPU seconds, with time points of about 0.3 ns through the ramp and 10 ns after it, so the start-up and not the operating point sets the cost there. Open.
+Standstill run stalled at ff_hot and at ss_cold (fixed)
+   The first standstill deck stopped with "timestep too small" at the sign flip at ff_hot. With the bridges drawn as Thevenin sources behind 1 kOhm and ``chgtol=1e-15``, the run is met at tt and ff_hot in both modes (``signoff sim standstill``, schematic). Which of the two changes mended it was not isolated. The deck starts from an operating point, because under ``uic`` its start-up at tt crept along at about 3 ns a time point. At ss_cold that operating point, found only by the transient fallback, had not finished after 17 minutes in either mode. A start under ``uic`` after a 1 us supply ramp, settling 50 us in low-power mode as the turns do, had not finished after 8 minutes at ss_cold either. Its first 4 us alone took 39 CPU seconds, with time points of about 0.3 ns through the ramp and 10 ns after it, so the start-up and not the operating point sets the cost there.
 
    We then ran the ss_cold deck of ``signoff sim standstill`` by hand from its run folder (extracted core, one thread, with other runs sharing the cores). The attempts and what they gave:
 
@@ -137,7 +137,35 @@ Standstill run stalled at ff_hot (fixed) and at ss_cold (open)
    - A ``uic`` start after a 1 us supply ramp, a settle of 50 us and the linearity turn's tolerances (sign-off ``abstol``, ``chgtol=1e-15 trtol=1 vntol=1e-5``), low-power: ran to its end in 388 CPU seconds with 0 extra code changes. The first 20 us took 240 s and 7,000 time points, at about 0.26 ns through each comparator and Schmitt edge of the start-up (fine comparators 6 and 7 at 2.3 us, more at 8 to 16 us). After that the run needs about 13 time points a microsecond, most of them just after the two clock edges, and 0.4 to 0.9 CPU seconds a microsecond. The sign flip itself took 544 time points.
    - The same start in fast mode with a 20 us settle: the first 20 us took 265 CPU seconds, and the run was stopped there.
 
-   The clock is therefore not what holds the start back. The cost is the start-up's comparator edges under ``uic``, or the fallback's walk from a state far from the solution. The deck is unchanged. What is still to try is a ``.nodeset`` that also covers each comparator's output stage and the lockout ramps, which may bring the fallback's start close enough to cost seconds.
+   The clock is therefore not what holds the start back. The cost is the start-up's comparator edges under ``uic``, or the fallback's walk from a state far from the solution.
+
+   Once the core was simulated extracted, the deck also timed out at tt (``signoff sim standstill --corner tt --at fast=0``, still in the transient fallback after 8 minutes). In a second round we ran each deck of ``signoff sim standstill`` by hand from its run folder at every corner (extracted core, one thread), asking for the operating point alone unless stated otherwise:
+
+   - ``.option rshunt=1e12`` alone: the singular-matrix warnings at tt (on the ladder nodes) went away, but gmin and source stepping still failed at tt and ss_cold, and the fallback was stopped after 1 to 2 minutes.
+   - The settled ``.nodeset`` of the first round, scaled to ``{vdd}``, at tt with stepping skipped: the fallback had not finished after 190 s (657 nodes, and 475 nodes without the unnamed nets of the core). The same values as a ``uic`` start took 177 s for the first 3 us, at about 0.4 ns a time point.
+   - ``.option klu``: the transient stopped at once with "out of memory".
+   - A ``uic`` start under a 1 us ramp with loose tolerances (``reltol=1e-3 chgtol=1e-14``), meant to be tightened at a ``stop`` before the settle ends: 8 us took 24 s at ss_cold, but the run stopped with "timestep too small" at 8.8 us (ss_cold) and 0.82 us (tt).
+   - ``rshunt=1e12`` with the exact settled nodeset at ss_cold: plain Newton converged in 30 iterations (0.8 s). The extracted core holds 96 floating nets, tied to ground only by 1 POhm, which is the likely cause of the failure without the shunt.
+   - ``rshunt=1e12`` with a smaller nodeset: with the 131 nodes that sit at a rail, with the 16 bits, or with none, Newton ran to NaN at the comparator mirrors at tt and ss_cold. With the rail nodes and the comparators' own nodes (213) it still did. With the bias and amplifier nodes added (298 nodes), Newton converged in low-power mode at every corner (under 1.2 s). In fast mode it needed gmin stepping at tt (11 s) and ff_hot (16 s) and failed at ss_cold.
+   - The same 298 nodes from the tt operating points of each mode: Newton converged at tt and ff_hot in both modes (under 1 s) and failed at ss_cold in both (the bias fell to zero).
+   - The 298 nodes from the settled ss_cold state, with the nodes that move with the mode scaled by their ratio between the two modes at tt: Newton converged at every corner in both modes, in 24 to 35 iterations and about 1 s.
+
+   The deck now carries that last nodeset, written in ``{vdd}`` and ``fast``, and ``rshunt=1e12`` as in the comparator bench (1 pA at 1 V). The nodeset names the core's nets as the extracted netlist spells them (such as ``xcmp6_hys_true``), so a renamed net in the drawn core must be renamed there too. A node that no longer exists only draws a warning, and the operating point then falls back on ngspice's stepping, which may run out of time.
+
+   With this deck the row is met at every corner in both modes (``signoff sim standstill -j 2``, core extracted, the other blocks schematic). The operating point now takes about a second, and the transient sets the run time (ngspice's elapsed time on one thread):
+
+   ========  =========  =============  ===========  =================
+   Corner    Mode       Extra changes  Run seconds  S at the flip, mV
+   ========  =========  =============  ===========  =================
+   tt        low-power  0              105          2.82
+   tt        fast       0              201          3.05
+   ss_cold   low-power  0              96           2.21
+   ss_cold   fast       0              138          2.38
+   ff_hot    low-power  0              103          3.97
+   ff_hot    fast       0              132          4.26
+   ========  =========  =============  ===========  =================
+
+   The bench's ``minutes`` is now 7, about twice the longer run at tt.
 
 Sign-edge codes early at 100 kHz
    The first whole-converter run at tt in fast mode put the four sign-edge transitions (codes 0, 16, 32 and 48) 0.84 LSB ahead of the others once the common delay was removed, and CI's run at ff_hot read 1.01 LSB against the limit of 1. The sign comparators read the amplifier outputs directly, while every other comparator reads a tap or the subtraction pair through 16 to 50 kOhm into its input pair's capacitance. Each sign comparator input now passes 50 kOhm of rppd, which brought the worst transition error to 0.56 LSB at tt and 0.72 LSB at ff_hot (rotate, fast mode, schematic). The sign edges still lead by about 0.7 LSB, so the delay match is not complete.

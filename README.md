@@ -52,7 +52,7 @@ Every figure below is from the schematic (no block is drawn yet). Each comes fro
 | bias settling, 1 us and 1 ms supply ramps | startup, all corners, both modes | 7.08 us (ss_cold, fast) | 100 us |
 | amplifier input offset, sigma of 30 samples (our own row) | ota, tt, both modes | 0.261 mV (low-power) | 0.3 mV |
 | amplifier closed-loop output resistance (our own row) | ota, all corners, both modes | 123 Ohm (ff_hot, low-power) | 250 Ohm |
-| code changes beyond the expected one, sensor at rest past the 63/0 edge, 300 mV (our own row) | standstill, tt and ff_hot, both modes (no value at ss_cold, pending) | 0 | 0 |
+| code changes beyond the expected one, sensor at rest past the 63/0 edge, 300 mV (our own row) | standstill, all corners, both modes | 0 | 0 |
 | comparator hysteresis half-width (our own row) | comparator, all corners, both modes | 2.30 to 4.24 mV | 2 to 5 mV |
 | comparator delay at the tap slew, fast mode (our own row) | comparator, all corners | 113.9 ns (ss_cold) | 120 ns |
 | worst tap error seen from the amplifier outputs (our own row) | ladder, all corners | 0.0093 LSB (ss_cold) | 0.03 LSB |
@@ -87,7 +87,7 @@ Every whole-converter deck starts with `uic` and no operating point after a 1 us
 | linearity, tt, fast mode, 1 kHz | about 18 CPU min, clocked at 10 MHz | 6.3 to 6.6 CPU min, about 93,000 iterations, 19,000 accepted and 8,800 rejected time points |
 | linearity, tt, low-power mode, 1 kHz | not run | 8.7 to 10 CPU min, about 125,000 iterations, 25,000 to 27,000 accepted and 12,000 rejected time points |
 
-The rotate figures after the change were taken with `reltol=3e-4`, before the turns went back to the sign-off `reltol` of 1e-4 and `vntol` was raised (see the failure notes), and the linearity fast-mode figures with `reltol=3e-4` as well. A turn is still over the plan's 5 CPU minutes in low-power mode. Each comparator edge costs about 300 time points, because XSPICE devices, or in their absence our own `trtol=1`, hold the truncation tolerance at 1. The 24 linearity runs of `signoff run` come to about 200 CPU minutes. Two whole CI runs (`.ci/run` on clean clones of commits b81fb2b and 8a5e453 with an empty HOME, 8 cores) took 36.6 and 44.6 minutes of wall time and 262 and 322 CPU minutes. The second ended SIGNOFF OPEN, with every failure on the pending list. The two standstill runs at ss_cold spend their whole time-out (8 minutes, which sign-off's patience triples), and the linearity rows are about two thirds of the CPU time.
+The rotate figures after the change were taken with `reltol=3e-4`, before the turns went back to the sign-off `reltol` of 1e-4 and `vntol` was raised (see the failure notes), and the linearity fast-mode figures with `reltol=3e-4` as well. A turn is still over the plan's 5 CPU minutes in low-power mode. Each comparator edge costs about 300 time points, because XSPICE devices, or in their absence our own `trtol=1`, hold the truncation tolerance at 1. The 24 linearity runs of `signoff run` come to about 200 CPU minutes. Two whole CI runs (`.ci/run` on clean clones of commits b81fb2b and 8a5e453 with an empty HOME, 8 cores) took 36.6 and 44.6 minutes of wall time and 262 and 322 CPU minutes. The second ended SIGNOFF OPEN, with every failure on the pending list. In those runs the two standstill runs at ss_cold spent their whole time-out, which they no longer do (96 and 138 s with the nodeset start, see the failure notes), and the linearity rows are about two thirds of the CPU time.
 
 ## Documents
 

@@ -76,8 +76,8 @@ xdut vdd 0 sinp sinn cosp cosn vcm fast clk rst_n code0 code1 code2 code3 code4 
 * the bias and amplifier nodes sit near their levels in each mode. Its levels come from a run
 * settled at ss_cold, as fractions of the supply. Newton cannot find the seven Schmitt loops
 * without it, and the transient fallback ran past 8 minutes at tt and 17 at ss_cold.
-* The 1 TOhm shunt on every node (1 pA at 1 V) gives the floating nets of the extracted core
-* a DC path, as in the comparator bench. Newton fails without it, even from the settled state.
+* The 1 TOhm shunt on every node (1 pA at 1 V) gives floating nets a DC path, as in the
+* comparator bench. On the extracted core Newton failed without it, even from the settled state.
 .include $ROOT/benches/standstill_start.sp
 .option abstol=1e-12 chgtol=1e-15 rshunt=1e12
 

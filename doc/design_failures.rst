@@ -222,3 +222,6 @@ Comparator delay at ss_cold once drawn (open)
 
 Tied hysteresis lost in low-power mode
    Two of the drawn variants above read a hysteresis of -0.0001 mV with hys tied to out at tt in low-power mode, where the output fell back at once after its first edge. The variant drawn in the first round read 2.93 mV, so this depends on small couplings into the load nodes and is a margin concern for the comparator. With the output stage smaller and the channel packed, the extracted comparator reads 2.93 mV at tt and 4.25 mV at ff_hot but 0 mV at ss_cold in low-power mode (2.30 mV on the schematic), so the loss is open at ss_cold.
+
+Fast turns lose code order on the extracted core (open)
+   With the core's layout key in ``signoff/roctan.toml``, the 100 kHz fast-mode turn kept 13 to 14 codes in order at every corner. At each octant edge where the magnitude comparator flips, the code went 6, 9, 8, 9 instead of 6, 7, 8, 9: the magnitude comparator (schematic) flipped about 110 ns after fine comparator 6 instead of two LSB (312 ns), before fine comparator 7 (extracted) had tripped. The fine comparators therefore lag the octant comparators by about 200 ns in the turn, far more than the 27 ns that the comparator bench shows between the drawn and the schematic comparator at tt. The low-power turns kept every code, with a transition error of 0.853 LSB at ss_cold against 0.124 on the schematic. The converter benches simulate the core's schematic until the lag is found and the drawn comparators are brought to the speed of the octant comparators.

@@ -153,12 +153,12 @@ The first cut was then read as a whole, and the plan was revised for the corners
      - The CMFB sense ended on the amplifier's own outputs, so the common-mode margin came from a closed-loop formula that read 2 to 9 degrees high.
      - serious
      - Sense resistors end on ``senp`` and ``senn``, joined to the outputs by the top, and the loop bench breaks outside them and drives the break in phase.
-     - Row phase_margin_common_mode at every corner in both modes (met, 71.3 degrees worst).
+     - Row phase_margin_common_mode at every corner in both modes (met, 75.9 degrees worst).
    * - R26
      - The amplifier offset was 0.76 mV against 0.3 mV, about 0.4 LSB of INL at one sigma.
      - serious
      - Folding sources and sinks at low gm/ID with larger area, a larger pair.
-     - Row amplifier_offset, 30 samples at tt (met, 0.261 mV sigma in low-power mode).
+     - Row amplifier_offset, 30 samples at tt (met, 0.244 mV sigma in low-power mode).
    * - R27
      - The side decks ran only through a configuration outside the project, so the block figures had no source.
      - moderate
@@ -168,7 +168,7 @@ The first cut was then read as a whole, and the plan was revised for the corners
      - The standstill row gave no value at ff_hot and fast mode was never run.
      - serious
      - The row runs in both modes at every corner, with the numerics of the turns.
-     - Row standstill_extra_changes, both modes, every corner (see ``signoff/pending`` for what is not met).
+     - Row standstill_extra_changes, both modes, every corner (met, 0 changes; the deck starts from a nodeset of the state at rest).
    * - R29
      - Feeding the model each comparator's own trip voltage returns the turn's angles, so the agreement figure tests nothing.
      - serious
@@ -183,4 +183,4 @@ The first cut was then read as a whole, and the plan was revised for the corners
      - The core configuration needed a locked limits file of its own name, and the Makefile stopped at the first failing configuration.
      - serious
      - ``signoff/core.limits.toml`` is copied from the lock; the Makefile runs every configuration and fails at the end.
-     - ``signoff lock`` (passes); the core configuration itself is not built yet.
+     - ``signoff lock`` (passes); ``signoff run signoff/core.toml`` (drawn core: DRC, LVS, extraction, row trip_error and the layout fault tap_on_neighbour, SIGNOFF PASS).

@@ -2,7 +2,7 @@
 
 Roctan converts the sine and cosine outputs of an AMR bridge sensor into a 6-bit absolute angle, 64 codes per electrical period (one LSB is 5.625 degrees). It runs from 1.14 to 1.32 V over -40 to 125 C on IHP SG13G2. The conversion is continuous in time. Two channel amplifiers with a gain of 10 lift the bridge signals, a transmission-gate fold maps them into one octant, and two nonlinear rppd strings with seven comparators resolve the angle inside it as a ratio, so the code does not depend on the signal amplitude. A clocked encoder registers the code.
 
-Every figure below is from the schematic, at the typical corner (tt, 1.2 V, 27 C) unless the table says otherwise, from `signoff sim` runs of the benches in `signoff/roctan.toml`. No block is drawn yet, and the items still open are listed in `signoff/pending`.
+Every converter figure below is from the schematic, at the typical corner (tt, 1.2 V, 27 C) unless the table says otherwise, from the last `signoff run signoff/roctan.toml` before the final commit. The core is drawn, and its own figures (Layout, below) come from its extracted netlist. The items still open are listed in `signoff/pending`.
 
 ## Pins
 
@@ -27,20 +27,20 @@ The code is 8 x octant + t in even octants and 8 x octant + 7 - t in odd ones, w
 |---|---|---|---|---|
 | codes in order | fast mode, 100 kHz rotation | 64 | 64 | rotate, every corner |
 | codes in order | low-power mode, 10 kHz rotation | 64 | 64 | rotate, every corner |
-| transition error, common delay removed | fast mode, 100 kHz | 0.60 LSB (tt), 0.67 LSB (ff_hot) | 1 LSB | rotate |
-| transition error, common delay removed | low-power mode, 10 kHz | 0.074 LSB (tt), 0.124 LSB (ss_cold) | 1 LSB | rotate |
-| DNL, 4 mismatch samples | fast mode, 1 kHz turn | 0.070 to 0.099 LSB (tt), 0.103 LSB worst (ff_hot) | 0.5 LSB | linearity, every corner |
-| INL, 4 mismatch samples | fast mode, 1 kHz turn | 0.12 to 0.26 LSB (tt), 0.309 LSB worst (ff_hot) | 1 LSB | linearity, every corner |
-| DNL, mismatch samples | low-power mode, 1 kHz turn | 0.076 to 0.127 LSB (tt, 3 of 4 samples), 0.130 LSB worst (ss_cold) | 0.5 LSB | linearity, tt and ss_cold |
-| INL, mismatch samples | low-power mode, 1 kHz turn | 0.23 to 0.28 LSB (tt, 3 of 4 samples), 0.274 LSB worst (ss_cold) | 1 LSB | linearity, tt and ss_cold |
-| supply current | fast mode | 278 uA | 350 uA | rotate, tt |
-| supply current | low-power mode | 75.8 uA | 80 uA | rotate, tt |
-| amplifier phase margin, differential loop | both modes | 66.96 deg or more | 55 deg | loop, every corner |
-| amplifier phase margin, common-mode loop | both modes | 71.27 deg or more | 55 deg | loop, every corner |
-| code changes beyond the expected one, sensor at rest past the 63/0 edge | both modes, 300 mV | 0 | 0 | standstill, tt and ff_hot |
+| transition error, common delay removed | fast mode, 100 kHz | 0.60 LSB (tt), 0.62 LSB (ff_hot) | 1 LSB | rotate |
+| transition error, common delay removed | low-power mode, 10 kHz | 0.086 LSB (tt), 0.875 LSB (ss_cold, one transition) | 1 LSB | rotate |
+| DNL, 4 mismatch samples | fast mode, 1 kHz turn | 0.082 to 0.121 LSB (tt), 0.127 LSB worst (ff_hot) | 0.5 LSB | linearity, every corner |
+| INL, 4 mismatch samples | fast mode, 1 kHz turn | 0.12 to 0.26 LSB (tt), 0.289 LSB worst (ff_hot) | 1 LSB | linearity, every corner |
+| DNL, mismatch samples | low-power mode, 1 kHz turn | 0.105 to 0.157 LSB (tt), 0.176 LSB worst (ff_hot) | 0.5 LSB | linearity, every corner (2 of 4 samples at ss_cold) |
+| INL, mismatch samples | low-power mode, 1 kHz turn | 0.15 to 0.25 LSB (tt), 0.284 LSB worst (ff_hot) | 1 LSB | linearity, every corner (2 of 4 samples at ss_cold) |
+| supply current | fast mode | 277.9 uA | 350 uA | rotate, tt |
+| supply current | low-power mode | 76.3 uA | 80 uA | rotate, tt |
+| amplifier phase margin, differential loop | both modes | 69.3 deg or more | 55 deg | loop, every corner |
+| amplifier phase margin, common-mode loop | both modes | 75.9 deg or more | 55 deg | loop, every corner |
+| code changes beyond the expected one, sensor at rest past the 63/0 edge | both modes, 300 mV | 0 | 0 | standstill, every corner |
 | bias settling after a supply ramp | 1 us and 1 ms ramps, both modes | 7.08 us at most | 100 us | startup, every corner |
 
-In low-power mode ngspice stopped with "timestep too small" in one of the four linearity samples at tt and in all four at ff_hot, so those runs gave no figure.
+In low-power mode ngspice stopped with "timestep too small" in two of the four linearity samples at ss_cold, so those runs gave no figure.
 
 ![DNL and INL of one turn in low-power mode](rotate_tt_low.png)
 
@@ -53,14 +53,30 @@ Both plots are of one 10 kHz (low-power) and one 100 kHz (fast) turn at tt, draw
 | block | figure | low-power | fast | run |
 |---|---|---|---|---|
 | bias | unit current into a diode | 0.499 uA | 1.99 uA | bias deck |
-| channel amplifier | closed-loop gain from the bridge | 9.965 | 9.975 | ota deck |
-| channel amplifier | closed-loop bandwidth | 0.300 MHz | 1.63 MHz | ota deck |
-| channel amplifier | closed-loop output resistance | 71 Ohm | 31 Ohm | ota deck |
-| channel amplifier | supply current | 18.1 uA | 68.2 uA | ota deck |
-| channel amplifier | input offset, sigma of 30 samples | 0.261 mV | 0.226 mV | ota deck |
+| channel amplifier | closed-loop gain from the bridge | 9.970 | 9.978 | ota deck |
+| channel amplifier | closed-loop bandwidth | 0.281 MHz | 1.38 MHz | ota deck |
+| channel amplifier | closed-loop output resistance | 62 Ohm | 25 Ohm | ota deck |
+| channel amplifier | supply current | 18.3 uA | 67.8 uA | ota deck |
+| channel amplifier | input offset, sigma of 30 samples | 0.244 mV | 0.224 mV | ota deck |
 | comparator | hysteresis half-width | 2.92 mV | 2.99 mV | comparator deck |
-| comparator | delay at the tap slew | 181 ns | 104 ns | comparator deck |
+| comparator | delay at the tap slew | 151 ns | 88 ns | comparator deck |
 | comparator | supply current | 3.88 uA | 14.6 uA | comparator deck |
-| fold | gate resistance at mid-rail | 0.22 kOhm | 0.22 kOhm | fold deck |
+| fold | gate resistance at mid-rail | 0.17 kOhm | 0.17 kOhm | fold deck |
 | fold | lockout hold | 4.8 us | 1.26 us | fold deck |
-| strings | worst tap error seen from the amplifier outputs through the fold | 0.0025 LSB | | ladder deck |
+| strings | worst tap error seen from the amplifier outputs through the fold | 0.0042 LSB | | ladder deck |
+
+## Layout
+
+The core (both strings and the seven fine comparators) is drawn by `layout/core.py` from the kit's PCells, which `layout/pcells.py` makes in KLayout. Strings A and B are interleaved segment by segment in one orientation, each segment drawn as equal rppd pieces of 34.955 um with at most one trim piece and a dummy piece at both ends. Each comparator's input pair is four plus four pieces in ABBA ABBA order with a dummy finger at each end. The figures below come from `signoff run signoff/core.toml` on the extracted core (C only).
+
+| figure | value | run |
+|---|---|---|
+| size | 304 x 431 um (130,880 um2) | core, DRC and LVS |
+| DRC errors, kit deck | 0 | core |
+| LVS | match | core |
+| wiring capacitance | 3.77 pF | core, extraction |
+| static trip error, worst of the seven comparators, 150 mV peak | 0.0064 LSB fast, 0.0205 LSB low-power (tt); 0.036 LSB worst (ff_hot, low-power) | core_trip, every corner |
+
+The converter benches still simulate the core's schematic. With the extracted core the fine comparators lag the octant comparators by about 200 ns (read from the code times of that turn), so the fast-mode turn at 100 kHz loses the code before each octant edge of the magnitude comparator (see `signoff/pending`).
+
+![Drawn core](core_layout.png)

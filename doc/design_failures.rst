@@ -99,6 +99,9 @@ Time step stalled at the bias input
 End resistance spread at ss_cold
    Two fold gates in series read 0.276 kOhm at -150 mV and 1.588 kOhm at +150 mV at ss_cold, a spread of 1.31 kOhm against the 0.6 kOhm that the end-segment correction allows. Above mid-rail the NMOS is nearly off there, so the 20/0.13 um PMOS carries the current at a source-gate voltage of about 0.72 V. A single 60 um PMOS finger made it worse (3.77 kOhm at +150 mV), because the kit's model reads so wide a finger as off. The PMOS is now four 20 um fingers. The spread reads 0.30 kOhm at ss_cold, 0.14 kOhm at tt and 0.15 kOhm at ff_hot, and one gate at most 0.29 kOhm (``signoff sim fold``, schematic). The string tap error stays at most 0.0093 LSB (``signoff sim ladder``).
 
+Held bits at mid-rail in the ladder bench
+   After the fold gates were widened, the ladder bench read tap errors of 0.9 to 6.4 LSB at tt. Its DC sweep had found an operating point with the lockout latches' outputs near mid-rail (0.29 V on the s gate driver), so both the straight and the swapped fold gates conducted and the strings saw the mean of S and C. The DC solution of the latch loop is not unique, and the earlier fold happened to land on the right one. The bench now drives the held bits with DC sources, and the row reads 0.0042 to 0.0165 LSB (``signoff sim ladder``, schematic).
+
 Converter
 ---------
 
@@ -225,3 +228,6 @@ Tied hysteresis lost in low-power mode
 
 Fast turns lose code order on the extracted core (open)
    With the core's layout key in ``signoff/roctan.toml``, the 100 kHz fast-mode turn kept 13 to 14 codes in order at every corner. At each octant edge where the magnitude comparator flips, the code went 6, 9, 8, 9 instead of 6, 7, 8, 9: the magnitude comparator (schematic) flipped about 110 ns after fine comparator 6 instead of two LSB (312 ns), before fine comparator 7 (extracted) had tripped. The fine comparators therefore lag the octant comparators by about 200 ns in the turn, far more than the 27 ns that the comparator bench shows between the drawn and the schematic comparator at tt. The low-power turns kept every code, with a transition error of 0.853 LSB at ss_cold against 0.124 on the schematic. The converter benches simulate the core's schematic until the lag is found and the drawn comparators are brought to the speed of the octant comparators.
+
+Trip bench on the extracted core timing out
+   The core's trip bench first ran with the solver defaults, since ``signoff/core.toml`` had no ``[spice]`` options, and three of its six runs on the extracted core stopped with "timestep too small" at ``f1p``. With gear and the sign-off tolerances every run took more than its 3 minutes, because the deck also carried the comparator bench's backward Euler (``maxord=1``). Second-order gear took 55 s against more than 6 minutes for the same run at tt, with the same trip error of 0.0053 LSB. The configuration now has the options of ``signoff/roctan.toml`` and the deck keeps only the 1 TOhm shunt.

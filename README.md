@@ -93,7 +93,7 @@ Every whole-converter deck starts with `uic` and no operating point after a 1 us
 
 The rotate figures after the change were taken with `reltol=3e-4`, before the turns went back to the sign-off `reltol` of 1e-4 and `vntol` was raised (see the failure notes), and the linearity fast-mode figures with `reltol=3e-4` as well. Every turn is still over the plan's 5 CPU minutes. Each comparator edge costs about 300 time points, because XSPICE devices, or in their absence our own `trtol=1`, hold the truncation tolerance at 1. The 24 linearity runs of `signoff run` come to about 200 CPU minutes. Two whole CI runs (`.ci/run` on clean clones of commits b81fb2b and 8a5e453 with an empty HOME, 8 cores) took 36.6 and 44.6 minutes of wall time and 262 and 322 CPU minutes. The second ended SIGNOFF OPEN, with every failure on the pending list. In those runs the two standstill runs at ss_cold spent their whole time-out, which they no longer do (76 and 107 s with the nodeset start on the schematic core, see the failure notes), and the linearity rows are about two thirds of the CPU time.
 
-The last `signoff run signoff/roctan.toml` before the final commit (six workers, with two more simulations sharing the 8 cores) took 55 minutes of wall time and 313 CPU minutes. A linearity turn took 7.1 to 11.2 CPU minutes (ngspice's analysis time), a rotate turn 6.4 to 10.1. With the extracted core in place of its schematic the low-power linearity turns ran past 16 CPU minutes, about twice as long, which is one reason the converter benches still simulate the core's schematic.
+The last `signoff run signoff/roctan.toml` before the final commit (six workers, with two more simulations sharing the 8 cores) took 55 minutes of wall time and 313 CPU minutes. A linearity turn took 7.1 to 11.2 CPU minutes (ngspice's analysis time), a rotate turn 6.4 to 10.1. With the extracted core in place of its schematic the low-power linearity turns ran past 16 CPU minutes, about twice as long, which is one reason the converter benches still simulate the core's schematic. The clean-clone CI run of commit a3a0166 (`.ci/run` with an empty HOME, 8 cores) took 54.3 minutes of wall time and 388 CPU minutes, over the 45-minute target. It ended SIGNOFF PASS for the core and SIGNOFF OPEN for the converter, with every failure on the pending list.
 
 ## Documents
 

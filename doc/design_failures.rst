@@ -129,6 +129,12 @@ Low-power turns stopped at a comparator edge
 
    A 0.25 us maximum step also ran sample 4 to its end, in the same CPU time as the tighter ``abstol``, with the same DNL of 0.084 LSB and INL of 0.278 LSB.
 
+Low-power turns stopping at ss_cold (open)
+   With the sign-off abstol in the linearity deck and the amplifier, fold and comparator changes of this revision, two of the four low-power samples at ss_cold stop with "timestep too small, trouble with node sinp", at 119 us (sample 3) and 996 us (sample 2), while every other corner and mode runs to its end (``signoff run signoff/roctan.toml``, schematic). A 0.25 us maximum step ran sample 3 to its end and not sample 2. The cause is not found yet.
+
+Low-power transition error at ss_cold (open)
+   The low-power rotate turn at ss_cold reads a transition error of 0.875 LSB against 0.124 LSB before this revision's amplifier, fold and comparator changes. It comes from one transition in the second octant of the turn (and 0.26 LSB at the next one), while the same transitions in the other odd octants read -0.02 LSB (``signoff run signoff/roctan.toml``, schematic). The row (1 LSB) is met, and the cause is not found yet.
+
 Standstill run stalled at ff_hot and at ss_cold (fixed)
    The first standstill deck stopped with "timestep too small" at the sign flip at ff_hot. With the bridges drawn as Thevenin sources behind 1 kOhm and ``chgtol=1e-15``, the run is met at tt and ff_hot in both modes (``signoff sim standstill``, schematic). Which of the two changes mended it was not isolated. The deck starts from an operating point, because under ``uic`` its start-up at tt crept along at about 3 ns a time point. At ss_cold that operating point, found only by the transient fallback, had not finished after 17 minutes in either mode. A start under ``uic`` after a 1 us supply ramp, settling 50 us in low-power mode as the turns do, had not finished after 8 minutes at ss_cold either. Its first 4 us alone took 39 CPU seconds, with time points of about 0.3 ns through the ramp and 10 ns after it, so the start-up and not the operating point sets the cost there.
 

@@ -8,7 +8,7 @@ vfast fast 0 pwl(0 0 1u {fast*vdd})
 
 xdut vdd 0 fast
 + iamp1 iamp2 ifold icmp1 icmp2 icmp3 icmp4 icmp5 icmp6 icmp7 icmp8 icmp9 icmp10
-+ ihys1 ihys2 ihys3 ihys4 ihys5 ihys6 ihys7 ihys8 ihys9 ihys10 imon
++ icas1 icas2 icas3 icas4 icas5 icas6 icas7 icas8 icas9 icas10 imon
 + bias
 
 * CONSUMER DIODES
@@ -38,25 +38,25 @@ vm12 icmp9 load12 0
 xd12 load12 load12 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 vm13 icmp10 load13 0
 xd13 load13 load13 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-vm14 ihys1 load14 0
+vm14 icas1 load14 0
 xd14 load14 load14 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-vm15 ihys2 load15 0
+vm15 icas2 load15 0
 xd15 load15 load15 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-vm16 ihys3 load16 0
+vm16 icas3 load16 0
 xd16 load16 load16 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-vm17 ihys4 load17 0
+vm17 icas4 load17 0
 xd17 load17 load17 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-vm18 ihys5 load18 0
+vm18 icas5 load18 0
 xd18 load18 load18 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-vm19 ihys6 load19 0
+vm19 icas6 load19 0
 xd19 load19 load19 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-vm20 ihys7 load20 0
+vm20 icas7 load20 0
 xd20 load20 load20 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-vm21 ihys8 load21 0
+vm21 icas8 load21 0
 xd21 load21 load21 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-vm22 ihys9 load22 0
+vm22 icas9 load22 0
 xd22 load22 load22 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-vm23 ihys10 load23 0
+vm23 icas10 load23 0
 xd23 load23 load23 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 vm24 imon load24 0
 xd24 load24 load24 lift 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u

@@ -34,16 +34,16 @@ e_sweep_n sweep_n vcm_drive sweep 0 -0.5
 r_low_p slow_p inp_low 50k
 r_low_n slow_n inn_low 50k
 i_low_bias vdd ibias_low {iu}
-i_low_hys vdd ihys_low {iu}
-x_low vdd 0 inp_low inn_low 0 out_low ibias_low ihys_low comparator
+i_low_hys vdd icas_low {iu}
+x_low vdd 0 inp_low inn_low 0 out_low ibias_low icas_low comparator
 x_low_load buf_low out_low vdd 0 sg13g2_buf_1
 
 * HYS HELD HIGH
 r_high_p slow_p inp_high 50k
 r_high_n slow_n inn_high 50k
 i_high_bias vdd ibias_high {iu}
-i_high_hys vdd ihys_high {iu}
-x_high vdd 0 inp_high inn_high vdd out_high ibias_high ihys_high comparator
+i_high_hys vdd icas_high {iu}
+x_high vdd 0 inp_high inn_high vdd out_high ibias_high icas_high comparator
 x_high_load buf_high out_high vdd 0 sg13g2_buf_1
 
 * HYS TIED TO OUT
@@ -52,8 +52,8 @@ v_sense vdd vdd_sense 0
 r_tied_p sweep_p inp_tied 50k
 r_tied_n sweep_n inn_tied 50k
 i_tied_bias vdd_sense ibias_tied {iu}
-i_tied_hys vdd_sense ihys_tied {iu}
-x_tied vdd_sense 0 inp_tied inn_tied out_tied out_tied ibias_tied ihys_tied comparator
+i_tied_hys vdd_sense icas_tied {iu}
+x_tied vdd_sense 0 inp_tied inn_tied out_tied out_tied ibias_tied icas_tied comparator
 x_tied_load buf_tied out_tied vdd 0 sg13g2_buf_1
 
 * The held copies cross the load buffer's linear region slowly, and the Schmitt copy snaps. Both stalled

@@ -36,9 +36,9 @@ ifold vdd ifold {iu}
 icmp_s vdd icmp_s {iu}
 icmp_c vdd icmp_c {iu}
 icmp_m vdd icmp_m {iu}
-ihys_s vdd ihys_s {iu}
-ihys_c vdd ihys_c {iu}
-ihys_m vdd ihys_m {iu}
+icas_s vdd icas_s {iu}
+icas_c vdd icas_c {iu}
+icas_m vdd icas_m {iu}
 icmp1 vdd icmp1 {iu}
 icmp2 vdd icmp2 {iu}
 icmp3 vdd icmp3 {iu}
@@ -46,13 +46,13 @@ icmp4 vdd icmp4 {iu}
 icmp5 vdd icmp5 {iu}
 icmp6 vdd icmp6 {iu}
 icmp7 vdd icmp7 {iu}
-ihys1 vdd ihys1 {iu}
-ihys2 vdd ihys2 {iu}
-ihys3 vdd ihys3 {iu}
-ihys4 vdd ihys4 {iu}
-ihys5 vdd ihys5 {iu}
-ihys6 vdd ihys6 {iu}
-ihys7 vdd ihys7 {iu}
+icas1 vdd icas1 {iu}
+icas2 vdd icas2 {iu}
+icas3 vdd icas3 {iu}
+icas4 vdd icas4 {iu}
+icas5 vdd icas5 {iu}
+icas6 vdd icas6 {iu}
+icas7 vdd icas7 {iu}
 
 * CHANNEL AMPLIFIERS
 xnet_s sinn sinp sp sn sum_sp sum_sn 0 gain_network
@@ -68,9 +68,9 @@ xrs_p sp sp_in 0 rppd w=2u l=386.7u b=0
 xrs_n sn sn_in 0 rppd w=2u l=386.7u b=0
 xrc_p cp cp_in 0 rppd w=2u l=386.7u b=0
 xrc_n cn cn_in 0 rppd w=2u l=386.7u b=0
-xcmp_s vdd 0 sp_in sn_in high out_s icmp_s ihys_s comparator
-xcmp_c vdd 0 cp_in cn_in high out_c icmp_c ihys_c comparator
-xcmp_m vdd 0 mp mn low out_m icmp_m ihys_m comparator
+xcmp_s vdd 0 sp_in sn_in high out_s icmp_s icas_s comparator
+xcmp_c vdd 0 cp_in cn_in high out_c icmp_c icas_c comparator
+xcmp_m vdd 0 mp mn low out_m icmp_m icas_m comparator
 
 * FOLD AND STRINGS
 * The fine comparators take hys from sources set to their state at the angle, in place of
@@ -79,13 +79,13 @@ xfold vdd 0 sp sn cp cn high high low ifold ap an bp bn f1p f1n f2p f2n s c m mp
 * The strings are drawn inside the core, so their schematic is read here.
 .include $ROOT/ip/ladder.sp
 xladder f1p f1n f2p f2n a1 a2 a3 a4 a5 a6 a7 b1 b2 b3 b4 b5 b6 b7 0 ladder
-xcmp1 vdd 0 a1 b1 hys1 out1 icmp1 ihys1 comparator
-xcmp2 vdd 0 a2 b2 hys2 out2 icmp2 ihys2 comparator
-xcmp3 vdd 0 a3 b3 hys3 out3 icmp3 ihys3 comparator
-xcmp4 vdd 0 a4 b4 hys4 out4 icmp4 ihys4 comparator
-xcmp5 vdd 0 a5 b5 hys5 out5 icmp5 ihys5 comparator
-xcmp6 vdd 0 a6 b6 hys6 out6 icmp6 ihys6 comparator
-xcmp7 vdd 0 a7 b7 hys7 out7 icmp7 ihys7 comparator
+xcmp1 vdd 0 a1 b1 hys1 out1 icmp1 icas1 comparator
+xcmp2 vdd 0 a2 b2 hys2 out2 icmp2 icas2 comparator
+xcmp3 vdd 0 a3 b3 hys3 out3 icmp3 icas3 comparator
+xcmp4 vdd 0 a4 b4 hys4 out4 icmp4 icas4 comparator
+xcmp5 vdd 0 a5 b5 hys5 out5 icmp5 icas5 comparator
+xcmp6 vdd 0 a6 b6 hys6 out6 icmp6 icas6 comparator
+xcmp7 vdd 0 a7 b7 hys7 out7 icmp7 icas7 comparator
 vhys1 hys1 0 {vdd*(angle_deg > 5.625)}
 vhys2 hys2 0 {vdd*(angle_deg > 11.25)}
 vhys3 hys3 0 {vdd*(angle_deg > 16.875)}

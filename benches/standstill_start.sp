@@ -12,16 +12,16 @@
 .nodeset v(xdut.xanalog.icmp_m)={(fast > 0.5 ? 0.368 : 0.269)*vdd}
 .nodeset v(xdut.xanalog.icmp_s)={(fast > 0.5 ? 0.368 : 0.269)*vdd}
 .nodeset v(xdut.xanalog.ifold)={(fast > 0.5 ? 0.322 : 0.242)*vdd}
-.nodeset v(xdut.xanalog.ihys1)={(fast > 0.5 ? 0.308 : 0.234)*vdd}
-.nodeset v(xdut.xanalog.ihys2)={(fast > 0.5 ? 0.308 : 0.234)*vdd}
-.nodeset v(xdut.xanalog.ihys3)={(fast > 0.5 ? 0.308 : 0.234)*vdd}
-.nodeset v(xdut.xanalog.ihys4)={(fast > 0.5 ? 0.308 : 0.234)*vdd}
-.nodeset v(xdut.xanalog.ihys5)={(fast > 0.5 ? 0.308 : 0.234)*vdd}
-.nodeset v(xdut.xanalog.ihys6)={(fast > 0.5 ? 0.308 : 0.234)*vdd}
-.nodeset v(xdut.xanalog.ihys7)={(fast > 0.5 ? 0.308 : 0.234)*vdd}
-.nodeset v(xdut.xanalog.ihys_c)={(fast > 0.5 ? 0.308 : 0.234)*vdd}
-.nodeset v(xdut.xanalog.ihys_m)={(fast > 0.5 ? 0.308 : 0.234)*vdd}
-.nodeset v(xdut.xanalog.ihys_s)={(fast > 0.5 ? 0.308 : 0.234)*vdd}
+.nodeset v(xdut.xanalog.icas1)={(fast > 0.5 ? 0.308 : 0.234)*vdd}
+.nodeset v(xdut.xanalog.icas2)={(fast > 0.5 ? 0.308 : 0.234)*vdd}
+.nodeset v(xdut.xanalog.icas3)={(fast > 0.5 ? 0.308 : 0.234)*vdd}
+.nodeset v(xdut.xanalog.icas4)={(fast > 0.5 ? 0.308 : 0.234)*vdd}
+.nodeset v(xdut.xanalog.icas5)={(fast > 0.5 ? 0.308 : 0.234)*vdd}
+.nodeset v(xdut.xanalog.icas6)={(fast > 0.5 ? 0.308 : 0.234)*vdd}
+.nodeset v(xdut.xanalog.icas7)={(fast > 0.5 ? 0.308 : 0.234)*vdd}
+.nodeset v(xdut.xanalog.icas_c)={(fast > 0.5 ? 0.308 : 0.234)*vdd}
+.nodeset v(xdut.xanalog.icas_m)={(fast > 0.5 ? 0.308 : 0.234)*vdd}
+.nodeset v(xdut.xanalog.icas_s)={(fast > 0.5 ? 0.308 : 0.234)*vdd}
 .nodeset v(xdut.xanalog.imon)={(fast > 0.5 ? 0.383 : 0.283)*vdd}
 .nodeset v(xdut.xanalog.xbias.kick)=0 v(xdut.xanalog.xbias.ngate)={0.256*vdd} v(xdut.xanalog.xbias.nr1)={0.029*vdd} v(xdut.xanalog.xbias.nr2)=0
 .nodeset v(xdut.xanalog.xbias.nr3)=0 v(xdut.xanalog.xbias.nres)={0.039*vdd} v(xdut.xanalog.xbias.pgate)={0.534*vdd} v(xdut.xanalog.xbias.pull)={0.842*vdd}

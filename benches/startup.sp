@@ -9,7 +9,7 @@ vfast fast 0 pwl(0 0 {ramp_end} {fast*vdd})
 
 xdut vdd 0 fast
 + iamp1 iamp2 ifold icmp1 icmp2 icmp3 icmp4 icmp5 icmp6 icmp7 icmp8 icmp9 icmp10
-+ ihys1 ihys2 ihys3 ihys4 ihys5 ihys6 ihys7 ihys8 ihys9 ihys10 imon
++ icas1 icas2 icas3 icas4 icas5 icas6 icas7 icas8 icas9 icas10 imon
 + bias
 
 * CONSUMER DIODES
@@ -39,25 +39,25 @@ vm12 icmp9 load12 0
 xd12 load12 load12 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 vm13 icmp10 load13 0
 xd13 load13 load13 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-vm14 ihys1 load14 0
+vm14 icas1 load14 0
 xd14 load14 load14 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-vm15 ihys2 load15 0
+vm15 icas2 load15 0
 xd15 load15 load15 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-vm16 ihys3 load16 0
+vm16 icas3 load16 0
 xd16 load16 load16 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-vm17 ihys4 load17 0
+vm17 icas4 load17 0
 xd17 load17 load17 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-vm18 ihys5 load18 0
+vm18 icas5 load18 0
 xd18 load18 load18 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-vm19 ihys6 load19 0
+vm19 icas6 load19 0
 xd19 load19 load19 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-vm20 ihys7 load20 0
+vm20 icas7 load20 0
 xd20 load20 load20 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-vm21 ihys8 load21 0
+vm21 icas8 load21 0
 xd21 load21 load21 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-vm22 ihys9 load22 0
+vm22 icas9 load22 0
 xd22 load22 load22 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-vm23 ihys10 load23 0
+vm23 icas10 load23 0
 xd23 load23 load23 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 vmon imon load24 0
 xd24 load24 load24 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
@@ -74,7 +74,7 @@ vkick_ref xref.kick 0 0
 
 xref vdd_ref 0 fast_ref
 + iamp1_ref iamp2_ref ifold_ref icmp1_ref icmp2_ref icmp3_ref icmp4_ref icmp5_ref icmp6_ref icmp7_ref icmp8_ref icmp9_ref icmp10_ref
-+ ihys1_ref ihys2_ref ihys3_ref ihys4_ref ihys5_ref ihys6_ref ihys7_ref ihys8_ref ihys9_ref ihys10_ref imon_ref
++ icas1_ref icas2_ref icas3_ref icas4_ref icas5_ref icas6_ref icas7_ref icas8_ref icas9_ref icas10_ref imon_ref
 + bias
 
 .ic v(xref.ngate)={ngate_preset} v(xref.pgate)={pgate_preset}
@@ -106,25 +106,25 @@ vmr12 icmp9_ref load12_ref 0
 xdr12 load12_ref load12_ref 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 vmr13 icmp10_ref load13_ref 0
 xdr13 load13_ref load13_ref 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-vmr14 ihys1_ref load14_ref 0
+vmr14 icas1_ref load14_ref 0
 xdr14 load14_ref load14_ref 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-vmr15 ihys2_ref load15_ref 0
+vmr15 icas2_ref load15_ref 0
 xdr15 load15_ref load15_ref 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-vmr16 ihys3_ref load16_ref 0
+vmr16 icas3_ref load16_ref 0
 xdr16 load16_ref load16_ref 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-vmr17 ihys4_ref load17_ref 0
+vmr17 icas4_ref load17_ref 0
 xdr17 load17_ref load17_ref 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-vmr18 ihys5_ref load18_ref 0
+vmr18 icas5_ref load18_ref 0
 xdr18 load18_ref load18_ref 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-vmr19 ihys6_ref load19_ref 0
+vmr19 icas6_ref load19_ref 0
 xdr19 load19_ref load19_ref 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-vmr20 ihys7_ref load20_ref 0
+vmr20 icas7_ref load20_ref 0
 xdr20 load20_ref load20_ref 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-vmr21 ihys8_ref load21_ref 0
+vmr21 icas8_ref load21_ref 0
 xdr21 load21_ref load21_ref 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-vmr22 ihys9_ref load22_ref 0
+vmr22 icas9_ref load22_ref 0
 xdr22 load22_ref load22_ref 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-vmr23 ihys10_ref load23_ref 0
+vmr23 icas10_ref load23_ref 0
 xdr23 load23_ref load23_ref 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 vmrmon imon_ref load24_ref 0
 xdr24 load24_ref load24_ref 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u

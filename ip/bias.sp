@@ -6,7 +6,7 @@ xm4 out gate_switched vdd vdd sg13_lv_pmos w=2u l=5u ng=1 ad=0.6p as=0.6p pd=4.6
 .ends bias_output
 
 .subckt bias vdd vss fast iamp1 iamp2 ifold icmp1 icmp2 icmp3 icmp4 icmp5 icmp6 icmp7 icmp8 icmp9 icmp10
-+ ihys1 ihys2 ihys3 ihys4 ihys5 ihys6 ihys7 ihys8 ihys9 ihys10 imon
++ icas1 icas2 icas3 icas4 icas5 icas6 icas7 icas8 icas9 icas10 imon
 
 * BETA MULTIPLIER
 xp1a ngate pgate vdd vdd sg13_lv_pmos w=2u l=5u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u $ two unit fingers, 1 uA a branch
@@ -55,15 +55,15 @@ xo10 vdd pgate pswitch icmp7 bias_output
 xo11 vdd pgate pswitch icmp8 bias_output
 xo12 vdd pgate pswitch icmp9 bias_output
 xo13 vdd pgate pswitch icmp10 bias_output
-xo14 vdd pgate pswitch ihys1 bias_output
-xo15 vdd pgate pswitch ihys2 bias_output
-xo16 vdd pgate pswitch ihys3 bias_output
-xo17 vdd pgate pswitch ihys4 bias_output
-xo18 vdd pgate pswitch ihys5 bias_output
-xo19 vdd pgate pswitch ihys6 bias_output
-xo20 vdd pgate pswitch ihys7 bias_output
-xo21 vdd pgate pswitch ihys8 bias_output
-xo22 vdd pgate pswitch ihys9 bias_output
-xo23 vdd pgate pswitch ihys10 bias_output
+xo14 vdd pgate pswitch icas1 bias_output
+xo15 vdd pgate pswitch icas2 bias_output
+xo16 vdd pgate pswitch icas3 bias_output
+xo17 vdd pgate pswitch icas4 bias_output
+xo18 vdd pgate pswitch icas5 bias_output
+xo19 vdd pgate pswitch icas6 bias_output
+xo20 vdd pgate pswitch icas7 bias_output
+xo21 vdd pgate pswitch icas8 bias_output
+xo22 vdd pgate pswitch icas9 bias_output
+xo23 vdd pgate pswitch icas10 bias_output
 xo24 vdd pgate pswitch imon bias_output
 .ends bias

@@ -1,17 +1,23 @@
-.subckt comparator vdd vss inp inn hys out ibias ihys
+.subckt comparator vdd vss inp inn hys out ibias icas
 
 * BIAS INPUTS
 xm_bias        ibias       ibias    vss         vss sg13_lv_nmos w=4u l=8u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u    ; two units of Iu, 8 um long against DIBL in the copies
-xm_tail        tail        ibias    vss         vss sg13_lv_nmos w=12u l=8u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u ; 3 Iu, wide to keep Vdsat near 0.1 V at ss_cold
+xm_tail        tail        ibias    vss         vss sg13_lv_nmos w=16u l=8u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u ; 4 Iu, of which the cascode shift takes one
 xm_second_tail second_tail ibias    vss         vss sg13_lv_nmos w=4u l=8u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u    ; Iu for the output stage
-xm_hys_bias    ihys        ihys     vss         vss sg13_lv_nmos w=17u l=8u ng=17 ad=3.38p as=3.38p pd=24.76u ps=24.76u ; seventeen units against two in the sink
-xm_hys_sink    hys_tail    ihys     vss         vss sg13_lv_nmos w=2u l=8u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u    ; 2 Iu/17 puts h near 2.9 mV at tt and 2.3 mV at ss_cold
+xm_hys_sink    hys_tail    ibias    vss         vss sg13_lv_nmos w=1.5u l=32u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  ; about Iu/9; long, so h stays within 2.7 to 3.5 mV over corners and modes
+
+* CASCODE BIAS
+* The icas unit runs down a narrow diode into the tail, so the cascode gate follows the tail
+* at every corner and input common mode, and the pair keeps about 0.1 V across it.
+xm_shift       icas        icas     tail        vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * PREAMPLIFIER
-xm_in_p        load_p      inp      tail        vss sg13_lv_nmos w=80u l=2u ng=8 ad=15.2p as=27.2p pd=83.04u ps=165.4u ; 160 um2 for 0.3 mV sigma, weak inversion in both modes
-xm_in_n        load_n      inn      tail        vss sg13_lv_nmos w=80u l=2u ng=8 ad=15.2p as=27.2p pd=83.04u ps=165.4u
-xm_load_p      load_p      common   vdd         vdd sg13_lv_pmos w=12u l=6u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u  ; 72 um2, Vsg under 0.7 V at ss_cold in fast mode
-xm_load_n      load_n      common   vdd         vdd sg13_lv_pmos w=12u l=6u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+xm_in_p        drain_p     inp      tail        vss sg13_lv_nmos w=90u l=2u ng=2 ad=17.1p as=30.6p pd=90.76u ps=181.36u ; 180 um2 for 0.55 mV sigma, weak inversion
+xm_in_n        drain_n     inn      tail        vss sg13_lv_nmos w=90u l=2u ng=2 ad=17.1p as=30.6p pd=90.76u ps=181.36u
+xm_cas_p       load_p      icas     drain_p     vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; holds the pair's drains, so its Cgd is not multiplied
+xm_cas_n       load_n      icas     drain_n     vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xm_load_p      load_p      common   vdd         vdd sg13_lv_pmos w=24u l=6u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.36u ; low Vsg for cascode headroom in fast mode
+xm_load_n      load_n      common   vdd         vdd sg13_lv_pmos w=24u l=6u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.36u
 
 * COMMON-MODE SENSE
 * The loads take their gate from the midpoint of two long NMOS in triode, about 430 kOhm each at tt.
@@ -23,7 +29,7 @@ xm_sense_n     load_n      vdd      common      vss sg13_lv_nmos w=0.15u l=8u ng
 * The sink is switched onto the load of the side that must win, so a high hys lowers the threshold to -h.
 * Both switch gates come through slow inverters of equal delay. A direct drive from hys made the Schmitt
 * edge so fast that gear stalled in it.
-xm_steer_p     load_p      hys_true hys_tail    vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; small, it carries 0.24 uA at most
+xm_steer_p     load_p      hys_true hys_tail    vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; small, it carries 0.25 uA at most
 xm_steer_n     load_n      hys_bar  hys_tail    vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xm_invert_n    hys_bar     hys      vss         vss sg13_lv_nmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; long, for an edge of a few ns
 xm_invert_p    hys_bar     hys      vdd         vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u

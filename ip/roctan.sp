@@ -2,7 +2,7 @@
 
 * BIAS
 xbias vdd vss fast iamp_s iamp_c ifold icmp1 icmp2 icmp3 icmp4 icmp5 icmp6 icmp7 icmp_s icmp_c icmp_m
-+ ihys1 ihys2 ihys3 ihys4 ihys5 ihys6 ihys7 ihys_s ihys_c ihys_m imon bias
++ icas1 icas2 icas3 icas4 icas5 icas6 icas7 icas_s icas_c icas_m imon bias
 ximon imon imon vss vss sg13_lv_nmos w=2u l=4u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u   $ spare output, parked on a diode
 
 * CHANNEL AMPLIFIERS
@@ -20,16 +20,16 @@ xrs_p sp sp_in vss rppd w=2u l=386.7u b=0
 xrs_n sn sn_in vss rppd w=2u l=386.7u b=0
 xrc_p cp cp_in vss rppd w=2u l=386.7u b=0
 xrc_n cn cn_in vss rppd w=2u l=386.7u b=0
-xcmp_s vdd vss sp_in sn_in s s_raw icmp_s ihys_s comparator
-xcmp_c vdd vss cp_in cn_in c c_raw icmp_c ihys_c comparator
-xcmp_m vdd vss mp mn m m_raw icmp_m ihys_m comparator
+xcmp_s vdd vss sp_in sn_in s s_raw icmp_s icas_s comparator
+xcmp_c vdd vss cp_in cn_in c c_raw icmp_c icas_c comparator
+xcmp_m vdd vss mp mn m m_raw icmp_m icas_m comparator
 
 * FOLD
 xfold vdd vss sp sn cp cn s_raw c_raw m_raw ifold ap an bp bn f1p f1n f2p f2n s c m mp mn fold
 
 * CORE
 xcore vdd vss f1p f1n f2p f2n icmp1 icmp2 icmp3 icmp4 icmp5 icmp6 icmp7
-+ ihys1 ihys2 ihys3 ihys4 ihys5 ihys6 ihys7 t1 t2 t3 t4 t5 t6 t7 core
++ icas1 icas2 icas3 icas4 icas5 icas6 icas7 t1 t2 t3 t4 t5 t6 t7 core
 
 .ends roctan_analog
 

@@ -137,13 +137,13 @@ OVER = {"xm_diode_down": "xm_second_n"}  # starts no further left than the devic
 
 # Channel tracks from the row below upwards. The inputs sit apart from the loads against
 # kickback, and vdd shields the loads and the common-mode node from the switching nets.
-CHANNEL = ["vss", "inp", "tail", "inn", "ibias", "second_tail", "ihys", "hys_tail", "load_p",
+CHANNEL = ["vss", "inp", "tail", "inn", "ibias", "second_tail", "icas", "hys_tail", "load_p",
            "common", "load_n", "vdd", "drain_down", "mirror", "stage", "drain_up", "hys_bar",
            "hys_true", "hys", "out"]
 WIRE = 1.2       # comparator track pitch, wide against coupling
 SPACE = 1.5      # between two tracks in one lane
 LEFT = ("vss", "inp", "inn", "vdd")  # tracks that leave the comparator on the left
-RIGHT = ("vdd", "hys", "out", "ibias", "ihys")
+RIGHT = ("vdd", "hys", "out", "ibias", "icas")
 PAIR = "pnnppnnp"  # ABBA twice, a dummy finger at each end
 GAP = 1.0
 TIE = 15.0       # tap spacing along a row, inside the 20 um latch-up reach
@@ -333,7 +333,7 @@ def core_cell(pcells):
                 drawing.track(y, x_min, trip)
                 drawing.via(trip, y, M2, V2, M3)
                 drawing.box(M2, trip - 0.13, y, trip + 0.13, tracks["out"][0])
-            elif net in ("out", "ibias", "ihys"):
+            elif net in ("out", "ibias", "icas"):
                 drawing.track(y, x_min, pads)
                 port(drawing, {"out": "t"}.get(net, net) + str(k), pads, y)
                 if net == "out":

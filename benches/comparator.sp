@@ -121,10 +121,11 @@ echo "failed_measures = $&failed"
 
 * FIGURES
 * Input figures are differential, in mV. Figures are left out when an event is missing.
+* The offset is the midpoint of the Schmitt copy's two slow trips, so one instance makes it.
 if failed eq 0
   let trip_hys_low_mv = 500 * (v_low_up + v_low_down)
   let trip_hys_high_mv = 500 * (v_high_up + v_high_down)
-  let offset_mv = (trip_hys_low_mv + trip_hys_high_mv) / 2
+  let offset_mv = (trip_up_mv + trip_down_mv) / 2
   let hyst_held_mv = (trip_hys_low_mv - trip_hys_high_mv) / 2
   let trip_up_mv = 1000 * v_tied_up
   let trip_down_mv = 1000 * v_tied_down

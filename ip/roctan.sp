@@ -14,15 +14,20 @@ xamp_c vdd vss sum_cn sum_cp cp cn cp cn vcm iamp_c ota
 
 * OCTANT DECISIONS
 * The sign and magnitude comparators take their hysteresis from the held bit (R11).
-* The sign comparators read the amplifiers through 50 kOhm, the source resistance of tap 7
-* and of the subtraction pair, so that their input delay comes nearer to the other comparators'.
-xrs_p sp sp_in vss rppd w=2u l=386.7u b=0
-xrs_n sn sn_in vss rppd w=2u l=386.7u b=0
-xrc_p cp cp_in vss rppd w=2u l=386.7u b=0
-xrc_n cn cn_in vss rppd w=2u l=386.7u b=0
+* Every comparator input sees the same Elmore source resistance, 227.4 kOhm, as the fine
+* comparators do behind their tap matching in the core, so all ten lag alike with the same
+* drawn comparator. The subtraction pair's midpoints present 50 kOhm and the amplifiers
+* almost none. The sign comparators get 10 kOhm more, because S crosses zero 1.3 times
+* steeper than the mean tap and the comparator answers a steeper ramp sooner.
+xrs_p sp sp_in vss rppd w=2u l=1837u b=0
+xrs_n sn sn_in vss rppd w=2u l=1837u b=0
+xrc_p cp cp_in vss rppd w=2u l=1837u b=0
+xrc_n cn cn_in vss rppd w=2u l=1837u b=0
+xrm_p mp mp_in vss rppd w=2u l=1372.6u b=0
+xrm_n mn mn_in vss rppd w=2u l=1372.6u b=0
 xcmp_s vdd vss sp_in sn_in s s_raw icmp_s icas_s comparator
 xcmp_c vdd vss cp_in cn_in c c_raw icmp_c icas_c comparator
-xcmp_m vdd vss mp mn m m_raw icmp_m icas_m comparator
+xcmp_m vdd vss mp_in mn_in m m_raw icmp_m icas_m comparator
 
 * FOLD
 xfold vdd vss sp sn cp cn s_raw c_raw m_raw ifold ap an bp bn f1p f1n f2p f2n s c m mp mn fold

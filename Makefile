@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all test pytest signoff rotate linearity plot clean
 
-all: build/encoder.vvp build/replay.vvp build/layout/core.gds
+all: build/encoder.vvp build/replay.vvp build/layout/core.gds build/layout/comparator.gds
 
 # ENCODER
 build/encoder.vvp: rtl/encoder.sv
@@ -27,6 +27,9 @@ build/layout/pcells.gds: layout/pcells.py ip/ladder.sp ip/comparator.sp
 
 build/layout/core.gds: layout/core.py build/layout/pcells.gds
 	$(PYTHON) layout/core.py build/layout
+
+build/layout/comparator.gds: layout/comparator.py build/layout/pcells.gds ip/comparator.sp
+	$(PYTHON) layout/comparator.py build/layout
 
 plot: build/layout/core.gds
 	$(PYTHON) layout/plot.py build/layout/core.gds doc/core_layout.png

@@ -3,10 +3,16 @@ import re
 import sys
 
 KINDS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd"}
-SPLIT = {"xm_in_p": 4, "xm_in_n": 4}  # common-centroid pieces of the input pair
-EXTRA = [("nmos", {"w": "10u", "l": "2u", "ng": "1"}),  # input pair dummy
+SPLIT = {"xm_in_p": 2, "xm_in_n": 2}  # common-centroid pieces of the input pair
+FINGERS = {"xm_load_p": 2, "xm_load_n": 2}  # every other device is drawn as one finger
+EXTRA = [("nmos", {"w": "45u", "l": "2u", "ng": "1"}),  # input pair dummy
          ("ptap1", {"w": "2u", "l": "0.5u"}),
-         ("ntap1", {"w": "2u", "l": "1u"})]
+         ("ntap1", {"w": "2u", "l": "1u"}),
+         ("ptap1", {"w": "0.5u", "l": "86.1u"}),  # comparator ties
+         ("ptap1", {"w": "0.5u", "l": "49.1u"}),
+         ("ptap1", {"w": "40u", "l": "0.5u"}),
+         ("ntap1", {"w": "33u", "l": "1u"}),
+         ("ntap1", {"w": "12u", "l": "1u"})]
 
 
 def microns(value):
@@ -27,13 +33,12 @@ def devices(path):
     return found
 
 
-def piece(kind, params, parts=1):
-    """PCell parameters of one of `parts` equal pieces of a device."""
+def piece(kind, params, parts=1, fingers=1):
+    """PCell parameters of one of `parts` equal pieces of a device, each drawn with `fingers` gates."""
     if kind == "rppd":
         return {"w": params["w"], "l": params["l"], "b": "0"}
-    ng = int(params.get("ng", 1)) // parts
     width = round(microns(params["w"]) / parts, 3)
-    return {"w": f"{width:g}u", "l": params["l"], "ng": str(ng)}
+    return {"w": f"{width:g}u", "l": params["l"], "ng": str(fingers)}
 
 
 def cell_name(kind, params):
@@ -44,7 +49,7 @@ def needed(root):
     cells = list(EXTRA)
     for path in ("ip/ladder.sp", "ip/comparator.sp"):
         for name, kind, nodes, params in devices(os.path.join(root, path)):
-            cells.append((kind, piece(kind, params, SPLIT.get(name, 1))))
+            cells.append((kind, piece(kind, params, SPLIT.get(name, 1), FINGERS.get(name, 1))))
     return cells
 
 

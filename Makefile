@@ -31,8 +31,9 @@ build/layout/core.gds: layout/core.py build/layout/pcells.gds
 build/layout/comparator.gds: layout/comparator.py build/layout/pcells.gds ip/comparator.sp
 	$(PYTHON) layout/comparator.py build/layout
 
-plot: build/layout/core.gds
+plot: build/layout/core.gds build/layout/comparator.gds
 	$(PYTHON) layout/plot.py build/layout/core.gds doc/core_layout.png
+	$(PYTHON) layout/plot.py build/layout/comparator.gds doc/comparator_layout.png
 
 # TESTS
 test: all pytest signoff

@@ -23,6 +23,7 @@ ROW_UPPER = 50.4   # cascodes, second-stage pair, sense and steering
 ROW_LOADS = 62.4   # PMOS loads
 ROW_INVERT_P = 77.2
 ROW_INVERT_N = 81.6
+STAGE = 33.8       # mirror and output inverter NMOS, with their PMOS above
 
 EDGE_LEFT, EDGE_RIGHT = -0.2, 42.0
 
@@ -167,13 +168,13 @@ def draw(pcells):
     drawing.tap("ptap1", 40, 0.5, 1.0, -4.5)
     drawing.tap("ptap1", 40, 0.5, 1.0, 82.9)
     drawing.tap("ntap1", 33, 1, 5.0, 75.4)
-    drawing.tap("ntap1", 12, 1, 27.0, 38.0)
-    vss_bottom, vss_top, vdd_top, vdd_island = -4.25, 83.15, 75.9, 38.5
+    drawing.tap("ntap1", 12, 1, 27.0, STAGE + 6.0)
+    vss_bottom, vss_top, vdd_top, vdd_island = -4.25, 83.15, 75.9, STAGE + 6.5
     for x in (1.25, 40.75):
         drawing.box(M1, x - 0.08, vss_bottom, x + 0.08, -3.4)
     drawing.box(M1, 1.17, 82.4, 1.33, vss_top)
     drawing.box(NWELL, 4.7, 61.6, 38.3, 78.6)
-    drawing.box(NWELL, 26.6, 35.4, 39.3, 39.3)
+    drawing.box(NWELL, 26.6, STAGE + 3.4, 39.3, STAGE + 7.3)
 
     # INPUT PAIR
     # Sources at the bottom with the gates, drains at the top towards the cascodes.
@@ -191,49 +192,52 @@ def draw(pcells):
     drain_n = [device.end(1, 99) for side, device in pair if side == "n"]
 
     # BIAS COLUMN
-    tail = mos("xm_tail", 27.5, 0.0)
+    # The tail is stacked from pieces of the bias diode's size, so the mirror ratios hold finger for finger.
+    tails = [mos("xm_tail", 27.5, 5.2 * number) for number in range(SPLIT["xm_tail"])]
     shift = mos("xm_shift", 37.3, 0.0)
-    bias = mos("xm_bias", 27.5, 18.5)
-    second_tail = mos("xm_second_tail", 27.5, 25.0, "bottom")
+    bias = mos("xm_bias", 27.5, 20.8)
+    second_tail = mos("xm_second_tail", 27.5, 27.4, "bottom")
     sink = drawing.rotated(cells["xm_hys_sink"], 25.5, 11.0)
 
-    drawing.link(-1.3, tail_ends + [tail.end(1, -9), shift.end(0, -9)])
+    drawing.link(-1.3, tail_ends + [tails[0].end(1, -9), shift.end(0, -9)])
+    drawing.leg(tails[0].strips[1][0], tails[0].strips[1][1], tails[-1].strips[1][2])
     drawing.link(-2.0, inp, [EDGE_LEFT])
     drawing.link(-2.7, inn, [EDGE_LEFT])
     drawing.port("inp", EDGE_LEFT, -2.0)
     drawing.port("inn", EDGE_LEFT, -2.7)
-    for x, y in (tail.end(0, -9), sink.end(0, -9)):
+    for x, y in (tails[0].end(0, -9), sink.end(0, -9)):
         drawing.leg(x, vss_bottom, y)
-    drawing.leg(*bias.strips[0][:2], 0.0)
-    drawing.leg(bias.strips[0][0], second_tail.strips[0][1], bias.strips[0][2])
+    drawing.leg(tails[0].strips[0][0], tails[0].strips[0][1], second_tail.strips[0][1])
 
-    drawing.link(17.4, [tail.gate, sink.gate], [37.0])
-    drawing.link(23.8, [bias.end(1, 99), bias.gate, second_tail.gate], [EDGE_RIGHT])
-    drawing.riser(37.0, 17.4, 23.8)
-    drawing.port("ibias", EDGE_RIGHT, 23.8)
+    drawing.leg(tails[0].gate[0], tails[0].gate[1], bias.gate[1])
+    drawing.link(sink.gate[1], [sink.gate, (tails[0].gate[0], sink.gate[1])])
+    drawing.link(26.1, [bias.end(1, 99), bias.gate, second_tail.gate], [EDGE_RIGHT])
+    drawing.port("ibias", EDGE_RIGHT, 26.1)
     drawing.link(2.4, [shift.end(1, 99), shift.gate], [39.9, EDGE_RIGHT])
     drawing.port("icas", EDGE_RIGHT, 2.4)
 
     # OUTPUT STAGE
     # The mirror and output inverter NMOS sit above the bias column, their PMOS in a well of their own.
-    mirror = mos("xm_mirror", 27.5, 32.0)
-    pull = mos("xm_pull", 32.9, 32.0)
-    out_n = mos("xm_out_n", 38.6, 32.0, contact=None)
-    diode_up = mos("xm_diode_up", 27.3, 36.2, "bottom")
-    copy_up = mos("xm_copy_up", 29.7, 36.2, "bottom")
-    copy_down = mos("xm_copy_down", 32.1, 36.2, "bottom")
-    diode_down = mos("xm_diode_down", 34.5, 36.2, "bottom")
-    out_p = mos("xm_out_p", 38.0, 36.2, "bottom", contact=None)
+    mirror = mos("xm_mirror", 27.5, STAGE)
+    pull = mos("xm_pull", 32.9, STAGE)
+    out_n = mos("xm_out_n", 38.6, STAGE, contact=None)
+    upper = STAGE + 4.2
+    diode_up = mos("xm_diode_up", 27.3, upper, "bottom")
+    copy_up = mos("xm_copy_up", 29.7, upper, "bottom")
+    copy_down = mos("xm_copy_down", 32.1, upper, "bottom")
+    diode_down = mos("xm_diode_down", 34.5, upper, "bottom")
+    out_p = mos("xm_out_p", 38.0, upper, "bottom", contact=None)
 
-    drawing.link(29.9, [second_tail.end(1, 99)], [26.9])
-    drawing.link(30.6, [mirror.end(0, -9), pull.end(0, -9), out_n.end(0, -9)], [40.75])
+    drawing.link(STAGE - 1.6, [second_tail.end(1, 99)], [26.9])
+    drawing.link(STAGE - 0.9, [mirror.end(0, -9), pull.end(0, -9), out_n.end(0, -9)], [40.75])
+    drawing.via1(40.75, STAGE - 0.9)
     drawing.leg(mirror.strips[0][0], second_tail.strips[0][2], mirror.strips[0][1])
-    drawing.link(33.9, [mirror.gate, mirror.end(1, 99), pull.gate, copy_down.end(1, 0)])
-    drawing.link(33.9, [out_n.end(1, 99), out_p.end(1, 0)], [EDGE_RIGHT])
-    drawing.port("out", EDGE_RIGHT, 33.9)
-    drawing.link(34.5, [pull.end(1, 99), out_n.gate, copy_up.end(1, 0), out_p.gate])
-    drawing.link(35.1, [diode_up.gate, diode_up.end(1, 0), copy_up.gate], [27.8])
-    drawing.link(35.1, [copy_down.gate, diode_down.gate, diode_down.end(1, 0)], [31.4])
+    drawing.link(STAGE + 1.9, [mirror.gate, mirror.end(1, 99), pull.gate, copy_down.end(1, 0)])
+    drawing.link(STAGE + 1.9, [out_n.end(1, 99), out_p.end(1, 0)], [EDGE_RIGHT])
+    drawing.port("out", EDGE_RIGHT, STAGE + 1.9)
+    drawing.link(STAGE + 2.5, [pull.end(1, 99), out_n.gate, copy_up.end(1, 0), out_p.gate])
+    drawing.link(STAGE + 3.1, [diode_up.gate, diode_up.end(1, 0), copy_up.gate], [27.8])
+    drawing.link(STAGE + 3.1, [copy_down.gate, diode_down.gate, diode_down.end(1, 0)], [31.4])
     for device in (diode_up, copy_up, copy_down, diode_down, out_p):
         x, y = device.end(0, 99)
         drawing.leg(x, y, vdd_island)
@@ -256,9 +260,9 @@ def draw(pcells):
     drawing.link(48.2, [second_p.end(1, 0)], [27.8])
     drawing.link(48.8, [second_n.end(0, 0)], [31.4])
     drawing.link(49.4, [cas_p.gate, cas_n.gate], [39.9])
-    drawing.riser(26.9, 29.9, 47.6)
-    drawing.riser(27.8, 35.1, 48.2)
-    drawing.riser(31.4, 35.1, 48.8)
+    drawing.riser(26.9, STAGE - 1.6, 47.6)
+    drawing.riser(27.8, STAGE + 3.1, 48.2)
+    drawing.riser(31.4, STAGE + 3.1, 48.8)
     drawing.riser(39.9, 2.4, 49.4)
 
     # LOADS
@@ -285,7 +289,6 @@ def draw(pcells):
     drawing.via1(37.5, vdd_top)
     drawing.track(vdd_top, 37.5, EDGE_RIGHT)
     drawing.port("vdd", EDGE_RIGHT, vdd_top)
-    drawing.via1(40.75, 30.6)
     drawing.cell.add(gdstk.Label("vss", (20.0, vss_bottom), layer=LABEL[0], texttype=LABEL[1]))
     drawing.ports["vss"] = (20.0, vss_bottom)
 

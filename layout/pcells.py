@@ -3,7 +3,8 @@ import re
 import sys
 
 KINDS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd"}
-SPLIT = {"xm_in_p": 2, "xm_in_n": 2}  # common-centroid pieces of the input pair
+SPLIT = {"xm_in_p": 2, "xm_in_n": 2,  # common-centroid pieces of the input pair
+         "xm_tail": 4}  # bias diode sized pieces
 FINGERS = {"xm_load_p": 2, "xm_load_n": 2}  # every other device is drawn as one finger
 EXTRA = [("nmos", {"w": "45u", "l": "2u", "ng": "1"}),  # input pair dummy
          ("ptap1", {"w": "2u", "l": "0.5u"}),

@@ -64,12 +64,12 @@ xamp_c vdd 0 sum_cn sum_cp cp cn cp cn vcm iamp_c ota
 * Octant 0 at both angles, so s = c = 1 and m = 0 are held by sources and no latch can flip.
 vhigh high 0 {vdd}
 vlow low 0 0
-xrs_p sp sp_in 0 rppd w=2u l=1837u b=0
-xrs_n sn sn_in 0 rppd w=2u l=1837u b=0
-xrc_p cp cp_in 0 rppd w=2u l=1837u b=0
-xrc_n cn cn_in 0 rppd w=2u l=1837u b=0
-xrm_p mp mp_in 0 rppd w=2u l=1372.6u b=0
-xrm_n mn mn_in 0 rppd w=2u l=1372.6u b=0
+xrs_p sp sp_in 0 rppd w=2u l=1540u b=0
+xrs_n sn sn_in 0 rppd w=2u l=1540u b=0
+xrc_p cp cp_in 0 rppd w=2u l=1540u b=0
+xrc_n cn cn_in 0 rppd w=2u l=1540u b=0
+xrm_p mp mp_in 0 rppd w=2u l=1074u b=0
+xrm_n mn mn_in 0 rppd w=2u l=1074u b=0
 xcmp_s vdd 0 sp_in sn_in high out_s icmp_s icas_s comparator
 xcmp_c vdd 0 cp_in cn_in high out_c icmp_c icas_c comparator
 xcmp_m vdd 0 mp_in mn_in low out_m icmp_m icas_m comparator
@@ -81,28 +81,13 @@ xfold vdd 0 sp sn cp cn high high low ifold ap an bp bn f1p f1n f2p f2n s c m mp
 * The strings are drawn inside the core, so their schematic is read here.
 .include $ROOT/ip/ladder.sp
 xladder f1p f1n f2p f2n a1 a2 a3 a4 a5 a6 a7 b1 b2 b3 b4 b5 b6 b7 0 ladder
-* Tap matching as in the core, each run of 100 um pieces as one element.
-xsa1 a1 a1_in 0 rppd w=2u l=1100u b=0
-xsb1 b1 b1_in 0 rppd w=2u l=1100u b=0
-xsa2 a2 a2_in 0 rppd w=2u l=600u b=0
-xsb2 b2 b2_in 0 rppd w=2u l=600u b=0
-xsa3 a3 a3_in 0 rppd w=2u l=300u b=0
-xsb3 b3 b3_in 0 rppd w=2u l=300u b=0
-xsa4 a4 a4_in 0 rppd w=2u l=100u b=0
-xsb4 b4 b4_in 0 rppd w=2u l=100u b=0
-xsa7 a7 a7_in 0 rppd w=2u l=100u b=0
-xsb7 b7 b7_in 0 rppd w=2u l=100u b=0
-vta5 a5 a5_in 0
-vtb5 b5 b5_in 0
-vta6 a6 a6_in 0
-vtb6 b6 b6_in 0
-xcmp1 vdd 0 a1_in b1_in hys1 out1 icmp1 icas1 comparator
-xcmp2 vdd 0 a2_in b2_in hys2 out2 icmp2 icas2 comparator
-xcmp3 vdd 0 a3_in b3_in hys3 out3 icmp3 icas3 comparator
-xcmp4 vdd 0 a4_in b4_in hys4 out4 icmp4 icas4 comparator
-xcmp5 vdd 0 a5_in b5_in hys5 out5 icmp5 icas5 comparator
-xcmp6 vdd 0 a6_in b6_in hys6 out6 icmp6 icas6 comparator
-xcmp7 vdd 0 a7_in b7_in hys7 out7 icmp7 icas7 comparator
+xcmp1 vdd 0 a1 b1 hys1 out1 icmp1 icas1 comparator
+xcmp2 vdd 0 a2 b2 hys2 out2 icmp2 icas2 comparator
+xcmp3 vdd 0 a3 b3 hys3 out3 icmp3 icas3 comparator
+xcmp4 vdd 0 a4 b4 hys4 out4 icmp4 icas4 comparator
+xcmp5 vdd 0 a5 b5 hys5 out5 icmp5 icas5 comparator
+xcmp6 vdd 0 a6 b6 hys6 out6 icmp6 icas6 comparator
+xcmp7 vdd 0 a7 b7 hys7 out7 icmp7 icas7 comparator
 vhys1 hys1 0 {vdd*(angle_deg > 5.625)}
 vhys2 hys2 0 {vdd*(angle_deg > 11.25)}
 vhys3 hys3 0 {vdd*(angle_deg > 16.875)}
@@ -196,7 +181,7 @@ foreach angle 23 10 5 3 1.5
   end
   if $angle eq 23
     foreach k 1 2 3 4 5 6 7
-      noise v(a{$k}_in, b{$k}_in) vbridge dec 5 10 100meg
+      noise v(a$k, b$k) vbridge dec 5 10 100meg
       let const.worst[$k + 2] = max(worst[$k + 2], onoise_total * 1e6)
       let const.done[$k + 2] = done[$k + 2] + (onoise_total gt 0)
     end

@@ -59,16 +59,16 @@ ib4 vdd ibias4 {iu}
 ib5 vdd ibias5 {iu}
 ib6 vdd ibias6 {iu}
 ib7 vdd ibias7 {iu}
-ih1 vdd ihys1 {iu}
-ih2 vdd ihys2 {iu}
-ih3 vdd ihys3 {iu}
-ih4 vdd ihys4 {iu}
-ih5 vdd ihys5 {iu}
-ih6 vdd ihys6 {iu}
-ih7 vdd ihys7 {iu}
+ic1 vdd icas1 {iu}
+ic2 vdd icas2 {iu}
+ic3 vdd icas3 {iu}
+ic4 vdd icas4 {iu}
+ic5 vdd icas5 {iu}
+ic6 vdd icas6 {iu}
+ic7 vdd icas7 {iu}
 
 xdut vdd 0 f1p f1n f2p f2n ibias1 ibias2 ibias3 ibias4 ibias5 ibias6 ibias7
-+ ihys1 ihys2 ihys3 ihys4 ihys5 ihys6 ihys7 t1 t2 t3 t4 t5 t6 t7 core
++ icas1 icas2 icas3 icas4 icas5 icas6 icas7 t1 t2 t3 t4 t5 t6 t7 core
 
 .option rshunt=1e12
 

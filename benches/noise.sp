@@ -64,12 +64,12 @@ xamp_c vdd 0 sum_cn sum_cp cp cn cp cn vcm iamp_c ota
 * Octant 0 at both angles, so s = c = 1 and m = 0 are held by sources and no latch can flip.
 vhigh high 0 {vdd}
 vlow low 0 0
-xrs_p sp sp_in 0 rppd w=2u l=1540u b=0
-xrs_n sn sn_in 0 rppd w=2u l=1540u b=0
-xrc_p cp cp_in 0 rppd w=2u l=1540u b=0
-xrc_n cn cn_in 0 rppd w=2u l=1540u b=0
-xrm_p mp mp_in 0 rppd w=2u l=1074u b=0
-xrm_n mn mn_in 0 rppd w=2u l=1074u b=0
+xrs_p sp sp_in 0 rppd w=2u l=1122u b=0
+xrs_n sn sn_in 0 rppd w=2u l=1122u b=0
+xrc_p cp cp_in 0 rppd w=2u l=1122u b=0
+xrc_n cn cn_in 0 rppd w=2u l=1122u b=0
+xrm_p mp mp_in 0 rppd w=2u l=657u b=0
+xrm_n mn mn_in 0 rppd w=2u l=657u b=0
 xcmp_s vdd 0 sp_in sn_in high out_s icmp_s icas_s comparator
 xcmp_c vdd 0 cp_in cn_in high out_c icmp_c icas_c comparator
 xcmp_m vdd 0 mp_in mn_in low out_m icmp_m icas_m comparator

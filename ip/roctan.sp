@@ -15,18 +15,19 @@ xamp_c vdd vss sum_cn sum_cp cp cn cp cn vcm iamp_c ota
 * OCTANT DECISIONS
 * The sign and magnitude comparators take their hysteresis from the held bit (R11).
 * The fine comparators lag by the Elmore delay of their taps, 90 to 227 kOhm times the
-* comparator's input capacitance, 189 kOhm on average. Series rppd gives each octant
-* comparator input the same source resistance (the subtraction pair's midpoints present
-* 50 kOhm, the amplifiers almost none), so that with the same drawn comparator the octant
-* decisions lag like the mean fine decision at every corner and in both modes. The sign
-* comparators get 10 kOhm more, because S crosses zero 1.3 times steeper than the mean tap
-* and the comparator answers a steeper ramp sooner.
-xrs_p sp sp_in vss rppd w=2u l=1540u b=0
-xrs_n sn sn_in vss rppd w=2u l=1540u b=0
-xrc_p cp cp_in vss rppd w=2u l=1540u b=0
-xrc_n cn cn_in vss rppd w=2u l=1540u b=0
-xrm_p mp mp_in vss rppd w=2u l=1074u b=0
-xrm_n mn mn_in vss rppd w=2u l=1074u b=0
+* comparator's input capacitance, 189 kOhm on average. Series rppd gives the octant
+* comparators, the same drawn cell, a source resistance 54 kOhm short of that mean (the
+* subtraction pair's midpoints present 50 kOhm, the amplifiers almost none), so the fold
+* switches 0.2 LSB ahead of the mean fine decision in fast mode and the taps have settled
+* on the new fold before the first fine transition of the octant. Matched exactly, that
+* transition came 0.6 LSB late. The sign comparators get 10 kOhm more, because S crosses
+* zero 1.3 times steeper than the mean tap and the comparator answers a steeper ramp sooner.
+xrs_p sp sp_in vss rppd w=2u l=1122u b=0
+xrs_n sn sn_in vss rppd w=2u l=1122u b=0
+xrc_p cp cp_in vss rppd w=2u l=1122u b=0
+xrc_n cn cn_in vss rppd w=2u l=1122u b=0
+xrm_p mp mp_in vss rppd w=2u l=657u b=0
+xrm_n mn mn_in vss rppd w=2u l=657u b=0
 xcmp_s vdd vss sp_in sn_in s s_raw icmp_s icas_s comparator
 xcmp_c vdd vss cp_in cn_in c c_raw icmp_c icas_c comparator
 xcmp_m vdd vss mp_in mn_in m m_raw icmp_m icas_m comparator

@@ -125,10 +125,10 @@ echo "failed_measures = $&failed"
 if failed eq 0
   let trip_hys_low_mv = 500 * (v_low_up + v_low_down)
   let trip_hys_high_mv = 500 * (v_high_up + v_high_down)
-  let offset_mv = (trip_up_mv + trip_down_mv) / 2
   let hyst_held_mv = (trip_hys_low_mv - trip_hys_high_mv) / 2
   let trip_up_mv = 1000 * v_tied_up
   let trip_down_mv = 1000 * v_tied_down
+  let offset_mv = (trip_up_mv + trip_down_mv) / 2
   let hyst_mv = (trip_up_mv - trip_down_mv) / 2
   let delay_up_ns = 1e9 * (t_out_up - t_ref_up)
   let delay_down_ns = 1e9 * (t_out_down - t_ref_down)

@@ -25,7 +25,7 @@ build/layout/pcells.gds: layout/pcells.py ip/ladder.sp ip/comparator.sp
 	mkdir -p build/layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/pcells.py . $@
 
-build/layout/core.gds: layout/core.py build/layout/pcells.gds
+build/layout/core.gds: layout/core.py layout/comparator.py build/layout/pcells.gds ip/ladder.sp ip/comparator.sp
 	$(PYTHON) layout/core.py build/layout
 
 build/layout/comparator.gds: layout/comparator.py build/layout/pcells.gds ip/comparator.sp

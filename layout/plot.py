@@ -20,12 +20,12 @@ LAYERS = [  # (layer, datatype), colour, name
 
 source, target = sys.argv[1], sys.argv[2]
 cell = gdstk.read_gds(source).top_level()[0]
-figure, axes = plt.subplots(figsize=(6.5, 8.5), dpi=110)
+(x0, y0), (x1, y1) = cell.bounding_box()
+figure, axes = plt.subplots(figsize=(11, 4.5) if x1 - x0 > y1 - y0 else (6.5, 8.5), dpi=110)
 for (layer, datatype), colour, name in LAYERS:
     shapes = cell.get_polygons(layer=layer, datatype=datatype)
     axes.add_collection(PolyCollection([shape.points for shape in shapes], facecolors=colour,
                                        edgecolors="none", alpha=0.6, label=name))
-(x0, y0), (x1, y1) = cell.bounding_box()
 axes.set_xlim(x0 - 5, x1 + 5)
 axes.set_ylim(y0 - 5, y1 + 5)
 axes.set_aspect("equal")

@@ -67,15 +67,18 @@ Both plots are of one 10 kHz (low-power) and one 100 kHz (fast) turn at tt, draw
 
 ## Layout
 
-The core (both strings and the seven fine comparators) is drawn by `layout/core.py` from the kit's PCells, which `layout/pcells.py` makes in KLayout. Strings A and B are interleaved segment by segment in one orientation, each segment drawn as equal rppd pieces of 34.955 um with at most one trim piece and a dummy piece at both ends. Each comparator's input pair is four plus four pieces in ABBA ABBA order with a dummy finger at each end. The figures below come from `signoff run signoff/core.toml` on the extracted core (C only).
+The core (both strings and the seven fine comparators) is drawn by `layout/core.py` from the kit's PCells, which `layout/pcells.py` makes in KLayout, and places the comparator of `layout/comparator.py` seven times in a row above the strings. Each comparator's input pair is two plus two pieces in ABBA order with a dummy piece at each end.
+
+Strings A and B are interleaved segment by segment in one orientation, each segment drawn as rppd pieces of 34.955 um with at most one trim piece. The segment pairs are spread so that the taps of comparator k rise through a gap of the strings at its lower left corner, one comparator pitch (48 um) after the gap of comparator k - 1. No tap wire passes another comparator. String A starts at the lower edge of the strings and string B at the upper edge, so taps a_k and b_k are joined on opposite edges, and their two risers have a vss shield between them. Dummy pieces tied to vss close both ends of the strings and both sides of every gap. The figures below come from `signoff run signoff/core.toml` on the extracted core (C only).
 
 | figure | value | run |
 |---|---|---|
-| size | 304 x 431 um (130,880 um2) | core, DRC and LVS |
+| size | 476 x 135 um (64,337 um2) | core, DRC and LVS |
 | DRC errors, kit deck | 0 | core |
 | LVS | match | core |
-| wiring capacitance | 3.77 pF | core, extraction |
-| static trip error, worst of the seven comparators, 150 mV peak | 0.0064 LSB fast, 0.0205 LSB low-power (tt); 0.036 LSB worst (ff_hot, low-power) | core_trip, every corner |
+| wiring capacitance | 2.67 pF | core, extraction |
+| static trip error, worst of the seven comparators, 150 mV peak | 0.0021 LSB fast, 0.0095 LSB low-power (tt); 0.017 LSB worst (ff_hot, low-power) | core_trip, every corner |
+| lag spread of the seven comparators at the rotation slew | 0.665 LSB fast, 0.044 LSB low-power (tt); 0.674 LSB worst (ss_cold, fast) | core_lag, every corner |
 
 The converter benches still simulate the core's schematic. With the extracted core the fine comparators lag the octant comparators by about 200 ns (read from the code times of that turn), so the fast-mode turn at 100 kHz loses the code before each octant edge of the magnitude comparator (see `signoff/pending`).
 

@@ -51,7 +51,7 @@ module replay;
       fields = $fscanf(file, "%f %b\n", at_ns, bits);
       if (fields != 2)
         $fatal(1, "%s: unreadable line after %0d events", events_path, count);
-      if (at_ns < $realtime)
+      if (at_ns < $realtime - 0.0005)  // half the 1 ps precision, against the rounding of %f
         $fatal(1, "%s: time goes back at %f ns", events_path, at_ns);
       #(at_ns - $realtime);
       {s, c, m, t} = bits;

@@ -90,6 +90,18 @@ Schmitt edge stalled the time step
 Low-power current over budget
    Weak-inversion mirrors at 4 um copied 13 to 30% high. At 8 um and a 3 Iu tail the cell draws 3.88 uA at tt.
 
+Input capacitance of 1.4 pF at the trip point
+   The 80/2 um pair drove high-impedance loads, so its gate-drain capacitance was multiplied by the preamplifier's gain and each tap saw about 1.4 pF. The taps lagged 128 to 307 ns at the 100 kHz slew on the extracted core (``signoff sim signoff/core.toml core_lag``, tt, fast mode), a spread of 1.15 LSB. The pair's drains are now held by NMOS cascodes. Their gate comes from a narrow diode that carries the ``icas`` unit from the bias down into the tail, so the gate follows the tail at every corner and input common mode and the pair keeps 75 to 120 mV across it. The unit used to burn 0.44 uA in the hysteresis diode, so the cascode costs no current. Driven differentially at its trip point, an input now presents 0.40 pF in low-power mode and 0.57 to 0.59 pF in fast mode (ac analysis at 1 MHz, tt, ss_cold and ff_hot, schematic).
+
+Input capacitance and offset cannot both meet their targets
+   The plan set 0.25 pF an input and an offset sigma of 0.6 mV from a pair of about 85 um2 a device. In this kit an NMOS pair in weak inversion at the comparator's currents shows an offset sigma of about 7.3 mV um over the square root of one device's area (0.73 mV at 100 um2, 0.55 mV at 180 um2, 60 mismatch samples at tt in fast mode, schematic), not the 3.9 mV um of one threshold alone, and presents 2.2 fF/um2 in low-power mode and 3.2 fF/um2 in fast mode at its trip point, mostly gate-to-bulk capacitance that no cascode removes. A pair that meets 0.6 mV therefore presents at least 0.5 pF in fast mode, and one of 0.25 pF gives about 1 mV. The offset feeds DNL at every rate, so the pair is 90/2 um a side and meets the offset row (0.50 mV over the row's 30 samples, schematic). The taps' lag spread is left to the core's own row.
+
+Hysteresis sink too narrow
+   Taking the hysteresis current from the bias diode with a 0.5/8 um sink gave 1.78 mV at ss_cold in low-power mode and 4.74 mV at ff_hot in fast mode, because the narrow device's current moves with the corner. A 1.5/32 um sink gives 2.5 to 3.3 mV over every corner and mode on the schematic and 2.29 mV at ss_cold in low-power mode drawn.
+
+Offset read across two comparators
+   The comparator bench took its offset from the held copies with ``hys`` low and high, which are two instances with their own mismatch, so the figure read about 0.7 times the offset of one comparator. It now takes the midpoint of the Schmitt copy's two slow trips.
+
 Fold
 ----
 
@@ -175,6 +187,12 @@ Standstill run stalled at ff_hot and at ss_cold (fixed)
    ========  =========  =============  ===========  =================
 
    The bench's ``minutes`` is now 7, about twice the longer run at tt.
+
+Fine comparators lifted to the slowest tap
+   Series rppd ahead of comparators 1, 2, 3, 4 and 7 (11, 6, 3, 1 and 1 pieces of 12.96 kOhm) brought every comparator input to the 227 kOhm Elmore resistance of tap 6, which makes the seven lags equal at any input capacitance. In the 100 kHz turn at tt (schematic) the transition error rose from 0.60 to 0.86 LSB, at the first transition after each octant edge. That comparator now filtered its tap through 137 kOhm more, so it was still settling from the fold switch when it should trip. The core has no series rppd. The octant comparators are matched to the mean fine lag instead.
+
+First transition of each octant late
+   With the octant comparators' source resistance matched to the fine comparators' mean Elmore resistance (189 kOhm), the fold switched at the mean fine lag and the tap of the first comparator of the new octant had not settled on the new fold when it should trip. The first transition after each edge came 0.35 to 0.6 LSB late (tt, fast mode, 100 kHz, schematic, transition error 0.60 LSB). The octant comparators' series rppd is 54 kOhm shorter, so the fold switches 0.2 LSB ahead of the mean fine decision in fast mode, and the transition error is 0.48 LSB. A pair of 100 um2 a side (0.37 pF in fast mode), matched exactly, read 0.50 LSB.
 
 Sign-edge codes early at 100 kHz
    The first whole-converter run at tt in fast mode put the four sign-edge transitions (codes 0, 16, 32 and 48) 0.84 LSB ahead of the others once the common delay was removed, and CI's run at ff_hot read 1.01 LSB against the limit of 1. The sign comparators read the amplifier outputs directly, while every other comparator reads a tap or the subtraction pair through 16 to 50 kOhm into its input pair's capacitance. Each sign comparator input now passes 50 kOhm of rppd, which brought the worst transition error to 0.56 LSB at tt and 0.72 LSB at ff_hot (rotate, fast mode, schematic). The sign edges still lead by about 0.7 LSB, so the delay match is not complete.

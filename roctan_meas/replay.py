@@ -65,13 +65,22 @@ def events_from_record(time, supply, outputs):
 # REPLAY
 
 def write_events(time, states, path):
-    """One line an event for the replay bench, dropping times at which nothing changed."""
-    lines = []
+    """One line an event for the replay bench, dropping times at which nothing changed.
+
+    Times are written in whole picoseconds, the bench's precision. Crossings that fall in one
+    picosecond become one event with the last state, because the bench cannot order them.
+    """
+    lines, stamps = [], []
     previous = None
     for stamp, state in zip(time, states):
         if state == previous:
             continue
-        lines.append(f"{stamp * 1e9:.4f} {state}")
+        picoseconds = int(round(stamp * 1e12))
+        if stamps and picoseconds == stamps[-1]:
+            lines[-1] = f"{picoseconds / 1000:.3f} {state}"
+        else:
+            lines.append(f"{picoseconds / 1000:.3f} {state}")
+            stamps.append(picoseconds)
         previous = state
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
     return len(lines)

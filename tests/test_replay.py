@@ -59,6 +59,16 @@ def test_swapped_octant_bits_break_the_order(bench, tmp_path):
     assert found["codes_in_order"] < 64
 
 
+def test_crossings_within_one_picosecond_merge(tmp_path):
+    # s and c crossing 0.05 ps apart, as the two sign comparators did at power-up
+    time = np.array([0.0, 533.13760e-9, 533.18370e-9, 533.18375e-9, 600.0e-9])
+    states = ["1111111111", "1100000000", "1000000000", "0000000000", "0000000001"]
+    path = tmp_path / "events.txt"
+    assert replay.write_events(time, states, path) == 4
+    lines = path.read_text().split("\n")
+    assert lines[:4] == ["0.000 1111111111", "533.138 1100000000", "533.184 0000000000", "600.000 0000000001"]
+
+
 # BROKEN INPUTS
 
 def test_missing_event_signal_fails(bench, tmp_path):

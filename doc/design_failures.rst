@@ -255,3 +255,10 @@ Fast turns lose code order on the extracted core (open)
 
 Trip bench on the extracted core timing out
    The core's trip bench first ran with the solver defaults, since ``signoff/core.toml`` had no ``[spice]`` options, and three of its six runs on the extracted core stopped with "timestep too small" at ``f1p``. With gear and the sign-off tolerances every run took more than its 3 minutes, because the deck also carried the comparator bench's backward Euler (``maxord=1``). Second-order gear took 55 s against more than 6 minutes for the same run at tt, with the same trip error of 0.0053 LSB. The configuration now has the options of ``signoff/roctan.toml`` and the deck keeps only the 1 TOhm shunt.
+
+Resistor bodies extracted as floating nets
+   Magic extracts the body of every rppd piece as a net of its own, with a few fF to the substrate and no device terminal but the resistor's third node, so the redrawn core's netlist still holds about 110 such nets (94 pieces and 16 dummy pieces, ``signoff extract signoff/core.toml core``). They come from the extraction, not from the drawing: every dummy piece is tied to vss at both ends. The kit's rppd model already carries the body capacitance, and the solver shunts these nets through the deck's 1 TOhm ``rshunt``.
+
+Replay events in the same picosecond
+   In the first linearity turns on the new comparator (tt, both modes, schematic) the two sign comparators crossed mid-rail 0.05 ps apart at power-up. The event file carried 0.1 ps while the replay bench delays in whole picoseconds, so the second event lay behind the bench's time and the replay stopped with "time goes back". Events are now written in whole picoseconds, and crossings that fall in one picosecond become one event with the last state (a pytest case covers it). The replay of those two turns then gave 64 codes in order, DNL 0.027 and 0.014 LSB and INL 0.047 and 0.041 LSB (low-power and fast mode, nominal devices).
+

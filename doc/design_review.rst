@@ -184,3 +184,50 @@ The first cut was then read as a whole, and the plan was revised for the corners
      - serious
      - ``signoff/core.limits.toml`` is copied from the lock; the Makefile runs every configuration and fails at the end.
      - ``signoff lock`` (passes); ``signoff run signoff/core.toml`` (drawn core: DRC, LVS, extraction, row trip_error and the layout fault tap_on_neighbour, SIGNOFF PASS).
+
+The core was then drawn and put into the converter, where the fast turn lost code order on the extracted core. A reading of the netlists, the extraction and a short run of the core at the rotation slew gave the next findings, and the revised plan went to one reviewer with the landed project. Each finding was checked against the netlists, the kit's models or the sign-off command's manual. The figures in the last column name their run, and say schematic or extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R32
+     - Each string is a 200 kOhm line loaded at seven taps, and an 80 um pair into high-impedance loads presented about 1.4 pF at its trip point. The fine comparators lagged 128 to 307 ns at the 100 kHz slew (extracted core, tt), a spread of 1.15 LSB, while the octant comparators lagged far less, so code 7 and its mirror images vanished at the magnitude edges.
+     - serious
+     - NMOS cascodes on the pair's drains, biased from a level-shift diode on the tail that carries the unit the hysteresis diode used to burn. An input now presents 0.40 pF in low-power mode and 0.58 pF in fast mode at its trip point (schematic). The plan's 0.25 pF is not met, because a pair that meets the 0.6 mV offset row presents at least 0.5 pF in this kit (failure notes). Lifting every tap to the slowest with series rppd met the spread row on the schematic core (0.139 LSB) but made the turn's first transition after each octant edge 0.8 LSB late, and a pair of 100 um2 a side read 0.447 LSB and 0.73 mV of offset, so neither was kept.
+     - Row lag_spread of ``signoff/core.toml`` (0.665 LSB at tt in fast mode against 0.4, extracted, pending; met in low-power mode). Rows codes_in_order_fast and transition_error_fast on the drawn cells (``signoff sim signoff/roctan.toml rotate --corner tt``, extracted: 64 codes, 0.468 LSB). Row comparator_offset (0.50 mV over 30 samples, schematic).
+   * - R33
+     - The octant comparators were simulated from the schematic while the fine comparators were drawn, and the drawn comparator read 114.6 to 124.3 ns and lost its hysteresis at ss_cold in low-power mode, because its load nodes ran long tracks across the preamplifier.
+     - serious
+     - One compact drawn comparator for all ten (``layout/comparator.py``), placed from chosen coordinates with explicit paths: the common-centroid pair in the middle, cascodes, loads and output stage around it, 38 extracted devices against 69. In the core each comparator sits beside its own tap gap. ``core`` and ``comparator`` both carry their layout keys in ``signoff/roctan.toml``.
+     - ``signoff run signoff/comparator.toml`` (DRC 0, LVS match, row comparator_delay 97.5, 100.0 and 110.2 ns at tt, ss_cold and ff_hot, extracted, SIGNOFF PASS). Hysteresis of the drawn comparator 2.29 mV at ss_cold in low-power mode (``signoff sim signoff/comparator.toml comparator``, extracted).
+   * - R36
+     - CI took 54 minutes on the core's schematic, and the extracted core doubled a low-power turn.
+     - serious
+     - Fewer extracted devices (38 a comparator against 69, so 266 MOS in the core against 483), a smaller core, and each bench's ``minutes`` about twice its run at tt. The rppd bodies that Magic extracts as nets of their own are noted in the tool notes.
+     - CI time of the clean-clone run in the README.
+   * - R38
+     - At 0.25 pF the fine taps lag 23 to 57 ns while a single 50 kOhm source gives an octant comparator 12.5 ns, and the sign comparators see a steeper slope, so they would lead by about 0.3 LSB.
+     - serious
+     - Series rppd ahead of each octant input, sized from the fine comparators' mean Elmore resistance (189 kOhm). Matched exactly, the first fine transition of each octant came 0.6 LSB late (the taps had not settled on the new fold), so the octant comparators are 54 kOhm short of the mean and lead by 0.2 LSB in fast mode. The sign comparators get 10 kOhm more for their steeper slope.
+     - Rows transition_error_fast and transition_error_low on the drawn cells (0.468 and 0.044 LSB at tt, ``signoff sim signoff/roctan.toml rotate``, extracted).
+   * - R39
+     - The comparator's configuration would have included the core's locked file, which fails the lock check of a configuration of another name.
+     - serious
+     - ``signoff/comparator.limits.toml`` is copied from the lock and included by ``signoff/comparator.toml``.
+     - ``signoff lock`` (LOCK PASS); ``signoff run signoff/comparator.toml``.
+   * - R41
+     - The converter drew 76.3 uA at tt in low-power mode against 80, and a cascode biased from a branch in each comparator would add about 5 uA.
+     - moderate
+     - The cascode runs on the pair's own current, and its gate diode takes the unit that the hysteresis diode used to burn. The hysteresis current now comes from the comparator's bias diode through a 1.5/32 um sink.
+     - Rows supply_current_low (76.8 uA at tt, ``signoff sim signoff/roctan.toml rotate``, extracted) and comparator_current_low (3.94 uA at tt, schematic).
+   * - R42
+     - With the extracted core doubling the turns, CI would come to about 98 minutes, and the linearity bench's 20 minutes would likely time out at ss_cold.
+     - moderate
+     - Fewer extracted devices, the extracted turns measured at tt before the budget was set (rotate 10.8 CPU min fast and 8.6 low-power), and the linearity bench's ``minutes`` raised to 30.
+     - CI time of the clean-clone run in the README.

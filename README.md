@@ -21,14 +21,14 @@ Roctan is an angle-to-digital converter IP for AMR position sensors on IHP SG13G
 | bias | `ip/bias.sp` | `benches/bias.sp`, `benches/startup.sp` |
 | channel amplifier | `ip/ota.sp` | `benches/ota.sp`, `benches/loop.sp` |
 | gain network | `ip/gain_network.sp` | `benches/ota.sp` |
-| comparator | `ip/comparator.sp` | `benches/comparator.sp` |
+| comparator, drawn | `ip/comparator.sp`, layout by `layout/comparator.py` | `benches/comparator.sp` (also in `signoff/comparator.toml`) |
 | fold and lockout | `ip/fold.sp` | `benches/fold.sp` |
 | strings | `ip/ladder.sp` | `benches/ladder.sp` |
-| core (strings and fine comparators), drawn | `ip/core.sp`, layout by `layout/pcells.py` and `layout/core.py` | `benches/core_trip.sp` (`signoff/core.toml`) |
+| core (strings and fine comparators), drawn | `ip/core.sp`, layout by `layout/pcells.py` and `layout/core.py` | `benches/core_trip.sp`, `benches/core_lag.sp` (`signoff/core.toml`) |
 | converter top | `ip/roctan.sp` (`roctan`, and `roctan_analog` without the encoder) | `benches/turn.sp`, `benches/linearity.sp`, `benches/standstill.sp`, `benches/noise.sp` |
 | encoder | `rtl/encoder.sv`, `ip/encoder.sp` (input buffers and co-simulation wrapper) | `tests/rtl/`, `flow/encoder/`, `benches/replay.sv` |
 
-The fold has two more ports than the plan's list, `mp` and `mn`, which carry the subtraction pair's midpoints to the magnitude comparator. The sign comparators read the amplifier outputs through 50 kOhm of rppd, the source resistance of tap 7, so that their input delay comes nearer to the other comparators' (see the failure notes).
+The fold has two more ports than the plan's list, `mp` and `mn`, which carry the subtraction pair's midpoints to the magnitude comparator. The comparator's last port is `icas`, a bias unit that runs through the cascode's gate diode into the tail (it was `ihys`). The octant comparators read their sources through series rppd sized from the fine comparators' mean tap delay, so that the fold switches 0.2 LSB ahead of the mean fine decision in fast mode (see the failure notes).
 
 ## Results
 
@@ -73,9 +73,9 @@ The block benches were also run once outside CI at five crossings of the supply,
 | command | what it does |
 |---|---|
 | `make` | builds everything from source (the encoder for ngspice's `d_cosim`, the replay bench of the linearity turn and the core's GDS in `build/layout/`) |
-| `make plot` | draws `doc/core_layout.png` from the core's GDS |
+| `make plot` | draws `doc/core_layout.png` and `doc/comparator_layout.png` from the GDS |
 | `make test` | runs the pytest cases, then `signoff run` on every configuration in `signoff/` |
-| `make rotate` | turns the whole converter once at tt in fast mode, prints the code sequence, DNL and INL, and writes `build/rotate.png` |
+| `make rotate` | turns the whole converter once at tt in fast mode on the drawn cells, prints the code sequence, DNL and INL, and writes `build/rotate.png`; it fails only when the turn left no code record |
 | `make linearity` | runs the 1 kHz linearity turn at tt, four mismatch samples in each mode (about 1 CPU hour) |
 
 The project needs these tools on the machine: ngspice with `d_cosim`, Icarus Verilog, Yosys, OpenROAD with its flow scripts (`$FLOW_HOME`), KLayout with its Python module (`$PYTHON_EXE`, for the kit's PCells), Magic and Netgen (for sign-off's LVS and extraction), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row. Its last line is the verdict, and only SIGNOFF PASS is signed off. `.ci/run` installs the pinned Python packages of `requirements.txt`, calls `make test` and prints `signoff/pending`.

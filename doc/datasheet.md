@@ -58,9 +58,11 @@ Both plots are of one 10 kHz (low-power) and one 100 kHz (fast) turn at tt, draw
 | channel amplifier | closed-loop output resistance | 62 Ohm | 25 Ohm | ota deck |
 | channel amplifier | supply current | 18.3 uA | 67.8 uA | ota deck |
 | channel amplifier | input offset, sigma of 30 samples | 0.244 mV | 0.224 mV | ota deck |
-| comparator | hysteresis half-width | 2.92 mV | 2.99 mV | comparator deck |
-| comparator | delay at the tap slew | 151 ns | 88 ns | comparator deck |
-| comparator | supply current | 3.88 uA | 14.6 uA | comparator deck |
+| comparator | hysteresis half-width | 2.95 mV | 2.78 mV | comparator deck, schematic |
+| comparator | delay at the tap slew | | 89 ns (97.5 ns drawn) | comparator deck, schematic; signoff/comparator.toml, extracted |
+| comparator | input offset, sigma of 30 samples | | 0.50 mV | comparator deck, schematic |
+| comparator | input capacitance at the trip point, differential drive | 0.40 pF | 0.58 pF | ac at 1 MHz outside CI, schematic |
+| comparator | supply current | 3.94 uA | 14.7 uA | comparator deck, schematic |
 | fold | gate resistance at mid-rail | 0.17 kOhm | 0.17 kOhm | fold deck |
 | fold | lockout hold | 4.8 us | 1.26 us | fold deck |
 | strings | worst tap error seen from the amplifier outputs through the fold | 0.0042 LSB | | ladder deck |
@@ -80,6 +82,6 @@ Strings A and B are interleaved segment by segment in one orientation, each segm
 | static trip error, worst of the seven comparators, 150 mV peak | 0.0021 LSB fast, 0.0095 LSB low-power (tt); 0.017 LSB worst (ff_hot, low-power) | core_trip, every corner |
 | lag spread of the seven comparators at the rotation slew | 0.665 LSB fast, 0.044 LSB low-power (tt); 0.674 LSB worst (ss_cold, fast) | core_lag, every corner |
 
-The converter benches still simulate the core's schematic. With the extracted core the fine comparators lag the octant comparators by about 200 ns (read from the code times of that turn), so the fast-mode turn at 100 kHz loses the code before each octant edge of the magnitude comparator (see `signoff/pending`).
+The drawn comparator of `layout/comparator.py` (43 x 88 um, 38 extracted devices) also serves the three octant comparators, and every converter bench simulates the core and the comparator extracted. The comparator is judged alone in `signoff/comparator.toml` (DRC 0, LVS match, delay at the tap slew 97.5, 100.0 and 110.2 ns at tt, ss_cold and ff_hot in fast mode, extracted).
 
 ![Drawn core](core_layout.png)

@@ -8,7 +8,7 @@ from pcells import cell_name, devices, microns, piece
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-M1, V1, M2, V2, M3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
+M1, M2, M3 = (8, 0), (10, 0), (30, 0)
 LABEL = (8, 25)
 
 COLUMN = 3.0       # rppd piece pitch
@@ -33,27 +33,15 @@ RISER = {"inp": -3.6, "shield": -2.6, "inn": -1.6}
 LIFT = {"out": 42.8, "icas": 43.8, "ibias": 44.8, "vdd": 45.8}
 
 
-class Drawing:
+class Drawing(comparator.Comparator):
+    """The comparator's drawing primitives, with the core's own tracks, risers and ports."""
+
     def __init__(self, name, pcells):
         self.cell = gdstk.Cell(name)
         self.pcells = pcells
 
-    def box(self, layer, x0, y0, x1, y1):
-        self.cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
-                                      layer=layer[0], datatype=layer[1]))
-
     def place(self, name, x, y):
         self.cell.add(gdstk.Reference(self.pcells[name], (x, y)))
-
-    def via1(self, x, y):
-        self.box(M1, x - 0.145, y - 0.195, x + 0.145, y + 0.195)
-        self.box(V1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        self.box(M2, x - 0.25, y - 0.15, x + 0.25, y + 0.15)
-
-    def via2(self, x, y):
-        self.box(M2, x - 0.25, y - 0.15, x + 0.25, y + 0.15)
-        self.box(V2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        self.box(M3, x - 0.15, y - 0.2, x + 0.15, y + 0.2)
 
     def track(self, y, x0, x1):
         self.box(M2, x0 - 0.25, y - 0.15, x1 + 0.25, y + 0.15)

@@ -138,69 +138,69 @@
 .nodeset v(xdut.xanalog.xfold.xlock_s.xopen.net1)=0 v(xdut.xanalog.xfold.xlock_s.xopen.net5)={vdd} v(xdut.xanalog.xfold.xlock_s.xopen.net6)={vdd}
 
 * FINE COMPARATORS
-* Names follow the core's schematic, which the converter benches simulate. The extracted core
-* spells the same nets xcmpN_name.
+* Names follow the extracted core, which spells the comparators' nets xcmpN_name. The values
+* were taken from the comparator before its input pair was cascoded.
 .nodeset v(xdut.t1)=0 v(xdut.t2)=0 v(xdut.t3)=0 v(xdut.t4)=0
 .nodeset v(xdut.t5)=0 v(xdut.t6)=0 v(xdut.t7)=0
-.nodeset v(xdut.xanalog.xcore.xcmp1.drain_down)={0.771*vdd} v(xdut.xanalog.xcore.xcmp1.hys_bar)={vdd} v(xdut.xanalog.xcore.xcmp1.hys_true)=0 v(xdut.xanalog.xcore.xcmp1.mirror)={0.151*vdd}
-.nodeset v(xdut.xanalog.xcore.xcmp1.stage)={vdd}
-.nodeset v(xdut.xanalog.xcore.xcmp1.common)={(fast > 0.5 ? 0.499 : 0.581)*vdd}
-.nodeset v(xdut.xanalog.xcore.xcmp1.drain_up)={(fast > 0.5 ? 0.484 : 0.571)*vdd}
-.nodeset v(xdut.xanalog.xcore.xcmp1.hys_tail)={(fast > 0.5 ? 0.425 : 0.537)*vdd}
-.nodeset v(xdut.xanalog.xcore.xcmp1.load_n)={(fast > 0.5 ? 0.427 : 0.538)*vdd}
-.nodeset v(xdut.xanalog.xcore.xcmp1.load_p)={(fast > 0.5 ? 0.875 : 0.948)*vdd}
-.nodeset v(xdut.xanalog.xcore.xcmp1.second_tail)={(fast > 0.5 ? 0.478 : 0.570)*vdd}
-.nodeset v(xdut.xanalog.xcore.xcmp1.tail)={(fast > 0.5 ? 0.275 : 0.329)*vdd}
-.nodeset v(xdut.xanalog.xcore.xcmp2.hys_bar)={vdd} v(xdut.xanalog.xcore.xcmp2.hys_true)=0 v(xdut.xanalog.xcore.xcmp2.mirror)={0.150*vdd} v(xdut.xanalog.xcore.xcmp2.stage)={vdd}
-.nodeset v(xdut.xanalog.xcore.xcmp2.common)={(fast > 0.5 ? 0.480 : 0.569)*vdd}
-.nodeset v(xdut.xanalog.xcore.xcmp2.drain_down)={(fast > 0.5 ? 0.781 : 0.772)*vdd}
-.nodeset v(xdut.xanalog.xcore.xcmp2.drain_up)={(fast > 0.5 ? 0.484 : 0.571)*vdd}
-.nodeset v(xdut.xanalog.xcore.xcmp2.hys_tail)={(fast > 0.5 ? 0.398 : 0.520)*vdd}
-.nodeset v(xdut.xanalog.xcore.xcmp2.load_n)={(fast > 0.5 ? 0.400 : 0.522)*vdd}
-.nodeset v(xdut.xanalog.xcore.xcmp2.load_p)={(fast > 0.5 ? 0.955 : 0.982)*vdd}
-.nodeset v(xdut.xanalog.xcore.xcmp2.second_tail)={(fast > 0.5 ? 0.482 : 0.570)*vdd}
-.nodeset v(xdut.xanalog.xcore.xcmp2.tail)={(fast > 0.5 ? 0.278 : 0.333)*vdd}
-.nodeset v(xdut.xanalog.xcore.xcmp3.hys_bar)={vdd} v(xdut.xanalog.xcore.xcmp3.hys_true)=0 v(xdut.xanalog.xcore.xcmp3.mirror)={0.149*vdd} v(xdut.xanalog.xcore.xcmp3.stage)={vdd}
-.nodeset v(xdut.xanalog.xcore.xcmp3.common)={(fast > 0.5 ? 0.468 : 0.562)*vdd}
-.nodeset v(xdut.xanalog.xcore.xcmp3.drain_down)={(fast > 0.5 ? 0.782 : 0.773)*vdd}
-.nodeset v(xdut.xanalog.xcore.xcmp3.drain_up)={(fast > 0.5 ? 0.484 : 0.571)*vdd}
-.nodeset v(xdut.xanalog.xcore.xcmp3.hys_tail)={(fast > 0.5 ? 0.381 : 0.512)*vdd}
-.nodeset v(xdut.xanalog.xcore.xcmp3.load_n)={(fast > 0.5 ? 0.382 : 0.513)*vdd}
-.nodeset v(xdut.xanalog.xcore.xcmp3.load_p)={(fast > 0.5 ? 0.973 : 0.990)*vdd}
-.nodeset v(xdut.xanalog.xcore.xcmp3.second_tail)={(fast > 0.5 ? 0.483 : 0.570)*vdd}
-.nodeset v(xdut.xanalog.xcore.xcmp3.tail)={(fast > 0.5 ? 0.283 : 0.338)*vdd}
-.nodeset v(xdut.xanalog.xcore.xcmp4.drain_down)={0.774*vdd} v(xdut.xanalog.xcore.xcmp4.hys_bar)={vdd} v(xdut.xanalog.xcore.xcmp4.hys_true)=0 v(xdut.xanalog.xcore.xcmp4.load_p)={vdd}
-.nodeset v(xdut.xanalog.xcore.xcmp4.mirror)={0.148*vdd} v(xdut.xanalog.xcore.xcmp4.stage)={vdd}
-.nodeset v(xdut.xanalog.xcore.xcmp4.common)={(fast > 0.5 ? 0.460 : 0.559)*vdd}
-.nodeset v(xdut.xanalog.xcore.xcmp4.drain_up)={(fast > 0.5 ? 0.484 : 0.571)*vdd}
-.nodeset v(xdut.xanalog.xcore.xcmp4.hys_tail)={(fast > 0.5 ? 0.370 : 0.508)*vdd}
-.nodeset v(xdut.xanalog.xcore.xcmp4.load_n)={(fast > 0.5 ? 0.372 : 0.509)*vdd}
-.nodeset v(xdut.xanalog.xcore.xcmp4.second_tail)={(fast > 0.5 ? 0.483 : 0.570)*vdd}
-.nodeset v(xdut.xanalog.xcore.xcmp4.tail)={(fast > 0.5 ? 0.287 : 0.345)*vdd}
-.nodeset v(xdut.xanalog.xcore.xcmp5.drain_down)={0.774*vdd} v(xdut.xanalog.xcore.xcmp5.hys_bar)={vdd} v(xdut.xanalog.xcore.xcmp5.hys_true)=0 v(xdut.xanalog.xcore.xcmp5.load_p)={vdd}
-.nodeset v(xdut.xanalog.xcore.xcmp5.mirror)={0.148*vdd} v(xdut.xanalog.xcore.xcmp5.stage)={vdd}
-.nodeset v(xdut.xanalog.xcore.xcmp5.common)={(fast > 0.5 ? 0.456 : 0.558)*vdd}
-.nodeset v(xdut.xanalog.xcore.xcmp5.drain_up)={(fast > 0.5 ? 0.484 : 0.571)*vdd}
-.nodeset v(xdut.xanalog.xcore.xcmp5.hys_tail)={(fast > 0.5 ? 0.363 : 0.506)*vdd}
-.nodeset v(xdut.xanalog.xcore.xcmp5.load_n)={(fast > 0.5 ? 0.365 : 0.507)*vdd}
-.nodeset v(xdut.xanalog.xcore.xcmp5.second_tail)={(fast > 0.5 ? 0.483 : 0.570)*vdd}
-.nodeset v(xdut.xanalog.xcore.xcmp5.tail)={(fast > 0.5 ? 0.292 : 0.351)*vdd}
-.nodeset v(xdut.xanalog.xcore.xcmp6.drain_down)={0.775*vdd} v(xdut.xanalog.xcore.xcmp6.hys_bar)={vdd} v(xdut.xanalog.xcore.xcmp6.hys_true)=0 v(xdut.xanalog.xcore.xcmp6.load_p)={vdd}
-.nodeset v(xdut.xanalog.xcore.xcmp6.mirror)={0.147*vdd} v(xdut.xanalog.xcore.xcmp6.stage)={vdd}
-.nodeset v(xdut.xanalog.xcore.xcmp6.common)={(fast > 0.5 ? 0.453 : 0.557)*vdd}
-.nodeset v(xdut.xanalog.xcore.xcmp6.drain_up)={(fast > 0.5 ? 0.484 : 0.571)*vdd}
-.nodeset v(xdut.xanalog.xcore.xcmp6.hys_tail)={(fast > 0.5 ? 0.359 : 0.505)*vdd}
-.nodeset v(xdut.xanalog.xcore.xcmp6.load_n)={(fast > 0.5 ? 0.361 : 0.506)*vdd}
-.nodeset v(xdut.xanalog.xcore.xcmp6.second_tail)={(fast > 0.5 ? 0.483 : 0.570)*vdd}
-.nodeset v(xdut.xanalog.xcore.xcmp6.tail)={(fast > 0.5 ? 0.296 : 0.357)*vdd}
-.nodeset v(xdut.xanalog.xcore.xcmp7.drain_down)={0.775*vdd} v(xdut.xanalog.xcore.xcmp7.hys_bar)={vdd} v(xdut.xanalog.xcore.xcmp7.hys_true)=0 v(xdut.xanalog.xcore.xcmp7.load_p)={vdd}
-.nodeset v(xdut.xanalog.xcore.xcmp7.mirror)={0.146*vdd} v(xdut.xanalog.xcore.xcmp7.stage)={vdd}
-.nodeset v(xdut.xanalog.xcore.xcmp7.common)={(fast > 0.5 ? 0.451 : 0.556)*vdd}
-.nodeset v(xdut.xanalog.xcore.xcmp7.drain_up)={(fast > 0.5 ? 0.484 : 0.571)*vdd}
-.nodeset v(xdut.xanalog.xcore.xcmp7.hys_tail)={(fast > 0.5 ? 0.357 : 0.504)*vdd}
-.nodeset v(xdut.xanalog.xcore.xcmp7.load_n)={(fast > 0.5 ? 0.358 : 0.505)*vdd}
-.nodeset v(xdut.xanalog.xcore.xcmp7.second_tail)={(fast > 0.5 ? 0.483 : 0.570)*vdd}
-.nodeset v(xdut.xanalog.xcore.xcmp7.tail)={(fast > 0.5 ? 0.300 : 0.364)*vdd}
+.nodeset v(xdut.xanalog.xcore.xcmp1_drain_down)={0.771*vdd} v(xdut.xanalog.xcore.xcmp1_hys_bar)={vdd} v(xdut.xanalog.xcore.xcmp1_hys_true)=0 v(xdut.xanalog.xcore.xcmp1_mirror)={0.151*vdd}
+.nodeset v(xdut.xanalog.xcore.xcmp1_stage)={vdd}
+.nodeset v(xdut.xanalog.xcore.xcmp1_common)={(fast > 0.5 ? 0.499 : 0.581)*vdd}
+.nodeset v(xdut.xanalog.xcore.xcmp1_drain_up)={(fast > 0.5 ? 0.484 : 0.571)*vdd}
+.nodeset v(xdut.xanalog.xcore.xcmp1_hys_tail)={(fast > 0.5 ? 0.425 : 0.537)*vdd}
+.nodeset v(xdut.xanalog.xcore.xcmp1_load_n)={(fast > 0.5 ? 0.427 : 0.538)*vdd}
+.nodeset v(xdut.xanalog.xcore.xcmp1_load_p)={(fast > 0.5 ? 0.875 : 0.948)*vdd}
+.nodeset v(xdut.xanalog.xcore.xcmp1_second_tail)={(fast > 0.5 ? 0.478 : 0.570)*vdd}
+.nodeset v(xdut.xanalog.xcore.xcmp1_tail)={(fast > 0.5 ? 0.275 : 0.329)*vdd}
+.nodeset v(xdut.xanalog.xcore.xcmp2_hys_bar)={vdd} v(xdut.xanalog.xcore.xcmp2_hys_true)=0 v(xdut.xanalog.xcore.xcmp2_mirror)={0.150*vdd} v(xdut.xanalog.xcore.xcmp2_stage)={vdd}
+.nodeset v(xdut.xanalog.xcore.xcmp2_common)={(fast > 0.5 ? 0.480 : 0.569)*vdd}
+.nodeset v(xdut.xanalog.xcore.xcmp2_drain_down)={(fast > 0.5 ? 0.781 : 0.772)*vdd}
+.nodeset v(xdut.xanalog.xcore.xcmp2_drain_up)={(fast > 0.5 ? 0.484 : 0.571)*vdd}
+.nodeset v(xdut.xanalog.xcore.xcmp2_hys_tail)={(fast > 0.5 ? 0.398 : 0.520)*vdd}
+.nodeset v(xdut.xanalog.xcore.xcmp2_load_n)={(fast > 0.5 ? 0.400 : 0.522)*vdd}
+.nodeset v(xdut.xanalog.xcore.xcmp2_load_p)={(fast > 0.5 ? 0.955 : 0.982)*vdd}
+.nodeset v(xdut.xanalog.xcore.xcmp2_second_tail)={(fast > 0.5 ? 0.482 : 0.570)*vdd}
+.nodeset v(xdut.xanalog.xcore.xcmp2_tail)={(fast > 0.5 ? 0.278 : 0.333)*vdd}
+.nodeset v(xdut.xanalog.xcore.xcmp3_hys_bar)={vdd} v(xdut.xanalog.xcore.xcmp3_hys_true)=0 v(xdut.xanalog.xcore.xcmp3_mirror)={0.149*vdd} v(xdut.xanalog.xcore.xcmp3_stage)={vdd}
+.nodeset v(xdut.xanalog.xcore.xcmp3_common)={(fast > 0.5 ? 0.468 : 0.562)*vdd}
+.nodeset v(xdut.xanalog.xcore.xcmp3_drain_down)={(fast > 0.5 ? 0.782 : 0.773)*vdd}
+.nodeset v(xdut.xanalog.xcore.xcmp3_drain_up)={(fast > 0.5 ? 0.484 : 0.571)*vdd}
+.nodeset v(xdut.xanalog.xcore.xcmp3_hys_tail)={(fast > 0.5 ? 0.381 : 0.512)*vdd}
+.nodeset v(xdut.xanalog.xcore.xcmp3_load_n)={(fast > 0.5 ? 0.382 : 0.513)*vdd}
+.nodeset v(xdut.xanalog.xcore.xcmp3_load_p)={(fast > 0.5 ? 0.973 : 0.990)*vdd}
+.nodeset v(xdut.xanalog.xcore.xcmp3_second_tail)={(fast > 0.5 ? 0.483 : 0.570)*vdd}
+.nodeset v(xdut.xanalog.xcore.xcmp3_tail)={(fast > 0.5 ? 0.283 : 0.338)*vdd}
+.nodeset v(xdut.xanalog.xcore.xcmp4_drain_down)={0.774*vdd} v(xdut.xanalog.xcore.xcmp4_hys_bar)={vdd} v(xdut.xanalog.xcore.xcmp4_hys_true)=0 v(xdut.xanalog.xcore.xcmp4_load_p)={vdd}
+.nodeset v(xdut.xanalog.xcore.xcmp4_mirror)={0.148*vdd} v(xdut.xanalog.xcore.xcmp4_stage)={vdd}
+.nodeset v(xdut.xanalog.xcore.xcmp4_common)={(fast > 0.5 ? 0.460 : 0.559)*vdd}
+.nodeset v(xdut.xanalog.xcore.xcmp4_drain_up)={(fast > 0.5 ? 0.484 : 0.571)*vdd}
+.nodeset v(xdut.xanalog.xcore.xcmp4_hys_tail)={(fast > 0.5 ? 0.370 : 0.508)*vdd}
+.nodeset v(xdut.xanalog.xcore.xcmp4_load_n)={(fast > 0.5 ? 0.372 : 0.509)*vdd}
+.nodeset v(xdut.xanalog.xcore.xcmp4_second_tail)={(fast > 0.5 ? 0.483 : 0.570)*vdd}
+.nodeset v(xdut.xanalog.xcore.xcmp4_tail)={(fast > 0.5 ? 0.287 : 0.345)*vdd}
+.nodeset v(xdut.xanalog.xcore.xcmp5_drain_down)={0.774*vdd} v(xdut.xanalog.xcore.xcmp5_hys_bar)={vdd} v(xdut.xanalog.xcore.xcmp5_hys_true)=0 v(xdut.xanalog.xcore.xcmp5_load_p)={vdd}
+.nodeset v(xdut.xanalog.xcore.xcmp5_mirror)={0.148*vdd} v(xdut.xanalog.xcore.xcmp5_stage)={vdd}
+.nodeset v(xdut.xanalog.xcore.xcmp5_common)={(fast > 0.5 ? 0.456 : 0.558)*vdd}
+.nodeset v(xdut.xanalog.xcore.xcmp5_drain_up)={(fast > 0.5 ? 0.484 : 0.571)*vdd}
+.nodeset v(xdut.xanalog.xcore.xcmp5_hys_tail)={(fast > 0.5 ? 0.363 : 0.506)*vdd}
+.nodeset v(xdut.xanalog.xcore.xcmp5_load_n)={(fast > 0.5 ? 0.365 : 0.507)*vdd}
+.nodeset v(xdut.xanalog.xcore.xcmp5_second_tail)={(fast > 0.5 ? 0.483 : 0.570)*vdd}
+.nodeset v(xdut.xanalog.xcore.xcmp5_tail)={(fast > 0.5 ? 0.292 : 0.351)*vdd}
+.nodeset v(xdut.xanalog.xcore.xcmp6_drain_down)={0.775*vdd} v(xdut.xanalog.xcore.xcmp6_hys_bar)={vdd} v(xdut.xanalog.xcore.xcmp6_hys_true)=0 v(xdut.xanalog.xcore.xcmp6_load_p)={vdd}
+.nodeset v(xdut.xanalog.xcore.xcmp6_mirror)={0.147*vdd} v(xdut.xanalog.xcore.xcmp6_stage)={vdd}
+.nodeset v(xdut.xanalog.xcore.xcmp6_common)={(fast > 0.5 ? 0.453 : 0.557)*vdd}
+.nodeset v(xdut.xanalog.xcore.xcmp6_drain_up)={(fast > 0.5 ? 0.484 : 0.571)*vdd}
+.nodeset v(xdut.xanalog.xcore.xcmp6_hys_tail)={(fast > 0.5 ? 0.359 : 0.505)*vdd}
+.nodeset v(xdut.xanalog.xcore.xcmp6_load_n)={(fast > 0.5 ? 0.361 : 0.506)*vdd}
+.nodeset v(xdut.xanalog.xcore.xcmp6_second_tail)={(fast > 0.5 ? 0.483 : 0.570)*vdd}
+.nodeset v(xdut.xanalog.xcore.xcmp6_tail)={(fast > 0.5 ? 0.296 : 0.357)*vdd}
+.nodeset v(xdut.xanalog.xcore.xcmp7_drain_down)={0.775*vdd} v(xdut.xanalog.xcore.xcmp7_hys_bar)={vdd} v(xdut.xanalog.xcore.xcmp7_hys_true)=0 v(xdut.xanalog.xcore.xcmp7_load_p)={vdd}
+.nodeset v(xdut.xanalog.xcore.xcmp7_mirror)={0.146*vdd} v(xdut.xanalog.xcore.xcmp7_stage)={vdd}
+.nodeset v(xdut.xanalog.xcore.xcmp7_common)={(fast > 0.5 ? 0.451 : 0.556)*vdd}
+.nodeset v(xdut.xanalog.xcore.xcmp7_drain_up)={(fast > 0.5 ? 0.484 : 0.571)*vdd}
+.nodeset v(xdut.xanalog.xcore.xcmp7_hys_tail)={(fast > 0.5 ? 0.357 : 0.504)*vdd}
+.nodeset v(xdut.xanalog.xcore.xcmp7_load_n)={(fast > 0.5 ? 0.358 : 0.505)*vdd}
+.nodeset v(xdut.xanalog.xcore.xcmp7_second_tail)={(fast > 0.5 ? 0.483 : 0.570)*vdd}
+.nodeset v(xdut.xanalog.xcore.xcmp7_tail)={(fast > 0.5 ? 0.300 : 0.364)*vdd}
 
 * ENCODER BUFFERS
 .nodeset v(xdut.xencoder.c_buf)={vdd} v(xdut.xencoder.m_buf)=0 v(xdut.xencoder.s_buf)=0 v(xdut.xencoder.t1_buf)=0

@@ -262,3 +262,6 @@ Resistor bodies extracted as floating nets
 Replay events in the same picosecond
    In the first linearity turns on the new comparator (tt, both modes, schematic) the two sign comparators crossed mid-rail 0.05 ps apart at power-up. The event file carried 0.1 ps while the replay bench delays in whole picoseconds, so the second event lay behind the bench's time and the replay stopped with "time goes back". Events are now written in whole picoseconds, and crossings that fall in one picosecond become one event with the last state (a pytest case covers it). The replay of those two turns then gave 64 codes in order, DNL 0.027 and 0.014 LSB and INL 0.047 and 0.041 LSB (low-power and fast mode, nominal devices).
 
+Standstill start on the drawn cells (open)
+   The standstill deck's nodeset named the comparators' nets as in the core's schematic (``xcore.xcmp1.tail``), which the extracted core spells ``xcore.xcmp1_tail``, so every run stopped with a nodeset syntax error in the clean-clone CI run of commit 680666f. With the names mended the runs at tt and the fast-mode runs at ss_cold and ff_hot give 0 extra changes, but the low-power runs at ss_cold and ff_hot fail gmin and source stepping and the transient start runs past the bench's 7 minutes. The nodeset values are those of the comparator before its cascode, and leaving out the 59 core comparator entries did not help. A nodeset taken from the present circuit at rest is the next step.
+

@@ -32,39 +32,44 @@ The fold has two more ports than the plan's list, `mp` and `mn`, which carry the
 
 ## Results
 
-The converter figures below are from the schematic. They come from one `signoff run signoff/roctan.toml` made on the working tree just before the last commit, with the standstill figures from `signoff sim signoff/roctan.toml standstill` after its deck got its nodeset, at every corner that the row names (tt, ss_cold and ff_hot unless the row is held at tt alone). The value is the worst of them. The drawn core is judged on its own in `signoff/core.toml`, from its extracted netlist (C only). `signoff/pending` lists every row that is not met everywhere, with its best figure.
+Every converter bench simulates the drawn core and the drawn comparator extracted (C only), the other blocks from their schematics. The figures below come from the clean-clone CI run of commit 680666f (`.ci/run`, `signoff run` on every configuration), at every corner that the row names (tt, ss_cold and ff_hot unless the row is held at tt alone). The value is the worst of them. The standstill figures are from `signoff sim signoff/roctan.toml standstill` after its nodeset was renamed for the extracted core. `signoff/pending` lists every row that is not met everywhere, with its best figure.
 
 | figure | run | value | limit |
 |---|---|---|---|
 | codes in order, fast mode, 100 kHz | rotate, all corners | 64 | 64 |
 | codes in order, low-power mode, 10 kHz | rotate, all corners | 64 | 64 |
 | codes in order, low-power mode, 300 mV (our own row) | rotate, ss_cold | 64 | 64 |
-| transition error, fast mode | rotate, all corners | 0.621 LSB (ff_hot) | 1 LSB |
-| transition error, low-power mode | rotate, all corners | 0.875 LSB (ss_cold, one transition; 0.26 LSB at the others) | 1 LSB |
-| supply current, fast mode | rotate, tt | 277.9 uA | 350 uA |
-| supply current, low-power mode | rotate, tt | 76.3 uA | 80 uA |
-| DNL, 4 mismatch samples, 1 kHz | linearity, all corners, both modes | 0.176 LSB (ff_hot, low-power); 2 samples at ss_cold low-power stopped (pending) | 0.5 LSB |
-| INL, 4 mismatch samples, 1 kHz | linearity, all corners, both modes | 0.289 LSB (ff_hot, fast) | 1 LSB |
-| DNL, low-power mode, typical (stretch) | linearity, tt | 0.157 LSB | 0.25 LSB |
+| transition error, fast mode | rotate, all corners | 0.572 LSB (ff_hot), 0.468 LSB (tt) | 1 LSB |
+| transition error, low-power mode | rotate, all corners | 0.044 LSB (tt), 0.060 LSB (ff_hot), 1.112 LSB at ss_cold (one transition, pending) | 1 LSB |
+| supply current, fast mode | rotate, tt | 282.5 uA | 350 uA |
+| supply current, low-power mode | rotate, tt | 76.8 uA | 80 uA |
+| DNL, 4 mismatch samples, 1 kHz | linearity, all corners, both modes, every sample ran | 0.151 LSB (ss_cold, low-power) | 0.5 LSB |
+| INL, 4 mismatch samples, 1 kHz | linearity, all corners, both modes | 0.305 LSB (ss_cold, low-power) | 1 LSB |
+| DNL, low-power mode, typical (stretch) | linearity, tt | 0.144 LSB | 0.25 LSB |
 | phase margin, differential loop | loop, all corners, both modes | 69.3 deg (ss_cold, fast) | 55 deg |
 | phase margin, common-mode loop, break outside the CMFB sense | loop, all corners, both modes | 75.9 deg (ff_hot, fast) | 55 deg |
 | bias settling, 1 us and 1 ms supply ramps | startup, all corners, both modes | 7.08 us (ss_cold, fast) | 100 us |
 | amplifier input offset, sigma of 30 samples (our own row) | ota, tt, both modes | 0.244 mV (low-power) | 0.3 mV |
 | amplifier closed-loop output resistance (our own row) | ota, all corners, both modes | 113.6 Ohm (ff_hot, low-power) | 250 Ohm |
-| code changes beyond the expected one, sensor at rest past the 63/0 edge, 300 mV (our own row) | standstill, all corners, both modes | 0 | 0 |
-| comparator hysteresis half-width (our own row) | comparator, all corners, both modes | 2.30 to 4.24 mV | 2 to 5 mV |
-| comparator delay at the tap slew, fast mode (our own row) | comparator, all corners | 96.3 ns (ss_cold) | 120 ns |
+| code changes beyond the expected one, sensor at rest past the 63/0 edge, 300 mV (our own row) | standstill, all corners, both modes | 0 at tt in both modes and at ss_cold and ff_hot in fast mode; the low-power runs at ss_cold and ff_hot time out (pending) | 0 |
+| comparator hysteresis half-width (our own row) | comparator, drawn, all corners, both modes | 2.16 to 3.14 mV | 2 to 5 mV |
+| comparator input offset, sigma of 30 samples (our own row) | comparator, drawn, tt, fast mode | 0.302 mV (0.498 mV on the schematic) | 0.6 mV |
+| comparator delay at the tap slew, fast mode (our own row) | comparator, drawn, all corners | 110.1 ns (ff_hot) | 120 ns |
+| comparator supply current, low-power and fast mode | comparator, drawn, tt | 3.95 uA, 14.7 uA | 4 uA, 16 uA |
 | fold end resistance spread (our own row) | fold, all corners, both modes | 0.303 kOhm (ss_cold) | 0.6 kOhm |
 | worst tap error seen from the amplifier outputs (our own row) | ladder, all corners | 0.0165 LSB (ff_hot) | 0.03 LSB |
-| noise at a comparator input, fast mode, estimate from .noise (our own row) | noise, ff_hot | 486 uV rms | 500 uV rms |
+| noise at a comparator input, fast mode, estimate from .noise (our own row) | noise, ff_hot | 454 uV rms | 500 uV rms |
 | encoder bench failures, unknown outputs after reset | encoder (Icarus, RTL) | 0, 0 | 0, 0 |
 | encoder route violations, setup and hold slack at 100 MHz | flow (stock OpenROAD flow) | 0, 4.71 ns, 0.106 ns | 0, 0 ns, 0 ns |
-| core DRC errors, LVS | core (`signoff run signoff/core.toml`, drawn) | 0, match | 0, match |
-| core static trip error, 150 mV peak (our own row) | core_trip, extracted core, all corners, both modes | 0.036 LSB (ff_hot, low-power) | 0.05 LSB |
+| core and comparator DRC errors, LVS | `signoff/core.toml`, `signoff/comparator.toml` | 0, match | 0, match |
+| core static trip error, 150 mV peak (our own row) | core_trip, extracted core, all corners, both modes | 0.017 LSB (ff_hot, low-power) | 0.05 LSB |
+| lag spread of the seven fine comparators at the rotation slew (our own row) | core_lag, extracted core, all corners, both modes | 0.674 LSB (ss_cold, fast), 0.044 LSB in low-power mode (pending) | 0.4 LSB |
+
+The comparator offset reads lower on the drawn comparator, whose pair is two pieces a side, than on the schematic, whose pair is one device of two fingers a side. The kit's mismatch model may not scale a device's spread with its fingers as it does with separate devices, which was not looked into.
 
 The loop bench breaks each amplifier at its output pins, outside the gain network and the CMFB sense, with the bridge and a lumped load of the strings (67 kOhm and 1 pF a side). The common-mode margin is the loop gain of that break driven in phase.
 
-The low-power transition error at ss_cold comes from one transition in the second octant of the turn (0.875 LSB, and 0.26 LSB at the next one), while the same transitions in the other odd octants read -0.02 LSB. It was 0.124 LSB before the amplifier, fold and comparator changes of this revision, and its cause is not found yet.
+The low-power transition error at ss_cold comes from one transition in the second octant of the turn (1.112 LSB on the drawn cells, 0.875 LSB on the schematic before), while the same transitions in the other odd octants read -0.04 LSB. Its cause is not found yet.
 
 The block benches were also run once outside CI at five crossings of the supply, temperature and process ranges (slow and hot at 1.14 V, fast and cold at 1.32 V, fast and hot at 1.14 V, and the passives at the opposite corner to the transistors). The amplifier's output resistance at ss, 1.14 V, 125 C in fast mode, 673 Ohm there at first, reads 48.9 Ohm since the folding sinks run at 1 Iu each. The crossings were not rerun after the comparator change.
 
@@ -94,6 +99,8 @@ Every whole-converter deck starts with `uic` and no operating point after a 1 us
 The rotate figures after the change were taken with `reltol=3e-4`, before the turns went back to the sign-off `reltol` of 1e-4 and `vntol` was raised (see the failure notes), and the linearity fast-mode figures with `reltol=3e-4` as well. Every turn is still over the plan's 5 CPU minutes. Each comparator edge costs about 300 time points, because XSPICE devices, or in their absence our own `trtol=1`, hold the truncation tolerance at 1. The 24 linearity runs of `signoff run` come to about 200 CPU minutes. Two whole CI runs (`.ci/run` on clean clones of commits b81fb2b and 8a5e453 with an empty HOME, 8 cores) took 36.6 and 44.6 minutes of wall time and 262 and 322 CPU minutes. The second ended SIGNOFF OPEN, with every failure on the pending list. In those runs the two standstill runs at ss_cold spent their whole time-out, which they no longer do (76 and 107 s with the nodeset start on the schematic core, see the failure notes), and the linearity rows are about two thirds of the CPU time.
 
 The last `signoff run signoff/roctan.toml` before the final commit (six workers, with two more simulations sharing the 8 cores) took 55 minutes of wall time and 313 CPU minutes. A linearity turn took 7.1 to 11.2 CPU minutes (ngspice's analysis time), a rotate turn 6.4 to 10.1. With the extracted core in place of its schematic the low-power linearity turns ran past 16 CPU minutes, about twice as long, which is one reason the converter benches still simulate the core's schematic. The clean-clone CI run of commit a3a0166 (`.ci/run` with an empty HOME, 8 cores) took 54.3 minutes of wall time and 388 CPU minutes, over the 45-minute target. It ended SIGNOFF PASS for the core and SIGNOFF OPEN for the converter, with every failure on the pending list.
+
+With the drawn core and comparator extracted in every converter bench, one rotate turn at tt took 10.8 CPU minutes in fast mode and 8.6 in low-power mode (wall time of `signoff sim` on one core, extraction included), and the 24 linearity turns took 458 to 748 s of ngspice analysis time each (7.6 to 12.5 CPU minutes, ss_cold the longest). The clean-clone CI run of commit 680666f (`.ci/run` with an empty HOME, 8 cores) took 45.1 minutes of wall time and 342 CPU minutes. It ended SIGNOFF PASS for the comparator, SIGNOFF OPEN for the core and SIGNOFF FAIL for the converter, whose standstill deck still named the core's schematic nets in its nodeset and whose ss_cold low-power transition was not yet listed as open. Both are mended or listed in the commits after it, which were not run through a whole CI run again.
 
 ## Documents
 

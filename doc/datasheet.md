@@ -2,7 +2,7 @@
 
 Roctan converts the sine and cosine outputs of an AMR bridge sensor into a 6-bit absolute angle, 64 codes per electrical period (one LSB is 5.625 degrees). It runs from 1.14 to 1.32 V over -40 to 125 C on IHP SG13G2. The conversion is continuous in time. Two channel amplifiers with a gain of 10 lift the bridge signals, a transmission-gate fold maps them into one octant, and two nonlinear rppd strings with seven comparators resolve the angle inside it as a ratio, so the code does not depend on the signal amplitude. A clocked encoder registers the code.
 
-Every converter figure below is from the schematic, at the typical corner (tt, 1.2 V, 27 C) unless the table says otherwise, from the last `signoff run signoff/roctan.toml` before the final commit. The core is drawn, and its own figures (Layout, below) come from its extracted netlist. The items still open are listed in `signoff/pending`.
+Every converter figure below is at the typical corner (tt, 1.2 V, 27 C) unless the table says otherwise, from the clean-clone CI run of commit 680666f, with the core and the comparator drawn and simulated extracted (C only) and the other blocks from their schematics. The items still open are listed in `signoff/pending`.
 
 ## Pins
 
@@ -27,20 +27,20 @@ The code is 8 x octant + t in even octants and 8 x octant + 7 - t in odd ones, w
 |---|---|---|---|---|
 | codes in order | fast mode, 100 kHz rotation | 64 | 64 | rotate, every corner |
 | codes in order | low-power mode, 10 kHz rotation | 64 | 64 | rotate, every corner |
-| transition error, common delay removed | fast mode, 100 kHz | 0.60 LSB (tt), 0.62 LSB (ff_hot) | 1 LSB | rotate |
-| transition error, common delay removed | low-power mode, 10 kHz | 0.086 LSB (tt), 0.875 LSB (ss_cold, one transition) | 1 LSB | rotate |
-| DNL, 4 mismatch samples | fast mode, 1 kHz turn | 0.082 to 0.121 LSB (tt), 0.127 LSB worst (ff_hot) | 0.5 LSB | linearity, every corner |
-| INL, 4 mismatch samples | fast mode, 1 kHz turn | 0.12 to 0.26 LSB (tt), 0.289 LSB worst (ff_hot) | 1 LSB | linearity, every corner |
-| DNL, mismatch samples | low-power mode, 1 kHz turn | 0.105 to 0.157 LSB (tt), 0.176 LSB worst (ff_hot) | 0.5 LSB | linearity, every corner (2 of 4 samples at ss_cold) |
-| INL, mismatch samples | low-power mode, 1 kHz turn | 0.15 to 0.25 LSB (tt), 0.284 LSB worst (ff_hot) | 1 LSB | linearity, every corner (2 of 4 samples at ss_cold) |
-| supply current | fast mode | 277.9 uA | 350 uA | rotate, tt |
-| supply current | low-power mode | 76.3 uA | 80 uA | rotate, tt |
+| transition error, common delay removed | fast mode, 100 kHz | 0.468 LSB (tt), 0.572 LSB (ff_hot) | 1 LSB | rotate |
+| transition error, common delay removed | low-power mode, 10 kHz | 0.044 LSB (tt), 1.112 LSB (ss_cold, one transition, open) | 1 LSB | rotate |
+| DNL, 4 mismatch samples | fast mode, 1 kHz turn | 0.066 to 0.125 LSB (tt), 0.135 LSB worst (ff_hot) | 0.5 LSB | linearity, every corner |
+| INL, 4 mismatch samples | fast mode, 1 kHz turn | 0.13 to 0.26 LSB (tt), 0.291 LSB worst (ff_hot) | 1 LSB | linearity, every corner |
+| DNL, 4 mismatch samples | low-power mode, 1 kHz turn | 0.070 to 0.144 LSB (tt), 0.151 LSB worst (ss_cold) | 0.5 LSB | linearity, every corner |
+| INL, 4 mismatch samples | low-power mode, 1 kHz turn | 0.16 to 0.26 LSB (tt), 0.305 LSB worst (ss_cold) | 1 LSB | linearity, every corner |
+| supply current | fast mode | 282.5 uA | 350 uA | rotate, tt |
+| supply current | low-power mode | 76.8 uA | 80 uA | rotate, tt |
 | amplifier phase margin, differential loop | both modes | 69.3 deg or more | 55 deg | loop, every corner |
 | amplifier phase margin, common-mode loop | both modes | 75.9 deg or more | 55 deg | loop, every corner |
-| code changes beyond the expected one, sensor at rest past the 63/0 edge | both modes, 300 mV | 0 | 0 | standstill, every corner |
+| code changes beyond the expected one, sensor at rest past the 63/0 edge | both modes, 300 mV | 0 (tt both modes, ss_cold and ff_hot fast mode); low-power runs at ss_cold and ff_hot time out | 0 | standstill |
 | bias settling after a supply ramp | 1 us and 1 ms ramps, both modes | 7.08 us at most | 100 us | startup, every corner |
 
-In low-power mode ngspice stopped with "timestep too small" in two of the four linearity samples at ss_cold, so those runs gave no figure.
+Every linearity sample ran to its end in that run, the four low-power samples at ss_cold included.
 
 ![DNL and INL of one turn in low-power mode](rotate_tt_low.png)
 

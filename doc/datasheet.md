@@ -46,7 +46,7 @@ Every linearity sample ran to its end in that run, the four low-power samples at
 
 ![DNL and INL of one turn in fast mode](rotate_tt_fast.png)
 
-Both plots are of one 10 kHz (low-power) and one 100 kHz (fast) turn at tt, drawn by `python3 -m roctan_meas.turn_report` from the rotate runs made before the sign comparators got their 50 kOhm input resistors. In that fast-mode turn the sign-edge codes (0, 16, 32, 48) entered 0.84 LSB early against the others, because the sign comparators read the amplifier outputs directly while the fine comparators read taps of up to 50 kOhm. With the resistors and the present amplifier the worst transition error at tt is 0.60 LSB (rotate, tt). The clock quantises every transition to 0.064 LSB.
+Both plots are of one 10 kHz (low-power) and one 100 kHz (fast) turn at tt on the drawn cells, extracted, drawn by `python3 -m roctan_meas.turn_report` from the rotate runs of the clean-clone CI run of commit 680666f. The clock quantises every transition to 0.064 LSB in fast mode.
 
 ## Blocks at tt
 

@@ -1,7 +1,7 @@
 .subckt core vdd vss f1p f1n f2p f2n ibias1 ibias2 ibias3 ibias4 ibias5 ibias6 ibias7
 + icas1 icas2 icas3 icas4 icas5 icas6 icas7 t1 t2 t3 t4 t5 t6 t7
-xladder f1p f1n f2p f2n a1 a2 a3 a4 a5 a6 a7 b1 b2 b3 b4 b5 b6 b7 vss ladder
 
+xladder f1p f1n f2p f2n a1 a2 a3 a4 a5 a6 a7 b1 b2 b3 b4 b5 b6 b7 vss ladder
 
 * FINE COMPARATORS
 * Each takes its hysteresis from its own output, a Schmitt trigger on the tap pair.

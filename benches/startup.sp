@@ -1,11 +1,16 @@
 Roctan bias start-up from a zero state
 
 .param ramp_us=1 fast=0
-.param ramp_end={ramp_us*1u} stop_time={ramp_us*1u + 320u}
+.param ramp_end={ramp_us*1u} first_step={ramp_us*1u + 320u} second_step={ramp_us*1u + 570u}
+.param stop_time={ramp_us*1u + 820u} mode_edge=10n
+.param start_level={fast*vdd} other_level={(1 - fast)*vdd}
 
 * SUPPLY RAMP AND MODE
+* The mode pin steps to the other mode and back once the bias has settled. Each window
+* is longer than the 200 us that the settle measure needs after its edge.
 vvdd vdd 0 pwl(0 0 {ramp_end} {vdd})
-vfast fast 0 pwl(0 0 {ramp_end} {fast*vdd})
+vfast fast 0 pwl(0 0 {ramp_end} {start_level} {first_step} {start_level} {first_step + mode_edge} {other_level}
++ {second_step} {other_level} {second_step + mode_edge} {start_level})
 
 xdut vdd 0 fast
 + iamp1 iamp2 ifold icmp1 icmp2 icmp3 icmp4 icmp5 icmp6 icmp7 icmp8 icmp9 icmp10
@@ -65,11 +70,13 @@ xd24 load24 load24 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.
 * REFERENCE COPY
 * A second bias starts from its running gate voltages with its kick node held low, so it
 * settles to the running current at this corner even where the start-up circuit fails.
+* Its mode pin steps with the main one, so it gives the running current of each window.
 * The presets are keyed on the corner supply (1.14 V ss_cold, 1.2 V tt, 1.32 V ff_hot).
 .param ngate_preset={vdd < 1.17 ? 0.291 : (vdd < 1.26 ? 0.236 : 0.176)}
 .param pgate_preset={vdd - (vdd < 1.17 ? 0.532 : (vdd < 1.26 ? 0.500 : 0.465))}
 vvdd_ref vdd_ref 0 {vdd}
-vfast_ref fast_ref 0 {fast*vdd}
+vfast_ref fast_ref 0 pwl(0 {start_level} {first_step} {start_level} {first_step + mode_edge} {other_level}
++ {second_step} {other_level} {second_step + mode_edge} {start_level})
 vkick_ref xref.kick 0 0
 
 xref vdd_ref 0 fast_ref
@@ -138,7 +145,7 @@ xdr24 load24_ref load24_ref 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4
 set num_threads=1
 run
 set wr_singlescale
-wrdata startup.dat v(vdd) i(vmon) i(vmrmon)
+wrdata startup.dat v(vdd) i(vmon) i(vmrmon) v(fast)
 .endc
 
 .end

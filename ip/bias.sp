@@ -1,8 +1,9 @@
-.subckt bias_output vdd gate gate_switched out
+.subckt bias_output vdd gate switch out
 xm1 out gate vdd vdd sg13_lv_pmos w=2u l=5u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u $ unit finger, 0.5 uA at gm/ID 10
-xm2 out gate_switched vdd vdd sg13_lv_pmos w=2u l=5u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-xm3 out gate_switched vdd vdd sg13_lv_pmos w=2u l=5u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-xm4 out gate_switched vdd vdd sg13_lv_pmos w=2u l=5u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xm2 switched gate vdd vdd sg13_lv_pmos w=2u l=5u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xm3 switched gate vdd vdd sg13_lv_pmos w=2u l=5u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xm4 switched gate vdd vdd sg13_lv_pmos w=2u l=5u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xsw out switch switched vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u $ drain switch, long against its leakage at ff_hot
 .ends bias_output
 
 .subckt bias vdd vss fast iamp1 iamp2 ifold icmp1 icmp2 icmp3 icmp4 icmp5 icmp6 icmp7 icmp8 icmp9 icmp10
@@ -33,37 +34,35 @@ xsload kick ngate vss vss sg13_lv_nmos w=2u l=5u ng=1 ad=0.6p as=0.6p pd=4.6u ps
 xskick pgate kick ngate vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ pulls pgate onto ngate while kicking
 
 * MODE SWITCH
-* Fast mode switches PMOS fingers by their gates, because an NMOS finger switched off at its
-* gate still leaks up to 40% at ff_hot.
-xfinvp fastb fast vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ near minimum, drives two gates
-xfinvn fastb fast vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
-xtgn pgate fast pswitch vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ gate line only, no DC
-xtgp pgate fastb pswitch vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xoff pswitch fast vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ parks the switched fingers at vdd
+* The fast fingers stay on pgate and are switched in their drain path. Gate switching
+* dumped the parked gates' charge onto pgate at each mode step, and an NMOS finger
+* switched at its gate still leaks up to 40% at ff_hot.
+xfinvp fastb fast vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ drives the 24 drain switches
+xfinvn fastb fast vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
 
 * OUTPUTS
-xo1 vdd pgate pswitch iamp1 bias_output
-xo2 vdd pgate pswitch iamp2 bias_output
-xo3 vdd pgate pswitch ifold bias_output
-xo4 vdd pgate pswitch icmp1 bias_output
-xo5 vdd pgate pswitch icmp2 bias_output
-xo6 vdd pgate pswitch icmp3 bias_output
-xo7 vdd pgate pswitch icmp4 bias_output
-xo8 vdd pgate pswitch icmp5 bias_output
-xo9 vdd pgate pswitch icmp6 bias_output
-xo10 vdd pgate pswitch icmp7 bias_output
-xo11 vdd pgate pswitch icmp8 bias_output
-xo12 vdd pgate pswitch icmp9 bias_output
-xo13 vdd pgate pswitch icmp10 bias_output
-xo14 vdd pgate pswitch icas1 bias_output
-xo15 vdd pgate pswitch icas2 bias_output
-xo16 vdd pgate pswitch icas3 bias_output
-xo17 vdd pgate pswitch icas4 bias_output
-xo18 vdd pgate pswitch icas5 bias_output
-xo19 vdd pgate pswitch icas6 bias_output
-xo20 vdd pgate pswitch icas7 bias_output
-xo21 vdd pgate pswitch icas8 bias_output
-xo22 vdd pgate pswitch icas9 bias_output
-xo23 vdd pgate pswitch icas10 bias_output
-xo24 vdd pgate pswitch imon bias_output
+xo1 vdd pgate fastb iamp1 bias_output
+xo2 vdd pgate fastb iamp2 bias_output
+xo3 vdd pgate fastb ifold bias_output
+xo4 vdd pgate fastb icmp1 bias_output
+xo5 vdd pgate fastb icmp2 bias_output
+xo6 vdd pgate fastb icmp3 bias_output
+xo7 vdd pgate fastb icmp4 bias_output
+xo8 vdd pgate fastb icmp5 bias_output
+xo9 vdd pgate fastb icmp6 bias_output
+xo10 vdd pgate fastb icmp7 bias_output
+xo11 vdd pgate fastb icmp8 bias_output
+xo12 vdd pgate fastb icmp9 bias_output
+xo13 vdd pgate fastb icmp10 bias_output
+xo14 vdd pgate fastb icas1 bias_output
+xo15 vdd pgate fastb icas2 bias_output
+xo16 vdd pgate fastb icas3 bias_output
+xo17 vdd pgate fastb icas4 bias_output
+xo18 vdd pgate fastb icas5 bias_output
+xo19 vdd pgate fastb icas6 bias_output
+xo20 vdd pgate fastb icas7 bias_output
+xo21 vdd pgate fastb icas8 bias_output
+xo22 vdd pgate fastb icas9 bias_output
+xo23 vdd pgate fastb icas10 bias_output
+xo24 vdd pgate fastb imon bias_output
 .ends bias

@@ -40,6 +40,14 @@ xskick pgate kick ngate vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.15p as=0.15p pd=1
 xfinvp fastb fast vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ drives the 24 drain switches
 xfinvn fastb fast vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
 
+* STEP COMPENSATION
+* The switched fingers' channels change with their drains at a step and pull pgate
+* (4 us to settle at ss_cold). A PMOS capacitor on pgate with its channel driven the other
+* way by a copy of the pin takes that charge back.
+xcinvp fastc fastb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xcinvn fastc fastb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+xcomp fastc pgate fastc vdd sg13_lv_pmos w=40u l=10u ng=1 ad=12p as=12p pd=80.6u ps=80.6u $ sized at tt, 0.86 us left at ss_cold
+
 * OUTPUTS
 xo1 vdd pgate fastb iamp1 bias_output
 xo2 vdd pgate fastb iamp2 bias_output

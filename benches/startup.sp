@@ -144,7 +144,10 @@ xdr24 load24_ref load24_ref 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4
 .control
 set num_threads=1
 run
+* A dead core drives the time step down to tens of fs, which the default five digits of
+* wrdata print as repeated times.
 set wr_singlescale
+set numdgt=15
 wrdata startup.dat v(vdd) i(vmon) i(vmrmon) v(fast)
 .endc
 

@@ -21,6 +21,12 @@ Start-up window missed at ss_cold and ff_hot
 Gate presets ignored under uic
    The reference copy's ``.ic`` gate presets had no effect in a ``uic`` run (the gate read 0.042 V at t = 0 against 0.24 V). With its kick held low the copy then fell to the dead state at ss_cold (10 pA). The start-up bench now starts from an operating point without ``uic``, with the main supply at 0 V at that point, so the main copy still starts from its zero state.
 
+Bias collapse at a mode step
+   The fast fingers of each output were switched by their gates, parked at vdd when off. When ``fast`` stepped from 0 to vdd after the bias had settled, the 72 parked gates shared their charge with pgate (0.70 to 0.96 V at tt in the review's trial). The output current fell to 11 nA at tt, 157 nA at ff_hot and 32 fA at ss_cold and settled after 6.15 us at tt, 6.51 us at ss_cold and 5.60 us at ff_hot (``signoff sim signoff/roctan.toml startup``, schematic, row bias_mode_step). The fingers now stay on pgate and are switched in their drain path by one PMOS per output, driven from the existing inverter.
+
+Step charge of the drain-switched fingers
+   With the drain switches alone the bias still overshot to 3.25 uA at tt when fast mode came on and dipped to 0.31 uA when it went off, because the switched fingers' channels change between triode (drain at vdd) and saturation and pull pgate. That took 4.0 us at tt and 4.4 us at ss_cold against the 5 us row. A 40/10 um PMOS capacitor on pgate, with its source and drain driven by a buffered copy of the pin, takes that charge back. The worst step now settles in 0.87 us at ss_cold.
+
 Channel amplifier
 -----------------
 

@@ -148,7 +148,7 @@ The first cut was then read as a whole, and the plan was revised for the corners
      - The start-up figure compared the final current with the typical design value, which a constant-gm bias misses at the corners by design, and a reference from the run's own end state can be the dead state.
      - serious
      - A second copy of the bias in the deck, started from gate voltages written in the deck with its kick held low, is the reference (0.5 to 2 times the design value, final current within 5%).
-     - Row bias_startup at every corner (met, 7.08 us worst); fault dead_startup (caught at ss_cold).
+     - Row bias_startup at every corner (met, 9.64 us worst at tt, ``signoff sim signoff/roctan.toml startup``, schematic); fault dead_startup (caught at ss_cold, R34).
    * - R25
      - The CMFB sense ended on the amplifier's own outputs, so the common-mode margin came from a closed-loop formula that read 2 to 9 degrees high.
      - serious
@@ -206,6 +206,11 @@ The core was then drawn and put into the converter, where the fast turn lost cod
      - serious
      - One compact drawn comparator for all ten (``layout/comparator.py``), placed from chosen coordinates with explicit paths: the common-centroid pair in the middle, cascodes, loads and output stage around it, 38 extracted devices against 69. In the core each comparator sits beside its own tap gap. ``core`` and ``comparator`` both carry their layout keys in ``signoff/roctan.toml``.
      - ``signoff run signoff/comparator.toml`` (DRC 0, LVS match, row comparator_delay 97.5, 100.0 and 110.2 ns at tt, ss_cold and ff_hot, extracted, SIGNOFF PASS). Hysteresis of the drawn comparator 2.29 mV at ss_cold in low-power mode (``signoff sim signoff/comparator.toml comparator``, extracted).
+   * - R34
+     - The dead_startup fault was a listed miss. A bias that never reaches its reference gave no figure, which sign-off counts as an error and not a catch, so the start-up row could not show the fault it exists for.
+     - moderate
+     - Where the reference copy is valid (0.5 to 2 times the design current) but the main copy is still more than 5% off it at the end of the record, the figure is the record's length after the supply edge, a lower bound on a settle time that did not happen. A record without a valid reference, or a short or garbled one, still gives no value. The start-up bench has ``minutes = 3``, because the patched runs at ss_cold take 93 to 145 s.
+     - Fault dead_startup (``signoff sim signoff/roctan.toml startup --corner ss_cold`` on a patched copy, schematic): settle_us reads 320.05 us after the 1 us ramp and 370 us after the 1 ms ramp in both modes, against 100 us. At tt (86.6 us) and ff_hot (10.2 us) the patched core still starts from leakage. Cases in ``tests/test_settle.py`` for both rules.
    * - R36
      - CI took 54 minutes on the core's schematic, and the extracted core doubled a low-power turn.
      - serious
@@ -221,6 +226,11 @@ The core was then drawn and put into the converter, where the fast turn lost cod
      - serious
      - ``signoff/comparator.limits.toml`` is copied from the lock and included by ``signoff/comparator.toml``.
      - ``signoff lock`` (LOCK PASS); ``signoff run signoff/comparator.toml``.
+   * - R40
+     - Stepping ``fast`` from 0 to vdd after the bias had settled, the 72 switched fingers' gates, parked at vdd, shared their charge with the mirror gate. The bias fell to 11 nA at tt and 32 fA at ss_cold and settled after 6.15 us at tt, 6.51 us at ss_cold and 5.60 us at ff_hot, while no bench stepped the pin in operation.
+     - moderate
+     - The fingers stay on pgate and are switched in their drain path by a PMOS per output, driven from the existing inverter. A PMOS capacitor on pgate, driven from a buffered copy of the pin, takes back the charge of the fingers' channels (4.4 us at ss_cold without it). The start-up bench steps the pin to the other mode and back after the bias has settled, with its reference copy stepped the same way, and judges each step by the settle measure. settle_us is still judged on the window before the first step.
+     - Row bias_mode_step of our own at every corner, both start modes, both ramps (``signoff sim signoff/roctan.toml startup``, schematic): 0.027 us at tt, 0.874 us at ss_cold, 0.023 us at ff_hot, against 5 us.
    * - R41
      - The converter drew 76.3 uA at tt in low-power mode against 80, and a cascode biased from a branch in each comparator would add about 5 uA.
      - moderate

@@ -32,7 +32,7 @@ The fold has two more ports than the plan's list, `mp` and `mn`, which carry the
 
 ## Results
 
-Every converter bench simulates the drawn core and the drawn comparator extracted (C only), the other blocks from their schematics. The figures below come from the clean-clone CI run of commit 680666f (`.ci/run`, `signoff run` on every configuration), at every corner that the row names (tt, ss_cold and ff_hot unless the row is held at tt alone). The value is the worst of them. The standstill figures are from `signoff sim signoff/roctan.toml standstill` after its nodeset was renamed for the extracted core. `signoff/pending` lists every row that is not met everywhere, with its best figure.
+Every converter bench simulates the drawn core and the drawn comparator extracted (C only), the other blocks from their schematics. The figures below come from the clean-clone CI run of commit 680666f (`.ci/run`, `signoff run` on every configuration), at every corner that the row names (tt, ss_cold and ff_hot unless the row is held at tt alone). The value is the worst of them. The standstill figures are from `signoff sim signoff/roctan.toml standstill` after its nodeset was renamed for the extracted core. The two bias settling figures are from `signoff sim signoff/roctan.toml startup --corner CORNER` at each corner (schematic) after the fast fingers were switched in their drain path. `signoff/pending` lists every row that is not met everywhere, with its best figure.
 
 | figure | run | value | limit |
 |---|---|---|---|
@@ -48,7 +48,8 @@ Every converter bench simulates the drawn core and the drawn comparator extracte
 | DNL, low-power mode, typical (stretch) | linearity, tt | 0.144 LSB | 0.25 LSB |
 | phase margin, differential loop | loop, all corners, both modes | 69.3 deg (ss_cold, fast) | 55 deg |
 | phase margin, common-mode loop, break outside the CMFB sense | loop, all corners, both modes | 75.9 deg (ff_hot, fast) | 55 deg |
-| bias settling, 1 us and 1 ms supply ramps | startup, all corners, both modes | 7.08 us (ss_cold, fast) | 100 us |
+| bias settling, 1 us and 1 ms supply ramps | startup, all corners, both modes | 9.64 us (tt, fast) | 100 us |
+| bias settling after a mode step, the worse of the step to the other mode and back (our own row) | startup, all corners, both modes, both ramps | 0.874 us (ss_cold) | 5 us |
 | amplifier input offset, sigma of 30 samples (our own row) | ota, tt, both modes | 0.244 mV (low-power) | 0.3 mV |
 | amplifier closed-loop output resistance (our own row) | ota, all corners, both modes | 113.6 Ohm (ff_hot, low-power) | 250 Ohm |
 | code changes beyond the expected one, sensor at rest past the 63/0 edge, 300 mV (our own row) | standstill, all corners, both modes | 0 at tt in both modes and at ss_cold and ff_hot in fast mode; the low-power runs at ss_cold and ff_hot time out (pending) | 0 |

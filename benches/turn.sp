@@ -5,7 +5,10 @@ Roctan whole converter turning at rotation_hz
 .param fast=1 rotation_hz=100k bridge_mv=20
 .param start_deg=2.8
 .param clock_hz={1000*rotation_hz}
-.param settle_s=15u
+* In low-power mode the channel amplifiers' output common mode climbs to about 1.09 V after
+* the uic start and settles only after about 25 us at ss_cold, so that mode settles 50 us,
+* as in the linearity turn.
+.param settle_s={fast > 0.5 ? 15u : 50u}
 .csparam rotation_hz={rotation_hz}
 .csparam start_deg={start_deg}
 .csparam stop_s={settle_s + 1/rotation_hz}

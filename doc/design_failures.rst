@@ -144,8 +144,14 @@ Low-power turns stopped at a comparator edge
 Low-power turns stopping at ss_cold (open)
    With the sign-off abstol in the linearity deck and the amplifier, fold and comparator changes of this revision, two of the four low-power samples at ss_cold stop with "timestep too small, trouble with node sinp", at 119 us (sample 3) and 996 us (sample 2), while every other corner and mode runs to its end (``signoff run signoff/roctan.toml``, schematic). A 0.25 us maximum step ran sample 3 to its end and not sample 2. The cause is not found yet.
 
-Low-power transition error at ss_cold (open)
-   The low-power rotate turn at ss_cold reads a transition error of 0.875 LSB against 0.124 LSB before this revision's amplifier, fold and comparator changes. It comes from one transition in the second octant of the turn (and 0.26 LSB at the next one), while the same transitions in the other odd octants read -0.02 LSB (``signoff run signoff/roctan.toml``, schematic). The row (1 LSB) is met, and the cause is not found yet.
+Low-power transition error at ss_cold from an unsettled start
+   The low-power rotate turn at ss_cold read 1.112 LSB at transition 9 and 0.37 LSB at transition 10, while the same transitions of the other odd octants read -0.04 LSB (drawn cells extracted, 0.875 LSB on the core's schematic). The turn was recorded from 15 us, at 56.8 degrees, and transition 9 falls just before that when the converter is settled (14.58 us at tt, 14.78 us at ss_cold). At tt it came there in the first pass, before the record, and the figure took its second pass at the end of the turn. At ss_cold the first pass came at 16.58 us, inside the record, against 114.78 us in the second pass.
+
+   We found the cause from a copy of the ss_cold deck that saved the amplifier outputs, the fold outputs, the taps, the octant and fine comparator outputs, the lockout ramps and the bias gates, run to 130 us. The bias gates had reached their final values by 3 us. The channel amplifiers had not. Their output common mode climbed to 1.09 V at 11 us and was still 0.99 V at 14.5 us and 0.77 V at 20 us against 0.604 V settled, and it settled only after about 25 us. The differential outputs lagged with it, so the angle given by S and C was 0.45 LSB behind at 14.5 us. Tap 7 (a7 - b7) crossed zero at 15.05 us against 13.99 us in the second pass, and fine comparator 7, whose inputs then sat at 0.95 V instead of 0.60 V, took 0.97 us from the -3 mV crossing to its output edge against 0.17 us. Together that put transition 9 1.76 us (1.13 LSB) late. The octant bits came up at 8.7 us with the rest of the converter, already in the second octant, and did not change again before transition 9, so the fold and the lockouts took no part.
+
+   Nothing here is a steady-state error. The saved run's own turn from 30 to 130 us reads 0.172 LSB, with -0.02 LSB at transition 9. The rotate turn now settles 50 us in low-power mode, as the linearity turn does, and 15 us in fast mode as before. The low-power rotate run at ss_cold then reads 0.172 LSB, worst at transition 49, and takes 670 s against 512 s (``signoff sim signoff/roctan.toml rotate --corner ss_cold --at fast=0 --at rotation_hz=10000 --at bridge_mv=20``, drawn cells extracted). The same run at tt reads 0.044 LSB as before, with 76.8 uA of supply current.
+
+   In the converter at ss_cold the amplifiers start slower than the 10 us in low-power mode of the note on their start from power-up. No row covers the converter's own time to settle after power-up.
 
 Standstill run stalled at ff_hot and at ss_cold (fixed)
    The first standstill deck stopped with "timestep too small" at the sign flip at ff_hot. With the bridges drawn as Thevenin sources behind 1 kOhm and ``chgtol=1e-15``, the run is met at tt and ff_hot in both modes (``signoff sim standstill``, schematic). Which of the two changes mended it was not isolated. The deck starts from an operating point, because under ``uic`` its start-up at tt crept along at about 3 ns a time point. At ss_cold that operating point, found only by the transient fallback, had not finished after 17 minutes in either mode. A start under ``uic`` after a 1 us supply ramp, settling 50 us in low-power mode as the turns do, had not finished after 8 minutes at ss_cold either. Its first 4 us alone took 39 CPU seconds, with time points of about 0.3 ns through the ramp and 10 ns after it, so the start-up and not the operating point sets the cost there.

@@ -177,7 +177,7 @@ The first cut was then read as a whole, and the plan was revised for the corners
    * - R30
      - With ``uic`` the bias takes up to 7 us to start, longer than the 2.5 us settle of the fast rotate turn, and the CPU budget left out the faults.
      - serious
-     - Turns settle 15 us (rotate), 20 us (linearity, fast) or 50 us (linearity, low-power) before the recorded turn. ``.ic`` presets had no effect under ``uic`` on the kit's transistors, so the bias starts from its own start-up inside that time. Faults aim at short rows.
+     - Turns settle 15 us (rotate, fast), 20 us (linearity, fast) or 50 us (low-power) before the recorded turn. ``.ic`` presets had no effect under ``uic`` on the kit's transistors, so the bias starts from its own start-up inside that time. Faults aim at short rows.
      - Rows function_typical_fast and codes_in_order_fast; CPU figures in the README.
    * - R31
      - The core configuration needed a locked limits file of its own name, and the Makefile stopped at the first failing configuration.

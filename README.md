@@ -32,7 +32,7 @@ The fold has two more ports than the plan's list, `mp` and `mn`, which carry the
 
 ## Results
 
-Every converter bench simulates the drawn core and the drawn comparator extracted (C only), the other blocks from their schematics. The figures below come from the clean-clone CI run of commit 680666f (`.ci/run`, `signoff run` on every configuration), at every corner that the row names (tt, ss_cold and ff_hot unless the row is held at tt alone). The value is the worst of them. The standstill figures are from `signoff sim signoff/roctan.toml standstill` after its nodeset was renamed for the extracted core. `signoff/pending` lists every row that is not met everywhere, with its best figure.
+Every converter bench simulates the drawn core and the drawn comparator extracted (C only), the other blocks from their schematics. The figures below come from the clean-clone CI run of commit 680666f (`.ci/run`, `signoff run` on every configuration), at every corner that the row names (tt, ss_cold and ff_hot unless the row is held at tt alone). The value is the worst of them. The standstill figures are from `signoff sim signoff/roctan.toml standstill` after its nodeset was renamed for the extracted core. The low-power transition errors are from `signoff sim signoff/roctan.toml rotate --corner CORNER --at fast=0 --at rotation_hz=10000 --at bridge_mv=20` at each corner, after the low-power turn's settle grew to 50 us (see the failure notes). `signoff/pending` lists every row that is not met everywhere, with its best figure.
 
 | figure | run | value | limit |
 |---|---|---|---|
@@ -40,7 +40,7 @@ Every converter bench simulates the drawn core and the drawn comparator extracte
 | codes in order, low-power mode, 10 kHz | rotate, all corners | 64 | 64 |
 | codes in order, low-power mode, 300 mV (our own row) | rotate, ss_cold | 64 | 64 |
 | transition error, fast mode | rotate, all corners | 0.572 LSB (ff_hot), 0.468 LSB (tt) | 1 LSB |
-| transition error, low-power mode | rotate, all corners | 0.044 LSB (tt), 0.060 LSB (ff_hot), 1.112 LSB at ss_cold (one transition, pending) | 1 LSB |
+| transition error, low-power mode | rotate, all corners | 0.044 LSB (tt), 0.060 LSB (ff_hot), 0.172 LSB (ss_cold) | 1 LSB |
 | supply current, fast mode | rotate, tt | 282.5 uA | 350 uA |
 | supply current, low-power mode | rotate, tt | 76.8 uA | 80 uA |
 | DNL, 4 mismatch samples, 1 kHz | linearity, all corners, both modes, every sample ran | 0.151 LSB (ss_cold, low-power) | 0.5 LSB |

@@ -149,7 +149,7 @@ Low-power transition error at ss_cold from an unsettled start
 
    We found the cause from a copy of the ss_cold deck that saved the amplifier outputs, the fold outputs, the taps, the octant and fine comparator outputs, the lockout ramps and the bias gates, run to 130 us. The bias gates had reached their final values by 3 us. The channel amplifiers had not. Their output common mode climbed to 1.09 V at 11 us and was still 0.99 V at 14.5 us and 0.77 V at 20 us against 0.604 V settled, and it settled only after about 25 us. The differential outputs lagged with it, so the angle given by S and C was 0.45 LSB behind at 14.5 us. Tap 7 (a7 - b7) crossed zero at 15.05 us against 13.99 us in the second pass, and fine comparator 7, whose inputs then sat at 0.95 V instead of 0.60 V, took 0.97 us from the -3 mV crossing to its output edge against 0.17 us. Together that put transition 9 1.76 us (1.13 LSB) late. The octant bits came up at 8.7 us with the rest of the converter, already in the second octant, and did not change again before transition 9, so the fold and the lockouts took no part.
 
-   Nothing here is a steady-state error. The saved run's own turn from 30 to 130 us reads 0.172 LSB, with -0.02 LSB at transition 9. The rotate turn now settles 50 us in low-power mode, as the linearity turn does, and 15 us in fast mode as before. The low-power rotate run at ss_cold then reads 0.172 LSB, worst at transition 49, and takes 670 s against 512 s (``signoff sim signoff/roctan.toml rotate --corner ss_cold --at fast=0 --at rotation_hz=10000 --at bridge_mv=20``, drawn cells extracted). The same run at tt reads 0.044 LSB as before, with 76.8 uA of supply current.
+   Nothing here is a steady-state error. The saved run's own turn from 30 to 130 us reads 0.172 LSB, with -0.02 LSB at transition 9. The rotate turn now settles 50 us in low-power mode, as the linearity turn does, and 15 us in fast mode as before. The low-power rotate run at ss_cold then reads 0.172 LSB, worst at transition 49, and takes 670 s against 512 s (``signoff sim signoff/roctan.toml rotate --corner ss_cold --at fast=0 --at rotation_hz=10000 --at bridge_mv=20``, drawn cells extracted). The same run reads 0.044 LSB at tt as before, with 76.8 uA of supply current, and 0.060 LSB at ff_hot. At ss_cold and 300 mV the turn keeps its 64 codes in order.
 
    In the converter at ss_cold the amplifiers start slower than the 10 us in low-power mode of the note on their start from power-up. No row covers the converter's own time to settle after power-up.
 

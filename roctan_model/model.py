@@ -143,13 +143,12 @@ def rising(n):
 
 
 def comparator_input(n, p):
-    """The function of phi whose root, less the trip level, is transition n, and its bracket."""
+    """The input of the comparator of transition n as a function of phi."""
     octant, step = divmod(n, 8)
     if step == 0:
-        edge = octant * OCTANT
-        return (lambda phi: edge_input(phi, octant, p)), (edge - OCTANT / 2, edge + OCTANT / 2)
+        return lambda phi: edge_input(phi, octant, p)
     k = comparator_of(n) + 1
-    return (lambda phi: fine_input(phi, octant, k, p)), (octant * OCTANT, (octant + 1) * OCTANT)
+    return lambda phi: fine_input(phi, octant, k, p)
 
 
 def transition_angle(n, p, rotation_hz):
@@ -162,8 +161,12 @@ def transition_angle(n, p, rotation_hz):
     direction = 1 if rotation_hz > 0 else -1
     dir = direction if rising(n) else -direction
     level = p.Vos[comparator] + p.Vn[n] + dir * p.Vhys[comparator] / 2
-    function, (low, high) = comparator_input(n, p)
-    phi = brentq(lambda phi: function(phi) - level, low, high, xtol=1e-12)
+    function = comparator_input(n, p)
+
+    # Every input is a sinusoid of phi under the octant's held bits, so it has one root within
+    # half an octant of the ideal angle, also where the mismatch moves the octant edges.
+    ideal = math.radians(n * LSB_DEG)
+    phi = brentq(lambda phi: function(phi) - level, ideal - OCTANT / 2, ideal + OCTANT / 2, xtol=1e-12)
     omega = 2 * math.pi * rotation_hz
     return math.degrees(phi + omega * p.tau[comparator])
 

@@ -68,7 +68,7 @@ def ratio_at(phi):
 
 @dataclasses.dataclass
 class Converter:
-    """One converter at one amplitude. Volts, seconds, and angles in radians."""
+    """One converter at one amplitude, in volts and seconds."""
 
     amplitude_S: float = 0.2          # peak differential at the amplifier outputs
     amplitude_C: float = 0.2

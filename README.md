@@ -74,6 +74,28 @@ The low-power transition error at ss_cold comes from one transition in the secon
 
 The block benches were also run once outside CI at five crossings of the supply, temperature and process ranges (slow and hot at 1.14 V, fast and cold at 1.32 V, fast and hot at 1.14 V, and the passives at the opposite corner to the transistors). The amplifier's output resistance at ss, 1.14 V, 125 C in fast mode, 673 Ohm there at first, reads 48.9 Ohm since the folding sinks run at 1 Iu each. The crossings were not rerun after the comparator change.
 
+## Model
+
+`roctan_model/model.py` places the 64 transitions from the block parameters, by the equations of the architecture's Model section. Transition n of fine comparator k in octant o is the root in phi of F1 - (x_k + dx_k)(F1 + F2) = Vos_k + dir Vhys_k / 2, where F1 and F2 are S = A_S sin(phi) + offset_S and C = A_C cos(phi) + offset_C folded by the octant's held s, c and m. The sign comparators see S or C and the magnitude comparator (|S| - |C|)/2 in the same way. Each root then lags by omega tau_k in the direction of turn. The angles are numbered as the turn's extractor numbers them, and DNL and INL come from the same functions as the linearity bench's.
+
+- x_k is computed from the rppd pieces of `ip/ladder.sp` (35 Ohm + 129.22 Ohm/um a piece) with the nominal 0.6 kOhm end resistance at each end. It lies within 2e-4 LSB of k x 5.625 degrees.
+- Vhys_k is the full width of the hysteresis (trip up less trip down), twice the comparator bench's `hyst_mv`. dir is +1 where the turn raises the comparator's input, so a forward turn trips at Vos_k + Vhys_k / 2 in even octants and at Vos_k - Vhys_k / 2 in odd ones.
+- Amplifier offsets are taken at the outputs. The population refers the ota bench's input offset through the gain of 10, as the bench does.
+- The rms difference for the agreement figure removes no common term.
+
+`roctan_model/population.py` draws a population with a fixed seed and counts the converters whose worst |DNL| stays within 0.5 LSB at 150, 200 and 300 mV, with either channel at 0.95 of the other and in both directions of turn. Comparator and amplifier offsets and the two strings' segments are drawn for each converter, and noise for each crossing of each turn. The sign comparators take 2h - D, where D = 2 x step x Ro is the static kick and the step is 1 uA for each 100 mV of amplitude. `python3 -m roctan_model.population FILE...` reads `name = value` lines and prints `yield_pct`, and fails when a figure is missing:
+
+| figure | unit | source |
+|---|---|---|
+| comparator_offset_sigma_mv | mV | comparator bench, sigma of the mismatch samples |
+| comparator_hyst_mv | mV | comparator bench, half-width h |
+| comparator_delay_ns | ns | comparator bench |
+| amplifier_offset_sigma_mv | mV | ota bench, input referred |
+| amplifier_ro_ohm | Ohm | ota bench |
+| segment_sigma_pct | % | spread of one string segment (no bench yet) |
+| noise_uv_rms | uV | noise bench, an estimate |
+| tap{k}_error_{150,200,300}mv_lsb | LSB | ladder bench |
+
 ## Use
 
 | command | what it does |

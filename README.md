@@ -78,7 +78,7 @@ The block benches were also run once outside CI at five crossings of the supply,
 
 `roctan_model/model.py` places the 64 transitions from the block parameters, by the equations of the architecture's Model section. Transition n of fine comparator k in octant o is the root in phi of F1 - (x_k + dx_k)(F1 + F2) = Vos_k + dir Vhys_k / 2, where F1 and F2 are S = A_S sin(phi) + offset_S and C = A_C cos(phi) + offset_C folded by the octant's held s, c and m. The sign comparators see S or C and the magnitude comparator (|S| - |C|)/2 in the same way. Each root then lags by omega tau_k in the direction of turn. The angles are numbered as the turn's extractor numbers them, and DNL and INL come from the same functions as the linearity bench's.
 
-- x_k is computed from the rppd pieces of `ip/ladder.sp` (35 Ohm + 129.22 Ohm/um a piece) with the nominal 0.6 kOhm end resistance at each end. It lies within 2e-4 LSB of k x 5.625 degrees.
+- x_k is computed from the rppd pieces of `ip/ladder.sp` (35 Ohm + 129.22 Ohm/um a piece) with the nominal 0.6 kOhm end resistance at each end. It places every tap within about 2e-4 LSB of k x 5.625 degrees.
 - Vhys_k is the full width of the hysteresis (trip up less trip down), twice the comparator bench's `hyst_mv`. dir is +1 where the turn raises the comparator's input, so a forward turn trips at Vos_k + Vhys_k / 2 in even octants and at Vos_k - Vhys_k / 2 in odd ones.
 - Amplifier offsets are taken at the outputs. The population refers the ota bench's input offset through the gain of 10, as the bench does.
 - The rms difference for the agreement figure removes no common term.

@@ -6,6 +6,8 @@ Roctan whole converter turning at rotation_hz
 .param start_deg=2.8
 .param clock_hz={1000*rotation_hz}
 .param settle_s=15u
+.param mode_step_deg=-1
+.param mode_step_s={mode_step_deg < 0 ? settle_s + 2/rotation_hz : settle_s + mode_step_deg/(360*rotation_hz)}
 .csparam rotation_hz={rotation_hz}
 .csparam start_deg={start_deg}
 .csparam stop_s={settle_s + 1/rotation_hz}
@@ -17,7 +19,11 @@ Roctan whole converter turning at rotation_hz
 * Every node starts at 0 V under uic, so the supplies rise over 1 us.
 vvdd vdd 0 pwl(0 0 1u {vdd})
 vbridge bridge 0 pwl(0 0 1u {vdd})
-vfast fast 0 pwl(0 0 1u {fast*vdd})
+
+* MODE PIN
+* With mode_step_deg at zero or above, the pin steps to the other mode that many degrees
+* into the recorded turn. The default of -1 puts the step after the end of the run.
+vfast fast 0 pwl(0 0 1u {fast*vdd} {mode_step_s} {fast*vdd} {mode_step_s + 10n} {(1 - fast)*vdd})
 
 * SENSOR
 xsensor bridge sinp sinn cosp cosn sensor deflection={bridge_mv*1m/vdd} start_deg={start_deg} rotation_hz={rotation_hz}

@@ -72,6 +72,27 @@ The loop bench breaks each amplifier at its output pins, outside the gain networ
 
 The low-power transition error at ss_cold comes from one transition in the second octant of the turn (1.112 LSB on the drawn cells, 0.875 LSB on the schematic before), while the same transitions in the other odd octants read -0.04 LSB. Its cause is not found yet.
 
+### Mode pin
+
+With the fast fingers switched in their drain path, the bias starts in 9.3 us from the 1 us supply ramp in low-power mode. The rotate turns at tt were run again on that bias (`signoff sim signoff/roctan.toml rotate --corner tt -j 2`, drawn cells extracted):
+
+| point | codes in order | transition error | supply current | before the bias change |
+|---|---|---|---|---|
+| fast mode, 100 kHz, 200 mV | 64 | 0.464 LSB | 281.3 uA | 64, 0.468 LSB, 282.5 uA |
+| low-power mode, 10 kHz, 200 mV | 64 | 0.051 LSB | 76.73 uA | 64, 0.044 LSB, 76.8 uA |
+| low-power mode, 10 kHz, 300 mV | 64 | 0.066 LSB | 76.75 uA | not run at tt |
+
+The settle of 15 us was kept. In the 200 mV low-power turn the first recorded transition (code 10) lands one encoder clock (0.064 LSB) later than the same transition in the other three odd octants, and in the 300 mV turn it matches them, so the slower start leaves less than one clock period in the record.
+
+The turn deck can step the mode pin during the recorded turn (`mode_step_deg`, the angle into the turn, off by default). Both turns below step 200 degrees in, inside a code and away from an octant edge (drawn cells extracted):
+
+| step | command | effect on the codes |
+|---|---|---|
+| fast to low-power, 100 kHz | `signoff sim signoff/roctan.toml rotate --corner tt --at fast=1 --at rotation_hz=100000 --at bridge_mv=20 --at mode_step_deg=200` | no code out of order, but seven codes pass within 0.25 us of the step and the code runs 2.4 LSB ahead of the angle, then stands at 8 for 1.5 us (9.4 LSB of travel). After that the codes trail by about 5 LSB, low-power mode's own lag at 100 kHz, against 2.5 LSB before the step, so codes 24 to 29 fall after the end of the record (57 codes in order) |
+| low-power to fast, 10 kHz | `signoff sim signoff/roctan.toml rotate --corner tt --at fast=0 --at rotation_hz=10000 --at bridge_mv=20 --at mode_step_deg=200` | one code out of order: 45, 44, 45, with 44 shown again for 0.7 us (0.44 LSB of travel), so 36 codes in order. No code is missing, and the transitions after the step move by at most 0.21 LSB as the lag of fast mode takes over (0.230 LSB worst transition error) |
+
+Low-power mode is specified at 10 kHz, so the first row shows how the code recovers rather than a figure to be met. The supply current of these turns mixes both modes and is not a figure.
+
 The block benches were also run once outside CI at five crossings of the supply, temperature and process ranges (slow and hot at 1.14 V, fast and cold at 1.32 V, fast and hot at 1.14 V, and the passives at the opposite corner to the transistors). The amplifier's output resistance at ss, 1.14 V, 125 C in fast mode, 673 Ohm there at first, reads 48.9 Ohm since the folding sinks run at 1 Iu each. The crossings were not rerun after the comparator change.
 
 ## Use

@@ -123,9 +123,9 @@ Held bits at mid-rail in the ladder bench
 Sign lockout trapped after a mode step (open)
    On the old bias at ss_cold, with the sensor at rest at -2 degrees (S about -10 mV), a step of the mode pin from fast to low-power collapsed the bias for a few us, and 58 us later the held sign bit still toggled every 0.3 us. The lockout's ramp sat at 0.36 of the supply, the long inverter's threshold, so each hold was about zero, and each fold switch kicked the amplifier outputs by about 80 mV across zero and flipped the sign comparator again. The ramp has no reset. A hold lasts from wherever the ramp stands when the held bit changes to the threshold, and a held bit that changes again before the ramp has swung to its rail gets a shorter hold. Once the flips come faster than a swing, the equal charge and discharge currents keep the ramp dithering at the threshold.
 
-   On the new bias the standstill deck's operating point fails in fast mode at ss_cold (gmin and source stepping), and its transient fallback had not finished after 2.5 minutes, so the check starts under ``uic`` after a 1 us supply ramp, settles in fast mode, steps the pin to low-power at 25 us and runs to 85 us, with the sensor creep moved past the record (scratch copy of the deck that ``signoff sim signoff/roctan.toml standstill --corner ss_cold --at fast=1`` writes, run with ``ngspice -b``, drawn cells extracted). The bias no longer collapses (``ifold`` goes from 0.326 V to 0.274 V). The step alone flips the sign comparator at 25.3 us with S still at -0.9 mV, and the fold kick takes S to -55 mV. That first hold runs its full 11 us, but when the latch opens at 36.1 us the comparator already reads the other way, so the latch closes again within a gate delay and the next hold starts with the ramp at 0.38 V, at the threshold. Two short holds (0.8 us and 0.2 us) follow before the held bit settles at 37.2 us.
+   On the new bias the standstill deck's operating point fails in fast mode at ss_cold (gmin and source stepping), and its transient fallback had not finished after 2.5 minutes. The check therefore starts under ``uic`` after a 1 us supply ramp, settles in fast mode, steps the pin to low-power at 25 us and runs to 85 us, with the sensor creep moved past the record (scratch copy of the deck that ``signoff sim signoff/roctan.toml standstill --corner ss_cold --at fast=1`` writes, run with ``ngspice -b``, drawn cells extracted). With the lockout unchanged the run had not finished after 30 CPU minutes and was stopped, so it gives no answer yet.
 
-   A bypass of the starved sources while the latch is open (``xinvo``, ``xmpb`` and ``xmnb`` in ``fold_lockout``) was tried in that run. It puts the ramp at its rail whenever the latch stays open, but it cannot when the latch closes again at once, which is the case above. A hold that starts from the rail whatever the ramp's level, from a short reset pulse at each change of the held bit or a Schmitt reader whose hysteresis sets a least hold, is the next step, and the fold rows and the standstill check must then be run again.
+   The same run with a bypass of the starved sources while the latch is open (an inverter on ``open`` and two 0.5/0.5 um switches across ``xmps`` and ``xmns``, meant to put the ramp at its rail before every hold) ended in 12 CPU minutes. There the bias no longer collapses (``ifold`` goes from 0.326 V to 0.274 V). The step alone flips the sign comparator at 25.3 us with S still at -0.9 mV, and the fold kick takes S to -55 mV. That first hold runs its full 11 us, but when the latch opens at 36.1 us the comparator already reads the other way, so the latch closes again within a gate delay and the next hold starts with the ramp at 0.38 V, at the threshold. Two short holds (0.8 us and 0.2 us) follow before the held bit settles at 37.2 us, and it stays put to 85 us. The bypass cannot act when the latch closes again at once, which is the case above, so it was not kept. A hold that starts from the rail whatever the ramp's level, from a short reset pulse at each change of the held bit or a Schmitt reader whose hysteresis sets a least hold, is the next step, and the fold rows and this check must then be run again.
 
 Converter
 ---------

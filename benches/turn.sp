@@ -9,6 +9,8 @@ Roctan whole converter turning at rotation_hz
 * the uic start and settles only after about 25 us at ss_cold, so that mode settles 50 us,
 * as in the linearity turn.
 .param settle_s={fast > 0.5 ? 15u : 50u}
+.param mode_step_deg=-1
+.param mode_step_s={mode_step_deg < 0 ? settle_s + 2/rotation_hz : settle_s + mode_step_deg/(360*rotation_hz)}
 .csparam rotation_hz={rotation_hz}
 .csparam start_deg={start_deg}
 .csparam stop_s={settle_s + 1/rotation_hz}
@@ -20,7 +22,11 @@ Roctan whole converter turning at rotation_hz
 * Every node starts at 0 V under uic, so the supplies rise over 1 us.
 vvdd vdd 0 pwl(0 0 1u {vdd})
 vbridge bridge 0 pwl(0 0 1u {vdd})
-vfast fast 0 pwl(0 0 1u {fast*vdd})
+
+* MODE PIN
+* With mode_step_deg at zero or above, the pin steps to the other mode that many degrees
+* into the recorded turn. The default of -1 puts the step after the end of the run.
+vfast fast 0 pwl(0 0 1u {fast*vdd} {mode_step_s} {fast*vdd} {mode_step_s + 10n} {(1 - fast)*vdd})
 
 * SENSOR
 xsensor bridge sinp sinn cosp cosn sensor deflection={bridge_mv*1m/vdd} start_deg={start_deg} rotation_hz={rotation_hz}

@@ -71,11 +71,11 @@ vrst rst_n 0 pwl(0 0 {3.5/clock_hz} 0 {3.5/clock_hz + 20n} {vdd})
 xdut vdd 0 sinp sinn cosp cosn vcm fast clk rst_n code0 code1 code2 code3 code4 code5 roctan latency=300n
 
 * NUMERICS
-* The operating point starts from a nodeset of the state at rest (standstill_start.sp), in
-* which every bit, latch, lockout and comparator stage holds its value at the start angle and
-* the bias and amplifier nodes sit near their levels in each mode. Its levels come from a run
-* settled at ss_cold, as fractions of the supply. Newton cannot find the seven Schmitt loops
-* without it, and the transient fallback ran past 8 minutes at tt and 17 at ss_cold.
+* The operating point starts from a nodeset of the state at rest (standstill_start.sp, written
+* by standstill_nodeset.py from the operating points at tt and ss_cold), in which every bit,
+* latch, lockout and comparator stage holds its value at the start angle. Newton cannot find
+* the seven Schmitt loops without it, and the transient fallback can end with the sign lockout
+* in a state that the converter never reaches at rest.
 * The 1 TOhm shunt on every node (1 pA at 1 V) gives floating nets a DC path, as in the
 * comparator bench. On the extracted core Newton failed without it, even from the settled state.
 .include $ROOT/benches/standstill_start.sp

@@ -127,6 +127,8 @@ Sign lockout trapped after a mode step (open)
 
    The same run with a bypass of the starved sources while the latch is open (an inverter on ``open`` and two 0.5/0.5 um switches across ``xmps`` and ``xmns``, meant to put the ramp at its rail before every hold) ended in 12 CPU minutes. There the bias no longer collapses (``ifold`` goes from 0.326 V to 0.274 V). The step alone flips the sign comparator at 25.3 us with S still at -0.9 mV, and the fold kick takes S to -55 mV. That first hold runs its full 11 us, but when the latch opens at 36.1 us the comparator already reads the other way, so the latch closes again within a gate delay and the next hold starts with the ramp at 0.38 V, at the threshold. Two short holds (0.8 us and 0.2 us) follow before the held bit settles at 37.2 us, and it stays put to 85 us. The bypass cannot act when the latch closes again at once, which is the case above, so it was not kept. A hold that starts from the rail whatever the ramp's level, from a short reset pulse at each change of the held bit or a Schmitt reader whose hysteresis sets a least hold, is the next step, and the fold rows and this check must then be run again.
 
+   The trap does not need a mode step. A start from zero under ``uic`` at ss_cold after a 1 us supply ramp, with the sensor at rest at -2 degrees and its creep moved past the record, ended 60 us later with the same state in both modes on the new bias: the sign lockout's ramp at 0.415 V (low-power) and 0.429 V (fast) with its latch closed, and S at +35 and +20 mV at the amplifier outputs against -10.5 mV at rest (scratch decks from the run folder of ``signoff sim signoff/roctan.toml standstill --corner ss_cold``, drawn cells extracted, 41 and 58 minutes on one thread). The standstill row does not see it, because that deck starts from the operating point at rest. The rotate and linearity turns start at 2.8 degrees and have kept every code in order at ss_cold. A converter powered up near a sign edge at ss_cold can therefore chatter on its sign bit, which no row yet covers. It is listed as open.
+
 Converter
 ---------
 
@@ -154,8 +156,8 @@ Low-power turns stopped at a comparator edge
 
    A 0.25 us maximum step also ran sample 4 to its end, in the same CPU time as the tighter ``abstol``, with the same DNL of 0.084 LSB and INL of 0.278 LSB.
 
-Low-power turns stopping at ss_cold (open)
-   With the sign-off abstol in the linearity deck and the amplifier, fold and comparator changes of this revision, two of the four low-power samples at ss_cold stop with "timestep too small, trouble with node sinp", at 119 us (sample 3) and 996 us (sample 2), while every other corner and mode runs to its end (``signoff run signoff/roctan.toml``, schematic). A 0.25 us maximum step ran sample 3 to its end and not sample 2. The cause is not found yet.
+Low-power turns stopping at ss_cold (not seen again)
+   With the sign-off abstol in the linearity deck and the amplifier, fold and comparator changes of this revision, two of the four low-power samples at ss_cold stop with "timestep too small, trouble with node sinp", at 119 us (sample 3) and 996 us (sample 2), while every other corner and mode runs to its end (``signoff run signoff/roctan.toml``, schematic). A 0.25 us maximum step ran sample 3 to its end and not sample 2. Once the drawn cells were simulated extracted, with the cascoded comparator, all four low-power samples at ss_cold ran to their end in 458 to 748 s (clean-clone CI run of commit 680666f). The deck's numerics did not change, and the cause of the earlier stops was not found.
 
 Low-power transition error at ss_cold from an unsettled start
    The low-power rotate turn at ss_cold read 1.112 LSB at transition 9 and 0.37 LSB at transition 10, while the same transitions of the other odd octants read -0.04 LSB (drawn cells extracted, 0.875 LSB on the core's schematic). The turn was recorded from 15 us, at 56.8 degrees, and transition 9 falls just before that when the converter is settled (14.58 us at tt, 14.78 us at ss_cold). At tt it came there in the first pass, before the record, and the figure took its second pass at the end of the turn. At ss_cold the first pass came at 16.58 us, inside the record, against 114.78 us in the second pass.
@@ -281,6 +283,13 @@ Resistor bodies extracted as floating nets
 Replay events in the same picosecond
    In the first linearity turns on the new comparator (tt, both modes, schematic) the two sign comparators crossed mid-rail 0.05 ps apart at power-up. The event file carried 0.1 ps while the replay bench delays in whole picoseconds, so the second event lay behind the bench's time and the replay stopped with "time goes back". Events are now written in whole picoseconds, and crossings that fall in one picosecond become one event with the last state (a pytest case covers it). The replay of those two turns then gave 64 codes in order, DNL 0.027 and 0.014 LSB and INL 0.047 and 0.041 LSB (low-power and fast mode, nominal devices).
 
-Standstill start on the drawn cells (open)
-   The standstill deck's nodeset named the comparators' nets as in the core's schematic (``xcore.xcmp1.tail``), which the extracted core spells ``xcore.xcmp1_tail``, so every run stopped with a nodeset syntax error in the clean-clone CI run of commit 680666f. With the names mended the runs at tt and the fast-mode runs at ss_cold and ff_hot give 0 extra changes, but the low-power runs at ss_cold and ff_hot fail gmin and source stepping and the transient start runs past the bench's 7 minutes. The nodeset values are those of the comparator before its cascode, and leaving out the 59 core comparator entries did not help. A nodeset taken from the present circuit at rest is the next step.
+Standstill start on the drawn cells
+   The standstill deck's nodeset named the comparators' nets as in the core's schematic (``xcore.xcmp1.tail``), which the extracted core spells ``xcore.xcmp1_tail``, so every run stopped with a nodeset syntax error in the clean-clone CI run of commit 680666f. With the names mended, the low-power runs at ss_cold and ff_hot still failed gmin and source stepping, and the transient start ran past the bench's 7 minutes. Its values were still those of the comparator before its cascode, and the bias has since changed too.
+
+   A nodeset from the settled state of a start from zero at ss_cold did not serve. Sixty microseconds after power-up at -2 degrees the sign lockout was trapped (see the note on the sign lockout) in both modes, so those states are not the state at rest. The operating points that ngspice's transient fallback finds at ss_cold were no better: the c bit or a lockout ramp sat at the wrong level. The tt operating points were right in both modes, and a nodeset from them converged at tt and ff_hot but not at ss_cold.
+
+   ``benches/standstill_nodeset.py`` now writes the nodeset from the operating points at rest at tt and at ss_cold in both modes, keyed on the supply (ss_cold below 1.17 V) and the mode pin. It runs the bench's own decks with the clock and the encoder's co-simulation taken out, because every event iteration made ngspice repeat the whole operating point and its fallback (4 passes in 10 minutes against one pass of 2 minutes without them). The operating points start from the nodeset already in the deck and must reach the rest levels of the three octant bits and their lockout ramps, or the script fails. The first nodeset of this kind was put together by hand from the tt operating points and the ss_cold operating points that Newton reached from a mixed guess: tt levels, the bias nodes of the settled ss_cold states, and, in fast mode, the ss_cold operating point of the circuit before the bias change. Each operating point then takes about 2 s.
+
+   With that nodeset Newton converges at every corner in both modes without stepping, and the row is met everywhere with 0 extra changes (``signoff sim signoff/roctan.toml standstill -j 4``, drawn cells extracted). The runs took 67.6 to 127.6 s on one thread (127.6 s at tt in fast mode), so the bench's ``minutes`` is now 5.
+
 

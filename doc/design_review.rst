@@ -211,11 +211,21 @@ The core was then drawn and put into the converter, where the fast turn lost cod
      - moderate
      - Where the reference copy is valid (0.5 to 2 times the design current) but the main copy is still more than 5% off it at the end of the record, the figure is the record's length after the supply edge, a lower bound on a settle time that did not happen. A record without a valid reference, or a short or garbled one, still gives no value. The start-up bench has ``minutes = 3``, because the patched runs at ss_cold take 93 to 145 s.
      - Fault dead_startup (``signoff sim signoff/roctan.toml startup --corner ss_cold`` on a patched copy, schematic): settle_us reads 320.05 us after the 1 us ramp and 370 us after the 1 ms ramp in both modes, against 100 us. At tt (86.6 us) and ff_hot (10.2 us) the patched core still starts from leakage. Cases in ``tests/test_settle.py`` for both rules.
+   * - R35
+     - Two of four low-power linearity samples at ss_cold stopped with "timestep too small" on the core's schematic, so DNL and INL went unmeasured in half the samples at the corner with the least margin.
+     - serious
+     - No change was aimed at the stop. With the drawn cells extracted, the cascoded comparator and the 30 minute limit of the linearity bench, every sample ran to its end. The cause of the earlier stops was not found.
+     - Rows dnl and inl at ss_cold in low-power mode, 4 samples each, in the clean-clone CI runs of commit 680666f and of this revision (README).
    * - R36
      - CI took 54 minutes on the core's schematic, and the extracted core doubled a low-power turn.
      - serious
      - Fewer extracted devices (38 a comparator against 69, so 266 MOS in the core against 483), a smaller core, and each bench's ``minutes`` about twice its run at tt. The rppd bodies that Magic extracts as nets of their own are noted in the tool notes.
      - CI time of the clean-clone run in the README.
+   * - R37
+     - In low-power mode at ss_cold one transition of the second octant erred by 1.112 LSB on the drawn cells (0.875 LSB on the core's schematic), against -0.04 LSB at the same transitions of the other odd octants.
+     - moderate
+     - The waveforms showed an unsettled start, not a fault of the converter. The rotate turn was recorded from 15 us, and at ss_cold the channel amplifiers' output common mode settles only after about 25 us in low-power mode, so the first pass of transition 9 came late inside the record. The low-power turn now settles 50 us before its record, as the linearity turn does.
+     - Row transition_error_low on the drawn cells (``signoff sim signoff/roctan.toml rotate --corner CORNER --at fast=0 --at rotation_hz=10000 --at bridge_mv=20``, extracted): 0.172 LSB at ss_cold, 0.044 LSB at tt, 0.060 LSB at ff_hot.
    * - R38
      - At 0.25 pF the fine taps lag 23 to 57 ns while a single 50 kOhm source gives an octant comparator 12.5 ns, and the sign comparators see a steeper slope, so they would lead by about 0.3 LSB.
      - serious

@@ -32,7 +32,7 @@ The fold has two more ports than the plan's list, `mp` and `mn`, which carry the
 
 ## Results
 
-Every converter bench simulates the drawn core and the drawn comparator extracted (C only), the other blocks from their schematics. The figures below come from the clean-clone CI run of commit 680666f (`.ci/run`, `signoff run` on every configuration), at every corner that the row names (tt, ss_cold and ff_hot unless the row is held at tt alone). The value is the worst of them. The standstill figures are from `signoff sim signoff/roctan.toml standstill` after its nodeset was renamed for the extracted core. The low-power transition errors are from `signoff sim signoff/roctan.toml rotate --corner CORNER --at fast=0 --at rotation_hz=10000 --at bridge_mv=20` at each corner, after the low-power turn's settle grew to 50 us (see the failure notes). The two bias settling figures are from `signoff sim signoff/roctan.toml startup --corner CORNER` at each corner (schematic) after the fast fingers were switched in their drain path. `signoff/pending` lists every row that is not met everywhere, with its best figure.
+Every converter bench simulates the drawn core and the drawn comparator extracted (C only), the other blocks from their schematics. The figures below come from the clean-clone CI run of commit 680666f (`.ci/run`, `signoff run` on every configuration), at every corner that the row names (tt, ss_cold and ff_hot unless the row is held at tt alone). The value is the worst of them. The standstill figures are from `signoff sim signoff/roctan.toml standstill -j 4` with the nodeset that `benches/standstill_nodeset.py` writes. The low-power transition errors are from `signoff sim signoff/roctan.toml rotate --corner CORNER --at fast=0 --at rotation_hz=10000 --at bridge_mv=20` at each corner, after the low-power turn's settle grew to 50 us (see the failure notes). The two bias settling figures are from `signoff sim signoff/roctan.toml startup --corner CORNER` at each corner (schematic) after the fast fingers were switched in their drain path. `signoff/pending` lists every row that is not met everywhere, with its best figure.
 
 | figure | run | value | limit |
 |---|---|---|---|
@@ -52,7 +52,7 @@ Every converter bench simulates the drawn core and the drawn comparator extracte
 | bias settling after a mode step, the worse of the step to the other mode and back (our own row) | startup, all corners, both modes, both ramps | 0.874 us (ss_cold) | 5 us |
 | amplifier input offset, sigma of 30 samples (our own row) | ota, tt, both modes | 0.244 mV (low-power) | 0.3 mV |
 | amplifier closed-loop output resistance (our own row) | ota, all corners, both modes | 113.6 Ohm (ff_hot, low-power) | 250 Ohm |
-| code changes beyond the expected one, sensor at rest past the 63/0 edge, 300 mV (our own row) | standstill, all corners, both modes | 0 at tt in both modes and at ss_cold and ff_hot in fast mode; the low-power runs at ss_cold and ff_hot time out (pending) | 0 |
+| code changes beyond the expected one, sensor at rest past the 63/0 edge, 300 mV (our own row) | standstill, all corners, both modes | 0 at every corner in both modes | 0 |
 | comparator hysteresis half-width (our own row) | comparator, drawn, all corners, both modes | 2.16 to 3.14 mV | 2 to 5 mV |
 | comparator input offset, sigma of 30 samples (our own row) | comparator, drawn, tt, fast mode | 0.302 mV (0.498 mV on the schematic) | 0.6 mV |
 | comparator delay at the tap slew, fast mode (our own row) | comparator, drawn, all corners | 110.1 ns (ff_hot) | 120 ns |
@@ -82,7 +82,7 @@ With the fast fingers switched in their drain path, the bias starts in 9.3 us fr
 | low-power mode, 10 kHz, 200 mV | 64 | 0.051 LSB | 76.73 uA | 64, 0.044 LSB, 76.8 uA |
 | low-power mode, 10 kHz, 300 mV | 64 | 0.066 LSB | 76.75 uA | not run at tt |
 
-The settle of 15 us was kept. In the 200 mV low-power turn the first recorded transition (code 10) lands one encoder clock (0.064 LSB) later than the same transition in the other three odd octants, and in the 300 mV turn it matches them, so the slower start leaves less than one clock period in the record.
+These turns, and the low-power mode-step turn below, still settled 15 us before their record. In the 200 mV low-power turn the first recorded transition (code 10) landed one encoder clock (0.064 LSB) later than the same transition in the other three odd octants. The low-power turn now settles 50 us, because at ss_cold the amplifiers' common mode takes about 25 us (see the failure notes), and the low-power figures of the CI run come from that deck.
 
 The turn deck can step the mode pin during the recorded turn (`mode_step_deg`, the angle into the turn, off by default). Both turns below step 200 degrees in, inside a code and away from an octant edge (drawn cells extracted):
 

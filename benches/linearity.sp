@@ -2,7 +2,8 @@ Roctan whole converter turning once at rotation_hz with no clock
 
 * The analog run records the ten comparator outputs that the encoder reads, after its input
 * buffers, and the post script replays their mid-rail crossings through the encoder RTL in
-* Icarus to form the code.
+* Icarus to form the code. The model agreement is fitted from the amplifier outputs, the fold
+* outputs and the fine taps, written at the 1 us maximum step to keep the record small.
 .param fast=1 rotation_hz=1k bridge_mv=20
 .param start_deg=2.8
 .param settle_s={fast > 0.5 ? 20u : 50u}
@@ -45,11 +46,22 @@ xbuffers vdd 0 s c m t1 t2 t3 t4 t5 t6 t7 s_buf c_buf m_buf t1_buf t2_buf t3_buf
 .control
 set num_threads=1
 save vdd s_buf c_buf m_buf t1_buf t2_buf t3_buf t4_buf t5_buf t6_buf t7_buf
+save xdut.sp xdut.sn xdut.cp xdut.cn xdut.f1p xdut.f1n xdut.f2p xdut.f2n
+save xdut.xcore.a1 xdut.xcore.a2 xdut.xcore.a3 xdut.xcore.a4 xdut.xcore.a5 xdut.xcore.a6 xdut.xcore.a7
+save xdut.xcore.b1 xdut.xcore.b2 xdut.xcore.b3 xdut.xcore.b4 xdut.xcore.b5 xdut.xcore.b6 xdut.xcore.b7
 tran $&max_step $&stop_s 0 $&max_step uic
 rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata comparators.dat vdd s_buf c_buf m_buf t1_buf t2_buf t3_buf t4_buf t5_buf t6_buf t7_buf
+
+* MODEL FIT RECORD
+linearize xdut.sp xdut.sn xdut.cp xdut.cn xdut.f1p xdut.f1n xdut.f2p xdut.f2n
++ xdut.xcore.a1 xdut.xcore.a2 xdut.xcore.a3 xdut.xcore.a4 xdut.xcore.a5 xdut.xcore.a6 xdut.xcore.a7
++ xdut.xcore.b1 xdut.xcore.b2 xdut.xcore.b3 xdut.xcore.b4 xdut.xcore.b5 xdut.xcore.b6 xdut.xcore.b7
+wrdata nodes.dat xdut.sp xdut.sn xdut.cp xdut.cn xdut.f1p xdut.f1n xdut.f2p xdut.f2n
++ xdut.xcore.a1 xdut.xcore.a2 xdut.xcore.a3 xdut.xcore.a4 xdut.xcore.a5 xdut.xcore.a6 xdut.xcore.a7
++ xdut.xcore.b1 xdut.xcore.b2 xdut.xcore.b3 xdut.xcore.b4 xdut.xcore.b5 xdut.xcore.b6 xdut.xcore.b7
 echo "$&start_deg $&rotation_hz $&stop_s" > turn_params.txt
 .endc
 

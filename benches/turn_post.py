@@ -2,11 +2,14 @@ import os
 import pathlib
 import sys
 
+import numpy as np
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from roctan_meas.replay import events_from_record, read_record, replay
-from roctan_meas.transitions import RecordError, read_turn_params, turn_figures
+from roctan_meas.transitions import RecordError, load_turn, read_turn_params, transition_angles, turn_figures
+from roctan_model import agreement, model
 
 # Figures of each bench, and the names under which they are printed.
 PRINTED = {
@@ -30,8 +33,32 @@ def main():
     for figure, name in PRINTED[sys.argv[1]].items():
         if figure in figures:
             print(f"{name} = {figures[figure]:.4g}")
+    if sys.argv[1] == "linearity":
+        try:
+            for line in model_agreement(folder):
+                print(line)
+        except RecordError as error:
+            print(f"model_rms_lsb not measured: {error}")
     for reason in missed:
         print(reason)
+
+
+def model_agreement(folder):
+    """The model fed the amplifiers and taps fitted in this turn and the comparators of a nominal
+    block run at the same corner and mode, against the turn's own 64 transitions."""
+    start_deg, rotation_hz, stop_s = read_turn_params(folder / "turn_params.txt")
+    fit = agreement.fit_turn(folder, start_deg, rotation_hz, stop_s)
+    slew = agreement.tap_slew((fit["amplitude_S"] + fit["amplitude_C"]) / 2, rotation_hz)
+    record = agreement.run_block(folder, slew)
+    fine, octant = agreement.comparator_parameters(record, agreement.supply_of(folder / "run.sp"))
+
+    measured = transition_angles(*load_turn(folder / "code.vcd", folder / "turn_params.txt"))
+    predicted = model.transition_angles(agreement.converter(fit, fine, octant), rotation_hz)
+    np.savetxt(folder / "model_angles.txt", np.column_stack([measured, predicted]), fmt="%.5f",
+               header="turn_deg model_deg")
+    lines = agreement.describe(fit, fine, octant)
+    lines.append(f"model_rms_lsb = {model.rms_difference(predicted, measured):.4g}")
+    return lines
 
 
 if __name__ == "__main__":

@@ -16,7 +16,7 @@ The plan was reviewed before design work in three rounds by reviewers who saw on
      - Two fold gates and the amplifier output add about 4 kOhm at each string end at ss_cold, which moves tap 1 by 0.19 LSB and widens the eight octant-edge codes.
      - serious
      - End segments shortened by the nominal series resistance (0.6 kOhm), gates sized so that it moves less than 0.6 kOhm.
-     - Rows fold_gate_resistance and fold_end_resistance_spread from ``benches/fold.sp`` at every corner (the spread is missed at ss_cold, pending); rows dnl (linearity at every corner in both modes, met in fast mode, see ``signoff/pending`` for low-power mode) and model_agreement (model not built yet).
+     - Rows fold_gate_resistance and fold_end_resistance_spread from ``benches/fold.sp`` at every corner (the spread is missed at ss_cold, pending); rows dnl (linearity at every corner in both modes, met in fast mode, see ``signoff/pending`` for low-power mode) and model_agreement (measured at tt so far, see ``signoff/pending``).
    * - R2
      - A two-pair magnitude comparator is fully steered at 141 mV per pair, so tail mismatch moves the 45 degree edge by up to 0.9 LSB.
      - serious
@@ -91,7 +91,7 @@ The plan was reviewed before design work in three rounds by reviewers who saw on
      - The sign comparators trip at h_s - D/2 while the others trip at h, so the sign-edge codes move by 0.07 LSB at 150 mV.
      - moderate
      - Booked; R20 replaced the separate sign hysteresis by a low Ro.
-     - Rows dnl (linearity, met in fast mode at every corner) and model_agreement (model not built yet).
+     - Rows dnl (linearity, met in fast mode at every corner) and model_agreement (measured at tt so far, see ``signoff/pending``).
    * - R17
      - PMOS input pairs at half a supply starve at ss_cold.
      - serious
@@ -173,7 +173,7 @@ The first cut was then read as a whole, and the plan was revised for the corners
      - Feeding the model each comparator's own trip voltage returns the turn's angles, so the agreement figure tests nothing.
      - serious
      - Only the amplifier gains and offsets and the tap ratios are measured in place; comparator figures come from the block runs.
-     - Row model_agreement (model not built yet).
+     - Row model_agreement (measured at tt so far, see ``signoff/pending``).
    * - R30
      - With ``uic`` the bias takes up to 7 us to start, longer than the 2.5 us settle of the fast rotate turn, and the CPU budget left out the faults.
      - serious

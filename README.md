@@ -93,7 +93,7 @@ The linearity bench prints `model_rms_lsb`, the rms difference of the model's 64
 | x_k + dx_k | the tap pair's difference against F1 - x (F1 + F2), with F1 and F2 the amplifier outputs routed as the fold routes them, points within 2 degrees of an octant edge left out |
 | Vos, Vhys and tau | `benches/comparator_turn.sp`, run by the post script in the run folder with the turn's corner, supply and mode and the nominal libraries: a fine copy with hys tied to out behind 189 kOhm a side, and octant copies with hys held low and high behind 145 kOhm, each driven at the turn's mean tap slew and at a tenth of it |
 
-The comparators' random offsets in the turn's sample are left out, so are the amplifiers' phase lag (0.19 degrees at 1 kHz, printed as `model_phase_s_deg`), the sign comparators' static kick and the encoder's replay latency. The post script writes both angle sets to `model_angles.txt`.
+The comparators' random offsets in the turn's sample are left out, so are the amplifiers' phase lag (0.19 degrees in low-power mode and 0.05 degrees in fast mode at 1 kHz, printed as `model_phase_s_deg`), the sign comparators' static kick and the encoder's replay latency. The post script writes both angle sets to `model_angles.txt`.
 
 Figures from `signoff sim signoff/roctan.toml linearity --corner tt --samples 2 -j 2 --out /tmp/agree_tt` (1 kHz, 200 mV, model against extracted transistors):
 
@@ -101,6 +101,8 @@ Figures from `signoff sim signoff/roctan.toml linearity --corner tt --samples 2 
 |---|---|---|---|
 | tt | low-power | 1 | 0.0421 |
 | tt | low-power | 2 | 0.0355 |
+| tt | fast | 1 | 0.0295 |
+| tt | fast | 2 | 0.0228 |
 
 `roctan_model/population.py` draws a population with a fixed seed and counts the converters whose worst |DNL| stays within 0.5 LSB at 150, 200 and 300 mV, with either channel at 0.95 of the other and in both directions of turn. Comparator and amplifier offsets and the two strings' segments are drawn for each converter, and noise for each crossing of each turn. The sign comparators take 2h - D, where D = 2 x step x Ro is the static kick and the step is 1 uA for each 100 mV of amplitude. `python3 -m roctan_model.population FILE...` reads `name = value` lines and prints `yield_pct`, and fails when a figure is missing:
 
@@ -144,7 +146,7 @@ The last `signoff run signoff/roctan.toml` before the final commit (six workers,
 
 With the drawn core and comparator extracted in every converter bench, one rotate turn at tt took 10.8 CPU minutes in fast mode and 8.6 in low-power mode (wall time of `signoff sim` on one core, extraction included), and the 24 linearity turns took 458 to 748 s of ngspice analysis time each (7.6 to 12.5 CPU minutes, ss_cold the longest). The clean-clone CI run of commit 680666f (`.ci/run` with an empty HOME, 8 cores) took 45.1 minutes of wall time and 342 CPU minutes. It ended SIGNOFF PASS for the comparator, SIGNOFF OPEN for the core and SIGNOFF FAIL for the converter, whose standstill deck still named the core's schematic nets in its nodeset and whose ss_cold low-power transition was not yet listed as open. Both are mended or listed in the commits after it, which were not run through a whole CI run again.
 
-Since the linearity deck also writes the nodes of the model fit, a low-power turn at tt took 703.6 and 704.7 s of ngspice analysis time (31,000 accepted and 14,300 rejected time points, `signoff sim signoff/roctan.toml linearity --corner tt --samples 2 -j 2`), inside the 458 to 748 s that the 24 turns took before, and the comparator block run of the post script about 36 s more. The same turn without the saves was not rerun on the same machine load, so the change is not yet measured against its own baseline.
+Since the linearity deck also writes the nodes of the model fit, a low-power turn at tt took 703.6 and 704.7 s of ngspice analysis time (31,000 accepted and 14,300 rejected time points, `signoff sim signoff/roctan.toml linearity --corner tt --samples 2 -j 2`), inside the 458 to 748 s that the 24 turns took before, and a fast-mode turn 571.9 and 579.7 s. The comparator block run of the post script adds about 36 s. The same turn without the saves was not rerun on the same machine load, so the change is not yet measured against its own baseline.
 
 ## Documents
 

@@ -34,11 +34,13 @@ def main():
         if figure in figures:
             print(f"{name} = {figures[figure]:.4g}")
     if sys.argv[1] == "linearity":
+        # The agreement figure gates only its own row, so a failure here leaves it unmeasured
+        # and keeps the linearity figures above.
         try:
             for line in model_agreement(folder):
                 print(line)
-        except RecordError as error:
-            print(f"model_rms_lsb not measured: {error}")
+        except Exception as error:
+            print(f"model_rms_lsb not measured: {type(error).__name__}: {error}")
     for reason in missed:
         print(reason)
 

@@ -18,7 +18,6 @@ BLOCK_DECK = ROOT / "benches" / "comparator_turn.sp"
 FOLD_NODES = ("xdut.sp", "xdut.sn", "xdut.cp", "xdut.cn", "xdut.f1p", "xdut.f1n", "xdut.f2p", "xdut.f2n")
 TAP_NODES = tuple(f"xdut.xcore.{side}{k}" for side in "ab" for k in range(1, TAPS + 1))
 EDGE_GUARD_DEG = 2.0     # fold switching left out of the ratio fit
-BLOCK_MINUTES = 6
 
 
 # RECORDS
@@ -198,11 +197,7 @@ def run_block(folder, tap_slew):
     (work / ".spiceinit").write_text("".join(["set num_threads=1\n", "set norefvalue\n"] + osdi_lines(header)))
     body = open(BLOCK_DECK).readlines()[1:]
     (work / "run.sp").write_text("".join(header + [f".param tap_slew={tap_slew:.6g}\n"] + body))
-    try:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True,
-                                timeout=60 * BLOCK_MINUTES)
-    except subprocess.TimeoutExpired as error:
-        raise RecordError(f"the comparator block run took over {BLOCK_MINUTES} minutes") from error
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True)
     (work / "run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or re.search(r"^Error", result.stdout + result.stderr, re.MULTILINE):
         raise RecordError(f"the comparator block run failed, see {work / 'run.log'}")

@@ -70,7 +70,7 @@ The comparator offset reads lower on the drawn comparator, whose pair is two pie
 
 The loop bench breaks each amplifier at its output pins, outside the gain network and the CMFB sense, with the bridge and a lumped load of the strings (67 kOhm and 1 pF a side). The common-mode margin is the loop gain of that break driven in phase.
 
-The low-power transition error at ss_cold comes from one transition in the second octant of the turn (1.112 LSB on the drawn cells, 0.875 LSB on the schematic before), while the same transitions in the other odd octants read -0.04 LSB. Its cause is not found yet.
+The low-power transition error at ss_cold read 1.112 LSB while the low-power turn was recorded from 15 us, before the amplifiers had settled at that corner. The turn now settles 50 us first (see the failure notes).
 
 ### Mode pin
 

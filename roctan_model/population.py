@@ -1,5 +1,6 @@
 """DNL yield of a converter population drawn from the block figures at one corner."""
 
+import argparse
 import dataclasses
 import math
 import re
@@ -165,10 +166,12 @@ def report_yield(figures, samples=SAMPLES, seed=SEED):
 
 
 def main():
-    if len(sys.argv) < 2:
-        sys.exit("usage: python3 -m roctan_model.population FIGURES...")
+    parser = argparse.ArgumentParser(prog="python3 -m roctan_model.population")
+    parser.add_argument("--seed", type=int, default=SEED, help="seed of the population draw")
+    parser.add_argument("figures", nargs="+", help="files of name = value lines")
+    args = parser.parse_args()
     try:
-        report_yield(read_figures(*sys.argv[1:]))
+        report_yield(read_figures(*args.figures), seed=args.seed)
     except (OSError, ValueError) as error:
         sys.exit(f"model: no yield: {error}")
 

@@ -79,3 +79,10 @@ def test_command_without_figures_fails():
     assert result.returncode != 0
     assert "no yield" in result.stderr
     assert "yield_pct" not in result.stdout
+
+
+def test_command_takes_the_seed():
+    result = subprocess.run([sys.executable, "-m", "roctan_model.population", "--seed", "2",
+                             str(CASES / "model_block_figures.txt")],
+                            cwd=ROOT, capture_output=True, text=True, check=True)
+    assert result.stdout.strip() == f"yield_pct = {population.yield_pct(budget(), seed=2):.4g}"

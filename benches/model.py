@@ -283,14 +283,29 @@ def amplifier_figures():
 
 
 # NOISE
-# Both channels, the fold, the strings and all ten comparators at 23 deg in octant 0 with 20 mV
-# bridges. The octant bits and the fine comparators' hys inputs are held by sources so that the
-# operating point has one solution, as in the noise bench.
+# Both channels, the fold and the strings in octant 0 with 20 mV bridges, as in the noise bench,
+# with the octant bits and the hys inputs held by sources so that the operating point has one
+# solution. The angle sits mid-code, half a LSB from taps 4 and 5. With mismatch the operating
+# point of the whole chain with all ten comparators stalled at ss_cold in fast mode, so the octant
+# comparators and the fine comparators are read in two decks, each input with its own comparator.
 
 def noise_figures():
+    octant = noise_deck("noise_octant", [("sp_in", "sn_in"), ("cp_in", "cn_in"), ("mp_in", "mn_in")], [
+        "xcmp_s vdd 0 sp_in sn_in high out_s icmp_s icas_s comparator",
+        "xcmp_c vdd 0 cp_in cn_in high out_c icmp_c icas_c comparator",
+        "xcmp_m vdd 0 mp_in mn_in low out_m icmp_m icas_m comparator",
+    ])
+    fine = noise_deck("noise_taps", [(f"a{k}", f"b{k}") for k in range(1, TAPS + 1)], [
+        f"xcmp{k} vdd 0 a{k} b{k} {'high' if k <= 4 else 'low'} out{k} icmp{k} icas{k} comparator"
+        for k in range(1, TAPS + 1)
+    ])
+    return {"noise_uv_rms": max(octant, fine)}
+
+
+def noise_deck(name, inputs, comparators):
     bridge_mv = 20
-    radians = math.radians(23)
-    deflection = bridge_mv * 1e-3 / 1.2
+    radians = math.radians(4.5 * 5.625)
+    deflection = bridge_mv * 1e-3 / (2 * HALF)
     arms_s = (2e3 * (1 - deflection * math.sin(radians)), 2e3 * (1 + deflection * math.sin(radians)))
     arms_c = (2e3 * (1 - deflection * math.cos(radians)), 2e3 * (1 + deflection * math.cos(radians)))
     bias = ["amp_s", "amp_c", "fold", "cmp_s", "cmp_c", "cmp_m", "cas_s", "cas_c", "cas_m"]
@@ -307,7 +322,7 @@ def noise_figures():
         f"rc4 cosn 0 {arms_c[0]:.6g}",
         "rvcm1 bridge vcm 500k",
         "rvcm2 vcm 0 500k",
-        *[f"i{name} vdd i{name} {{iu}}" for name in bias],
+        *[f"i{bias_name} vdd i{bias_name} {{iu}}" for bias_name in bias],
         "xnet_s sinn sinp sp sn sum_sp sum_sn 0 gain_network",
         "xamp_s vdd 0 sum_sn sum_sp sp sn sp sn vcm iamp_s ota",
         "xnet_c cosn cosp cp cn sum_cp sum_cn 0 gain_network",
@@ -320,21 +335,14 @@ def noise_figures():
         "xrc_n cn cn_in 0 rppd w=2u l=1122u b=0",
         "xrm_p mp mp_in 0 rppd w=2u l=657u b=0",
         "xrm_n mn mn_in 0 rppd w=2u l=657u b=0",
-        "xcmp_s vdd 0 sp_in sn_in high out_s icmp_s icas_s comparator",
-        "xcmp_c vdd 0 cp_in cn_in high out_c icmp_c icas_c comparator",
-        "xcmp_m vdd 0 mp_in mn_in low out_m icmp_m icas_m comparator",
         "xfold vdd 0 sp sn cp cn high high low ifold ap an bp bn f1p f1n f2p f2n s c m mp mn fold",
         f".include {ROOT / 'ip' / 'ladder.sp'}",
         "xladder f1p f1n f2p f2n a1 a2 a3 a4 a5 a6 a7 b1 b2 b3 b4 b5 b6 b7 0 ladder",
+        *comparators,
+        # A 1 TOhm shunt on every node lets the operating point converge at ss_cold, as in the noise bench.
+        ".option rshunt=1e12",
     ]
-    for k in range(1, TAPS + 1):
-        state = "high" if 23 > k * 5.625 else "low"
-        lines.append(f"xcmp{k} vdd 0 a{k} b{k} {state} out{k} icmp{k} icas{k} comparator")
-    # A 1 TOhm shunt on every node lets the operating point converge at ss_cold, as in the noise bench.
-    lines.append(".option rshunt=1e12")
 
-    inputs = [("sp_in", "sn_in"), ("cp_in", "cn_in"), ("mp_in", "mn_in")]
-    inputs += [(f"a{k}", f"b{k}") for k in range(1, TAPS + 1)]
     body = ["op",
             "let wrong_state = (v(s) lt v(vdd) / 2) + (v(c) lt v(vdd) / 2) + (v(m) gt v(vdd) / 2)",
             "setplot const",
@@ -347,9 +355,9 @@ def noise_figures():
     body += [f"let failed = op1.wrong_state + (done lt {len(inputs)})",
              'echo "failed_measures = $&failed"',
              'echo "noise_uv_rms = $&largest"']
-    figures = simulate("noise", "Roctan model bench: noise at the comparator inputs, an estimate from .noise",
+    figures = simulate(name, "Roctan model bench: noise at the comparator inputs, an estimate from .noise",
                        lines + control(body))
-    return {"noise_uv_rms": needed(figures, "noise_uv_rms", "noise")}
+    return needed(figures, "noise_uv_rms", name)
 
 
 # POPULATION

@@ -277,3 +277,15 @@ Replay events in the same picosecond
 Standstill start on the drawn cells (open)
    The standstill deck's nodeset named the comparators' nets as in the core's schematic (``xcore.xcmp1.tail``), which the extracted core spells ``xcore.xcmp1_tail``, so every run stopped with a nodeset syntax error in the clean-clone CI run of commit 680666f. With the names mended the runs at tt and the fast-mode runs at ss_cold and ff_hot give 0 extra changes, but the low-power runs at ss_cold and ff_hot fail gmin and source stepping and the transient start runs past the bench's 7 minutes. The nodeset values are those of the comparator before its cascode, and leaving out the 59 core comparator entries did not help. A nodeset taken from the present circuit at rest is the next step.
 
+
+Model bench
+-----------
+
+Schmitt copies losing their state in a DC sweep
+   The first comparator deck swept ten copies with hys tied to out up and then down. Wherever a sweep point needed gmin or source stepping, every copy restarted from a fresh operating point, so all ten read the same upper trip level (2.125 mV at tt). Each copy's hys is now taken from a source through an ideal switch for the two sweeps, held low for the upper trip and high for the lower one, and tied to out for the delay transient.
+
+Ten Schmitt copies on a slow ramp too slow for CI
+   A transient with the comparator bench's slow ramp on ten Schmitt copies took 6.5 CPU minutes at tt in fast mode, and the tied copies' operating point fell back to a transient start. The trip levels now come from the DC sweeps (9 s for both), and the transient, which only drives the two edges at the tap slew, starts with hys held and ties it after one unit (30 s).
+
+Noise operating point stalling at ss_cold with mismatch
+   The noise deck of the whole chain with all ten comparators did not converge at ss_cold in fast mode (gmin and source stepping failed and the transient start ran past 5 minutes), both at 23 deg and mid-code. With either the three octant comparators or the seven fine comparators alone it converges directly, so the bench reads their inputs in two decks.

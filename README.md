@@ -32,7 +32,7 @@ The fold has two more ports than the plan's list, `mp` and `mn`, which carry the
 
 ## Results
 
-Every converter bench simulates the drawn core and the drawn comparator extracted (C only), the other blocks from their schematics. The figures below come from the clean-clone CI run of commit 680666f (`.ci/run`, `signoff run` on every configuration), at every corner that the row names (tt, ss_cold and ff_hot unless the row is held at tt alone). The value is the worst of them. The standstill figures are from `signoff sim signoff/roctan.toml standstill` after its nodeset was renamed for the extracted core. The low-power transition errors are from `signoff sim signoff/roctan.toml rotate --corner CORNER --at fast=0 --at rotation_hz=10000 --at bridge_mv=20` at each corner, after the low-power turn's settle grew to 50 us (see the failure notes). The two bias settling figures are from `signoff sim signoff/roctan.toml startup --corner CORNER` at each corner (schematic) after the fast fingers were switched in their drain path. `signoff/pending` lists every row that is not met everywhere, with its best figure.
+Every converter bench simulates the drawn core and the drawn comparator extracted (C only), the other blocks from their schematics. The figures below come from the clean-clone CI run of commit 680666f (`.ci/run`, `signoff run` on every configuration), at every corner that the row names (tt, ss_cold and ff_hot unless the row is held at tt alone). The value is the worst of them. The standstill figures are from `signoff sim signoff/roctan.toml standstill` after its nodeset was renamed for the extracted core. The low-power transition errors are from `signoff sim signoff/roctan.toml rotate --corner CORNER --at fast=0 --at rotation_hz=10000 --at bridge_mv=20` at each corner, after the low-power turn's settle grew to 50 us (see the failure notes). The two bias settling figures are from `signoff sim signoff/roctan.toml startup --corner CORNER` at each corner (schematic) after the fast fingers were switched in their drain path. The model yield is from `signoff sim signoff/roctan.toml model --corner CORNER --at fast=F` at each corner and mode, with the comparator extracted and the other blocks from their schematics (see the Model section). `signoff/pending` lists every row that is not met everywhere, with its best figure.
 
 | figure | run | value | limit |
 |---|---|---|---|
@@ -65,6 +65,7 @@ Every converter bench simulates the drawn core and the drawn comparator extracte
 | core and comparator DRC errors, LVS | `signoff/core.toml`, `signoff/comparator.toml` | 0, match | 0, match |
 | core static trip error, 150 mV peak (our own row) | core_trip, extracted core, all corners, both modes | 0.017 LSB (ff_hot, low-power) | 0.05 LSB |
 | lag spread of the seven fine comparators at the rotation slew (our own row) | core_lag, extracted core, all corners, both modes | 0.674 LSB (ss_cold, fast), 0.044 LSB in low-power mode (pending) | 0.4 LSB |
+| DNL yield of a 200-converter population (model, from block runs) | model, all corners, both modes, 2 samples | 100% in all twelve runs | 98% |
 
 The comparator offset reads lower on the drawn comparator, whose pair is two pieces a side, than on the schematic, whose pair is one device of two fingers a side. The kit's mismatch model may not scale a device's spread with its fingers as it does with separate devices, which was not looked into.
 
@@ -96,6 +97,34 @@ The block benches were also run once outside CI at five crossings of the supply,
 | noise_uv_rms | uV | noise bench, an estimate |
 | tap{k}_error_{150,200,300}mv_lsb | LSB | ladder bench |
 
+`--seed N` sets the draw's seed (1 unless given).
+
+### Model bench
+
+The model bench, `benches/model.py`, is the command bench `model` of `signoff/roctan.toml`. At each corner, mode and mismatch sample it writes its own decks into the run folder, simulates them through the sign-off header and cell netlist with ngspice on one thread, and feeds the figures to `python3 -m roctan_model.population --seed $SIGNOFF_SEED`. It prints each block figure and then `yield_pct`, and fails when a deck fails or a measure finds no event. The comparator is the drawn cell, extracted (C only). The amplifier, gain network, fold and strings are simulated from their schematics, the strings from `ip/ladder.sp` as in the ladder bench.
+
+| deck | what it simulates | figures |
+|---|---|---|
+| comparators | ten comparators, each on its own 50 kOhm sources. Two DC sweeps with hys held low and high give each copy's trip levels, and a transient with hys tied to out gives its delay from its own trip level at the tap slew | comparator_offset_sigma_mv (rms of the ten offsets about zero), comparator_hyst_mv and comparator_delay_ns (means of the ten) |
+| strings | the fold in octant 0 and both strings at 150, 200 and 300 mV peak, driven from ideal sources at the amplifier outputs | tap{k}_error_{150,200,300}mv_lsb |
+| amplifiers | eight channel amplifiers with their gain networks, balanced bridges and string loads | amplifier_offset_sigma_mv (rms of the eight, input referred), amplifier_ro_ohm (the largest) |
+| noise_octant, noise_taps | both channels, the fold and the strings mid-code in octant 0 at 20 mV, with the octant comparators in one deck and the fine comparators in the other | noise_uv_rms, the largest at any comparator input, an estimate from `.noise` over 10 Hz to 100 MHz |
+
+No bench measures the spread of one string segment yet, so segment_sigma_pct is the design figure of the static error budget, 0.15% for rppd 2 um wide, stated in the script. The copies are too few to set a sigma closely. In sample 1 two of the ten comparators sit 1.2 and 1.5 mV off, which gives 0.63 to 0.70 mV against 0.35 to 0.42 mV in sample 2.
+
+| corner, mode | comparator offset sigma (mV) | h (mV) | delay (ns) | amplifier offset sigma (mV) | Ro (Ohm) | noise (uV rms, estimate) | worst tap error (LSB) | yield_pct |
+|---|---|---|---|---|---|---|---|---|
+| tt, fast | 0.648, 0.364 | 2.47 | 99 to 100 | 0.214, 0.241 | 25.8 | 412, 408 | 0.005 | 100, 100 |
+| tt, low-power | 0.693, 0.394 | 2.51 | 173 to 174 | 0.248, 0.264 | 66.1 | 319, 320 | 0.005 | 100, 100 |
+| ss_cold, fast | 0.633, 0.351 | 2.12 | 104 to 105 | 0.212, 0.238 | 20.0 | 373, 361 | 0.016 | 100, 100 |
+| ss_cold, low-power | 0.683, 0.367 | 2.27 | 229 | 0.248, 0.260 | 62.8 | 282, 283 | 0.016 | 100, 100 |
+| ff_hot, fast | 0.654, 0.379 | 3.09 | 110 to 113 | 0.220, 0.247 | 68.8 | 443, 446 | 0.018 | 100, 100 |
+| ff_hot, low-power | 0.698, 0.420 | 3.00 | 192 to 193 | 0.259, 0.274 | 120.4 | 365, 366 | 0.018 | 100, 100 |
+
+The figures come from `signoff sim signoff/roctan.toml model --corner CORNER --at fast=F --out DIR` at each corner and mode (samples 1 and 2, comparator extracted, the other blocks schematic). One run takes 55 to 133 s of CPU (ngspice and the population draw, 60 to 102 s at tt and 100 to 133 s at ss_cold), so the twelve runs of the row cost about 16 CPU minutes. These are the bench's own counts of its child processes while other simulations shared the 8 cores.
+
+The planted fault `segment_trim` (`tests/faults/segment_trim.patch`) draws the trim piece of segment 7 in both strings at the whole-unit length. With it, tap 7 reads 0.20 LSB high and tap 6 0.14 LSB low, and yield_pct falls to 63 and 70% in fast mode and to 71 and 83.5% in low-power mode at tt.
+
 ## Use
 
 | command | what it does |
@@ -105,6 +134,7 @@ The block benches were also run once outside CI at five crossings of the supply,
 | `make test` | runs the pytest cases, then `signoff run` on every configuration in `signoff/` |
 | `make rotate` | turns the whole converter once at tt in fast mode on the drawn cells, prints the code sequence, DNL and INL, and writes `build/rotate.png`; it fails only when the turn left no code record |
 | `make linearity` | runs the 1 kHz linearity turn at tt, four mismatch samples in each mode (about 1 CPU hour) |
+| `signoff sim signoff/roctan.toml model --corner tt --out DIR` | runs the model bench at tt in both modes, two mismatch samples each, and prints the block figures and `yield_pct` of each run (1 to 2 CPU minutes a run) |
 
 The project needs these tools on the machine: ngspice with `d_cosim`, Icarus Verilog, Yosys, OpenROAD with its flow scripts (`$FLOW_HOME`), KLayout with its Python module (`$PYTHON_EXE`, for the kit's PCells), Magic and Netgen (for sign-off's LVS and extraction), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row. Its last line is the verdict, and only SIGNOFF PASS is signed off. `.ci/run` installs the pinned Python packages of `requirements.txt`, calls `make test` and prints `signoff/pending`.
 

@@ -293,3 +293,15 @@ Standstill start on the drawn cells
    With that nodeset Newton converges at every corner in both modes without stepping, and the row is met everywhere with 0 extra changes (``signoff sim signoff/roctan.toml standstill -j 4``, drawn cells extracted). The runs took 67.6 to 127.6 s on one thread (127.6 s at tt in fast mode), so the bench's ``minutes`` is now 5.
 
 
+
+Model bench
+-----------
+
+Schmitt copies losing their state in a DC sweep
+   The first comparator deck swept ten copies with hys tied to out up and then down. Wherever a sweep point needed gmin or source stepping, every copy restarted from a fresh operating point, so all ten read the same upper trip level (2.125 mV at tt). Each copy's hys is now taken from a source through an ideal switch for the two sweeps, held low for the upper trip and high for the lower one, and tied to out for the delay transient.
+
+Ten Schmitt copies on a slow ramp too slow for CI
+   A transient with the comparator bench's slow ramp on ten Schmitt copies took 6.5 CPU minutes at tt in fast mode, and the tied copies' operating point fell back to a transient start. The trip levels now come from the DC sweeps (9 s for both), and the transient, which only drives the two edges at the tap slew, starts with hys held and ties it after one unit (30 s).
+
+Noise operating point stalling at ss_cold with mismatch
+   The noise deck of the whole chain with all ten comparators did not converge at ss_cold in fast mode (gmin and source stepping failed and the transient start ran past 5 minutes), both at 23 deg and mid-code. With either the three octant comparators or the seven fine comparators alone it converges directly, so the bench reads their inputs in two decks.

@@ -173,7 +173,7 @@ The first cut was then read as a whole, and the plan was revised for the corners
      - Feeding the model each comparator's own trip voltage returns the turn's angles, so the agreement figure tests nothing.
      - serious
      - Only the amplifier gains and offsets and the tap ratios are measured in place; comparator figures come from the block runs.
-     - Row model_agreement (measured at tt so far, see ``signoff/pending``).
+     - Row model_agreement, met in every sample at every corner in both modes (0.0639 LSB worst, ss_cold, low-power, model against extracted transistors, clean-clone CI run of commit d25d7de). Case in ``tests/test_agreement.py``: one comparator offset moved by one LSB of tap voltage reads 0.345 LSB.
    * - R30
      - With ``uic`` the bias takes up to 7 us to start, longer than the 2.5 us settle of the fast rotate turn, and the CPU budget left out the faults.
      - serious
@@ -215,7 +215,7 @@ The core was then drawn and put into the converter, where the fast turn lost cod
      - Two of four low-power linearity samples at ss_cold stopped with "timestep too small" on the core's schematic, so DNL and INL went unmeasured in half the samples at the corner with the least margin.
      - serious
      - No change was aimed at the stop. With the drawn cells extracted, the cascoded comparator and the 30 minute limit of the linearity bench, every sample ran to its end. The cause of the earlier stops was not found.
-     - Rows dnl and inl at ss_cold in low-power mode, 4 samples each, in the clean-clone CI runs of commit 680666f and of this revision (README).
+     - Rows dnl and inl at ss_cold in low-power mode, 4 samples each, in the clean-clone CI runs of commits 680666f and d25d7de (README).
    * - R36
      - CI took 54 minutes on the core's schematic, and the extracted core doubled a low-power turn.
      - serious

@@ -32,20 +32,20 @@ The fold has two more ports than the plan's list, `mp` and `mn`, which carry the
 
 ## Results
 
-Every converter bench simulates the drawn core and the drawn comparator extracted (C only), the other blocks from their schematics. The figures below come from the clean-clone CI run of commit 680666f (`.ci/run`, `signoff run` on every configuration), at every corner that the row names (tt, ss_cold and ff_hot unless the row is held at tt alone). The value is the worst of them. The standstill figures are from `signoff sim signoff/roctan.toml standstill -j 4` with the nodeset that `benches/standstill_nodeset.py` writes. The low-power transition errors are from `signoff sim signoff/roctan.toml rotate --corner CORNER --at fast=0 --at rotation_hz=10000 --at bridge_mv=20` at each corner, after the low-power turn's settle grew to 50 us (see the failure notes). The two bias settling figures are from `signoff sim signoff/roctan.toml startup --corner CORNER` at each corner (schematic) after the fast fingers were switched in their drain path. The model yield is from `signoff sim signoff/roctan.toml model --corner CORNER --at fast=F` at each corner and mode, with the comparator extracted and the other blocks from their schematics (see the Model section). `signoff/pending` lists every row that is not met everywhere, with its best figure.
+Every converter bench simulates the drawn core and the drawn comparator extracted (C only), the other blocks from their schematics. The figures below come from the clean-clone CI run of commit d25d7de (`.ci/run`, `signoff run` on every configuration), at every corner that the row names (tt, ss_cold and ff_hot unless the row is held at tt alone). The value is the worst of them. The model rows are model figures from block runs (comparator extracted). `signoff/pending` lists every row that is not met everywhere, with its best figure.
 
 | figure | run | value | limit |
 |---|---|---|---|
 | codes in order, fast mode, 100 kHz | rotate, all corners | 64 | 64 |
 | codes in order, low-power mode, 10 kHz | rotate, all corners | 64 | 64 |
 | codes in order, low-power mode, 300 mV (our own row) | rotate, ss_cold | 64 | 64 |
-| transition error, fast mode | rotate, all corners | 0.572 LSB (ff_hot), 0.468 LSB (tt) | 1 LSB |
-| transition error, low-power mode | rotate, all corners | 0.044 LSB (tt), 0.060 LSB (ff_hot), 0.172 LSB (ss_cold) | 1 LSB |
-| supply current, fast mode | rotate, tt | 282.5 uA | 350 uA |
-| supply current, low-power mode | rotate, tt | 76.8 uA | 80 uA |
-| DNL, 4 mismatch samples, 1 kHz | linearity, all corners, both modes, every sample ran | 0.151 LSB (ss_cold, low-power) | 0.5 LSB |
-| INL, 4 mismatch samples, 1 kHz | linearity, all corners, both modes | 0.305 LSB (ss_cold, low-power) | 1 LSB |
-| DNL, low-power mode, typical (stretch) | linearity, tt | 0.144 LSB | 0.25 LSB |
+| transition error, fast mode | rotate, all corners | 0.566 LSB (ff_hot), 0.464 LSB (tt) | 1 LSB |
+| transition error, low-power mode | rotate, all corners | 0.044 LSB (tt), 0.173 LSB (ss_cold) | 1 LSB |
+| supply current, fast mode | rotate, tt | 281.3 uA | 350 uA |
+| supply current, low-power mode | rotate, tt | 76.6 uA | 80 uA |
+| DNL, 4 mismatch samples, 1 kHz | linearity, all corners, both modes, every sample ran | 0.114 LSB (ss_cold, low-power) | 0.5 LSB |
+| INL, 4 mismatch samples, 1 kHz | linearity, all corners, both modes | 0.381 LSB (ss_cold, low-power) | 1 LSB |
+| DNL, low-power mode, typical (stretch) | linearity, tt | 0.099 LSB | 0.25 LSB |
 | phase margin, differential loop | loop, all corners, both modes | 69.3 deg (ss_cold, fast) | 55 deg |
 | phase margin, common-mode loop, break outside the CMFB sense | loop, all corners, both modes | 75.9 deg (ff_hot, fast) | 55 deg |
 | bias settling, 1 us and 1 ms supply ramps | startup, all corners, both modes | 9.64 us (tt, fast) | 100 us |
@@ -66,6 +66,7 @@ Every converter bench simulates the drawn core and the drawn comparator extracte
 | core static trip error, 150 mV peak (our own row) | core_trip, extracted core, all corners, both modes | 0.017 LSB (ff_hot, low-power) | 0.05 LSB |
 | lag spread of the seven fine comparators at the rotation slew (our own row) | core_lag, extracted core, all corners, both modes | 0.674 LSB (ss_cold, fast), 0.044 LSB in low-power mode (pending) | 0.4 LSB |
 | DNL yield of a 200-converter population (model, from block runs) | model, all corners, both modes, 2 samples | 100% in all twelve runs | 98% |
+| rms difference of the model's 64 transitions from the turn's, parameters measured in place (model against extracted transistors) | linearity, all corners, both modes, 4 samples | 0.064 LSB (ss_cold, low-power) | 0.15 LSB |
 
 The comparator offset reads lower on the drawn comparator, whose pair is two pieces a side, than on the schematic, whose pair is one device of two fingers a side. The kit's mismatch model may not scale a device's spread with its fingers as it does with separate devices, which was not looked into.
 
@@ -196,6 +197,8 @@ The rotate figures after the change were taken with `reltol=3e-4`, before the tu
 The last `signoff run signoff/roctan.toml` before the final commit (six workers, with two more simulations sharing the 8 cores) took 55 minutes of wall time and 313 CPU minutes. A linearity turn took 7.1 to 11.2 CPU minutes (ngspice's analysis time), a rotate turn 6.4 to 10.1. With the extracted core in place of its schematic the low-power linearity turns ran past 16 CPU minutes, about twice as long, which is one reason the converter benches still simulate the core's schematic. The clean-clone CI run of commit a3a0166 (`.ci/run` with an empty HOME, 8 cores) took 54.3 minutes of wall time and 388 CPU minutes, over the 45-minute target. It ended SIGNOFF PASS for the core and SIGNOFF OPEN for the converter, with every failure on the pending list.
 
 With the drawn core and comparator extracted in every converter bench, one rotate turn at tt took 10.8 CPU minutes in fast mode and 8.6 in low-power mode (wall time of `signoff sim` on one core, extraction included), and the 24 linearity turns took 458 to 748 s of ngspice analysis time each (7.6 to 12.5 CPU minutes, ss_cold the longest). The clean-clone CI run of commit 680666f (`.ci/run` with an empty HOME, 8 cores) took 45.1 minutes of wall time and 342 CPU minutes. It ended SIGNOFF PASS for the comparator, SIGNOFF OPEN for the core and SIGNOFF FAIL for the converter, whose standstill deck still named the core's schematic nets in its nodeset and whose ss_cold low-power transition was not yet listed as open. Both are mended or listed in the commits after it, which were not run through a whole CI run again.
+
+The clean-clone CI run of commit d25d7de (`.ci/run` with an empty HOME, 8 cores), the first with the model bench, the agreement figure and the segment trim fault, took 85.0 minutes of wall time and 549 CPU minutes, over the 60 minute aim. The spec check alone took 71 minutes and the faults 11. It ended SIGNOFF PASS for the comparator, SIGNOFF OPEN for the core (lag_spread) and SIGNOFF FAIL for the converter on two items: the model_agreement row was met everywhere while still listed as pending, and one patched run of the dead start-up fault (ss_cold, low-power, 1 ms ramp) passed the start-up bench's 3 minutes, which made the row an error and not a catch. The row was taken off the list and the bench's limit raised to 8 minutes in the next commit, which was not run through a whole CI run again.
 
 Since the linearity deck also writes the nodes of the model fit, a low-power turn at tt took 703.6 and 704.7 s of ngspice analysis time (31,000 accepted and 14,300 rejected time points, `signoff sim signoff/roctan.toml linearity --corner tt --samples 2 -j 2`), inside the 458 to 748 s that the 24 turns took before, and a fast-mode turn 571.9 and 579.7 s. The comparator block run of the post script adds about 36 s. The same turn without the saves was not rerun on the same machine load, so the change is not yet measured against its own baseline.
 

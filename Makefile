@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test pytest signoff rotate linearity plot clean
+.PHONY: all test pytest signoff rotate linearity plot datasheet-plots clean
 
 all: build/encoder.vvp build/replay.vvp build/layout/core.gds build/layout/comparator.gds
 
@@ -60,6 +60,13 @@ rotate: all
 # Four mismatch samples of the 1 kHz turn in each mode, the typical corner of the linearity rows.
 linearity: all
 	$(SIGNOFF) sim signoff/roctan.toml linearity --corner tt --at fast=0,1 --at rotation_hz=1000 --at bridge_mv=20
+
+# DATASHEET PLOTS
+# RUNS holds the --out folders of signoff run or signoff sim, or single run folders.
+RUNS ?= build/signoff/roctan
+
+datasheet-plots: build/replay.vvp
+	$(PYTHON) doc/plots.py $(RUNS)
 
 clean:
 	rm -rf build

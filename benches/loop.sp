@@ -32,6 +32,8 @@ iinjn 0 driven dc 0 ac 0
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 op
 
 * DIFFERENTIAL LOOP, VOLTAGE INJECTION
@@ -54,6 +56,7 @@ let tvdm = ac1.tv
 let tdm = (tvdm*ti - 1)/(tvdm + ti + 2)
 let tdm_mag = mag(tdm)
 let tdm_deg = 180/pi*cph(tdm)
+wrdata loop_dm.dat tdm_mag tdm_deg
 meas ac ugf_dm when tdm_mag=1 fall=1
 if ugf_dm > 0
   meas ac phase_dm find tdm_deg at=$&ugf_dm
@@ -87,6 +90,7 @@ let tvcm = ac3.tv
 let tcm = (tvcm*ti - 1)/(tvcm + ti + 2)
 let tcm_mag = mag(tcm)
 let tcm_deg = 180/pi*cph(tcm)
+wrdata loop_cm.dat tcm_mag tcm_deg
 meas ac ugf_cm when tcm_mag=1 fall=1
 if ugf_cm > 0
   meas ac phase_cm find tcm_deg at=$&ugf_cm

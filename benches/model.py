@@ -380,8 +380,8 @@ def main():
     print("note: noise_uv_rms is an estimate from .noise, integrated from 10 Hz to 100 MHz")
     sys.stdout.flush()
 
-    result = subprocess.run([sys.executable, "-m", "roctan_model.population", "--seed", str(SEED), str(path)],
-                            cwd=ROOT)
+    result = subprocess.run([sys.executable, "-m", "roctan_model.population", "--seed", str(SEED),
+                             "--csv", str(WORK / "population.csv"), str(path)], cwd=ROOT)
     if result.returncode != 0:
         sys.exit("model: the population gave no yield")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)

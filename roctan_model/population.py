@@ -88,35 +88,45 @@ def draw_sample(figures, rng, string_A, string_B, x):
 
 
 def sample_dnl(figures, draw, rng, x):
-    """Worst |DNL| of one converter over the amplitudes, both mismatch signs and both turns.
+    """Worst |DNL| of one converter at each amplitude, over both mismatch signs and both turns.
 
     Each turn draws its own noise at every crossing, as a measured turn would see it.
     """
-    worst = 0.0
-    for amplitude_mv in AMPLITUDES_MV:
+    worst = np.zeros(len(AMPLITUDES_MV))
+    for index, amplitude_mv in enumerate(AMPLITUDES_MV):
         for ratio_on_C in (True, False):
             p = converter(figures, draw, amplitude_mv / 1000, ratio_on_C, x)
             for rotation_hz in (ROTATION_HZ, -ROTATION_HZ):
                 p.Vn = figures.noise * rng.standard_normal(p.Vn.size)
-                worst = max(worst, worst_dnl(transition_angles(p, rotation_hz)))
+                worst[index] = max(worst[index], worst_dnl(transition_angles(p, rotation_hz)))
     return worst
 
 
-def population_dnl(figures, samples=SAMPLES, seed=SEED, ladder=LADDER):
-    """Worst |DNL| (LSB) of each converter of a population drawn with a fixed seed."""
+def population_dnl_by_amplitude(figures, samples=SAMPLES, seed=SEED, ladder=LADDER):
+    """Worst |DNL| (LSB) of each converter of a population drawn with a fixed seed, one column
+    for each of AMPLITUDES_MV."""
     rng = np.random.default_rng(seed)
     string_A, string_B = segment_resistances(ladder)
     x = design_ratios(ladder)
-    worst = np.empty(samples)
+    worst = np.empty((samples, len(AMPLITUDES_MV)))
     for sample in range(samples):
         draw = draw_sample(figures, rng, string_A, string_B, x)
         worst[sample] = sample_dnl(figures, draw, rng, x)
     return worst
 
 
+def population_dnl(figures, samples=SAMPLES, seed=SEED, ladder=LADDER):
+    """Worst |DNL| (LSB) of each converter over every amplitude."""
+    return population_dnl_by_amplitude(figures, samples, seed, ladder).max(axis=1)
+
+
+def yield_of(worst):
+    return 100.0 * float(np.mean(worst <= DNL_LIMIT_LSB))
+
+
 def yield_pct(figures, samples=SAMPLES, seed=SEED):
     """Share of the population with worst |DNL| within DNL_LIMIT_LSB, in percent."""
-    return 100.0 * float(np.mean(population_dnl(figures, samples, seed) <= DNL_LIMIT_LSB))
+    return yield_of(population_dnl(figures, samples, seed))
 
 
 # BENCH FIGURES
@@ -158,20 +168,40 @@ def block_figures(figures):
     )
 
 
-def report_yield(figures, samples=SAMPLES, seed=SEED):
-    """Prints yield_pct for the printed block figures and returns it."""
-    value = yield_pct(block_figures(figures), samples, seed)
+def report_yield(figures, samples=SAMPLES, seed=SEED, csv_path=None):
+    """Prints yield_pct for the printed block figures and returns it. With csv_path, the worst
+    |DNL| of each converter at each amplitude is written there as well."""
+    worst = population_dnl_by_amplitude(block_figures(figures), samples, seed)
+    value = yield_of(worst.max(axis=1))
+    if csv_path is not None:
+        write_population(csv_path, worst)
     print(f"yield_pct = {value:.4g}")
     return value
+
+
+def write_population(path, worst):
+    header = "sample," + ",".join(f"dnl_{amplitude}mv_lsb" for amplitude in AMPLITUDES_MV)
+    rows = np.column_stack([np.arange(1, len(worst) + 1), worst])
+    np.savetxt(path, rows, delimiter=",", header=header, comments="", fmt=["%d"] + ["%.5f"] * len(AMPLITUDES_MV))
+
+
+def read_population(path):
+    """Amplitudes (mV) and the worst |DNL| of each converter at each, from write_population's file."""
+    with open(path) as table:
+        header = table.readline().strip().split(",")
+    amplitudes = [int(re.fullmatch(r"dnl_(\d+)mv_lsb", name).group(1)) for name in header[1:]]
+    worst = np.loadtxt(path, delimiter=",", skiprows=1, ndmin=2)[:, 1:]
+    return amplitudes, worst
 
 
 def main():
     parser = argparse.ArgumentParser(prog="python3 -m roctan_model.population")
     parser.add_argument("--seed", type=int, default=SEED, help="seed of the population draw")
+    parser.add_argument("--csv", help="file for the worst |DNL| of each converter at each amplitude")
     parser.add_argument("figures", nargs="+", help="files of name = value lines")
     args = parser.parse_args()
     try:
-        report_yield(read_figures(*args.figures), seed=args.seed)
+        report_yield(read_figures(*args.figures), seed=args.seed, csv_path=args.csv)
     except (OSError, ValueError) as error:
         sys.exit(f"model: no yield: {error}")
 

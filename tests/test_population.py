@@ -86,3 +86,24 @@ def test_command_takes_the_seed():
                              str(CASES / "model_block_figures.txt")],
                             cwd=ROOT, capture_output=True, text=True, check=True)
     assert result.stdout.strip() == f"yield_pct = {population.yield_pct(budget(), seed=2):.4g}"
+
+
+# POPULATION FILE
+
+def test_population_file_keeps_each_amplitude(tmp_path):
+    worst = population.population_dnl_by_amplitude(budget(), samples=5)
+    assert np.array_equal(worst.max(axis=1), population.population_dnl(budget(), samples=5))
+    path = tmp_path / "population.csv"
+    population.write_population(path, worst)
+    amplitudes, read = population.read_population(path)
+    assert amplitudes == list(population.AMPLITUDES_MV)
+    assert np.allclose(read, worst, atol=1e-5)
+
+
+def test_population_file_leaves_the_printed_yield(tmp_path, capsys):
+    figures = population.read_figures(CASES / "model_block_figures.txt")
+    plain = population.report_yield(figures, samples=10)
+    written = population.report_yield(figures, samples=10, csv_path=tmp_path / "population.csv")
+    assert plain == written
+    first, second = capsys.readouterr().out.strip().splitlines()
+    assert first == second

@@ -70,7 +70,7 @@ Every converter bench simulates the drawn core and the drawn comparator extracte
 
 The comparator offset reads lower on the drawn comparator, whose pair is two pieces a side, than on the schematic, whose pair is one device of two fingers a side. The kit's mismatch model may not scale a device's spread with its fingers as it does with separate devices, which was not looked into.
 
-The loop bench breaks each amplifier at its output pins, outside the gain network and the CMFB sense, with the bridge and a lumped load of the strings (67 kOhm and 1 pF a side). The common-mode margin is the loop gain of that break driven in phase.
+The loop bench breaks each amplifier at its output pins, outside the gain network and the CMFB sense, with the bridge and a lumped load of the strings (67 kOhm and 1 pF a side). The common-mode margin is the loop gain of that break driven in phase. The deck writes the magnitude and phase of both loops to `loop_dm.dat` and `loop_cm.dat` in its run folder.
 
 The low-power transition error at ss_cold read 1.112 LSB while the low-power turn was recorded from 15 us, before the amplifiers had settled at that corner. The turn now settles 50 us first (see the failure notes).
 
@@ -140,11 +140,11 @@ Figures from `signoff sim signoff/roctan.toml linearity --corner tt --samples 2 
 | noise_uv_rms | uV | noise bench, an estimate |
 | tap{k}_error_{150,200,300}mv_lsb | LSB | ladder bench |
 
-`--seed N` sets the draw's seed (1 unless given).
+`--seed N` sets the draw's seed (1 unless given), and `--csv FILE` writes the worst |DNL| of each converter at each amplitude.
 
 ### Model bench
 
-The model bench, `benches/model.py`, is the command bench `model` of `signoff/roctan.toml`. At each corner, mode and mismatch sample it writes its own decks into the run folder, simulates them through the sign-off header and cell netlist with ngspice on one thread, and feeds the figures to `python3 -m roctan_model.population --seed $SIGNOFF_SEED`. It prints each block figure and then `yield_pct`, and fails when a deck fails or a measure finds no event. The comparator is the drawn cell, extracted (C only). The amplifier, gain network, fold and strings are simulated from their schematics, the strings from `ip/ladder.sp` as in the ladder bench.
+The model bench, `benches/model.py`, is the command bench `model` of `signoff/roctan.toml`. At each corner, mode and mismatch sample it writes its own decks into the run folder, simulates them through the sign-off header and cell netlist with ngspice on one thread, and feeds the figures to `python3 -m roctan_model.population --seed $SIGNOFF_SEED`. It prints each block figure and then `yield_pct`, writes the population to `population.csv` in the run folder, and fails when a deck fails or a measure finds no event. The comparator is the drawn cell, extracted (C only). The amplifier, gain network, fold and strings are simulated from their schematics, the strings from `ip/ladder.sp` as in the ladder bench.
 
 | deck | what it simulates | figures |
 |---|---|---|
@@ -174,6 +174,7 @@ The planted fault `segment_trim` (`tests/faults/segment_trim.patch`) draws the t
 |---|---|
 | `make` | builds everything from source (the encoder for ngspice's `d_cosim`, the replay bench of the linearity turn and the core's GDS in `build/layout/`) |
 | `make plot` | draws `doc/core_layout.png` and `doc/comparator_layout.png` from the GDS |
+| `make datasheet-plots RUNS="FOLDER ..."` | draws the datasheet's linearity, model population and loop gain plots into `doc/` from the `--out` folders of `signoff run` or `signoff sim` (`build/signoff/roctan` unless RUNS is given) |
 | `make test` | runs the pytest cases, then `signoff run` on every configuration in `signoff/` |
 | `make rotate` | turns the whole converter once at tt in fast mode on the drawn cells, prints the code sequence, DNL and INL, and writes `build/rotate.png`; it fails only when the turn left no code record |
 | `make linearity` | runs the 1 kHz linearity turn at tt, four mismatch samples in each mode (about 1 CPU hour) |
@@ -204,5 +205,6 @@ Since the linearity deck also writes the nodes of the model fit, a low-power tur
 
 ## Documents
 
+- `doc/datasheet.md` gives the pins, the conversion, every row of the specification with its worst figure, and the plots.
 - `doc/design_review.rst` holds the review of the plan, with the run that covers each finding.
 - `doc/design_failures.rst` keeps a note for each design failure met so far, with its cause and fix.

@@ -1,87 +1,178 @@
 # Roctan datasheet
 
-Roctan converts the sine and cosine outputs of an AMR bridge sensor into a 6-bit absolute angle, 64 codes per electrical period (one LSB is 5.625 degrees). It runs from 1.14 to 1.32 V over -40 to 125 C on IHP SG13G2. The conversion is continuous in time. Two channel amplifiers with a gain of 10 lift the bridge signals, a transmission-gate fold maps them into one octant, and two nonlinear rppd strings with seven comparators resolve the angle inside it as a ratio, so the code does not depend on the signal amplitude. A clocked encoder registers the code.
+Roctan converts the sine and cosine outputs of an AMR bridge sensor into a 6-bit absolute angle, 64 codes per electrical period, so one LSB is 5.625 degrees. It runs from 1.14 to 1.32 V over -40 to 125 C on IHP SG13G2, and its code does not depend on the signal amplitude. The conversion is continuous in time up to the encoder. Two fully differential channel amplifiers lift the bridge signals by 10, a transmission-gate fold maps them into the first octant, and two nonlinear rppd strings with seven fine comparators resolve the angle inside the octant as a ratio. Three octant comparators (sign of S, sign of C and the larger magnitude) steer the fold through lockout latches, and a clocked encoder registers the code. A beta-multiplier bias feeds every analog block, and the `fast` pin scales every bias current by four.
 
-Every converter figure below is at the typical corner (tt, 1.2 V, 27 C) unless the table says otherwise, from the clean-clone CI run of commit 680666f, with the core and the comparator drawn and simulated extracted (C only) and the other blocks from their schematics. The items still open are listed in `signoff/pending`.
+The core (both strings and the seven fine comparators) and the comparator are drawn. Every converter figure below comes from simulations in which both are extracted (C only) and the other blocks are schematics, unless the table says otherwise.
 
 ## Pins
 
 | pin | direction | description |
 |---|---|---|
 | vdd, vss | supply | 1.14 to 1.32 V |
-| sinp, sinn | analog in | sine bridge, 20 mV peak differential nominal, 1 kOhm source a side |
+| sinp, sinn | analog in | sine bridge, 20 mV peak differential nominal (200 mV at the amplifier outputs), 1 kOhm source a side |
 | cosp, cosn | analog in | cosine bridge, as the sine bridge |
-| vcm | analog in | mid-rail reference, feeds gates only (a resistive divider of vdd) |
-| fast | digital in | high: fast mode (all currents x4), low: low-power mode |
+| vcm | analog in | mid-rail reference, feeds gates only (a resistive divider of vdd in the benches) |
+| fast | digital in | high: fast mode, low: low-power mode |
 | clk | digital in | encoder clock, 1000 times the rotation frequency and at least 10 MHz in the benches |
 | rst_n | digital in | asynchronous active-low reset of the encoder, held low over one clock edge |
 | code[5:0] | digital out | angle code, three clocks of latency (two synchroniser stages and the output register) |
 
-## Operation
+## Conversion
 
-The code is 8 x octant + t in even octants and 8 x octant + 7 - t in odd ones, where the octant follows from the held sign and magnitude bits and t counts the fine comparators that have tripped. Each octant decision is held by a lockout latch for about 4.8 us in low-power mode and 1.3 us in fast mode (fold deck, tt), longer than the amplifier's recovery from the kick that the fold itself gives at a sign edge. The held bits also set the hysteresis of their own comparators, so a sensor at rest next to a sign edge does not toggle the fold.
+With S = 10 (sinp - sinn) and C = 10 (cosp - cosn) at the amplifier outputs and phi = atan2(S, C), code k is shown for phi from k x 5.625 to (k + 1) x 5.625 degrees. The octant follows from the held bits s (S > 0), c (C > 0) and m (|S| > |C|):
 
-## Performance
+| s c m | 110 | 111 | 101 | 100 | 000 | 001 | 011 | 010 |
+|---|---|---|---|---|---|---|---|---|
+| octant | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 
-| parameter | condition | value | limit | run |
-|---|---|---|---|---|
-| codes in order | fast mode, 100 kHz rotation | 64 | 64 | rotate, every corner |
-| codes in order | low-power mode, 10 kHz rotation | 64 | 64 | rotate, every corner |
-| transition error, common delay removed | fast mode, 100 kHz | 0.468 LSB (tt), 0.572 LSB (ff_hot) | 1 LSB | rotate |
-| transition error, common delay removed | low-power mode, 10 kHz | 0.044 LSB (tt), 1.112 LSB (ss_cold, one transition, open) | 1 LSB | rotate |
-| DNL, 4 mismatch samples | fast mode, 1 kHz turn | 0.066 to 0.125 LSB (tt), 0.135 LSB worst (ff_hot) | 0.5 LSB | linearity, every corner |
-| INL, 4 mismatch samples | fast mode, 1 kHz turn | 0.13 to 0.26 LSB (tt), 0.291 LSB worst (ff_hot) | 1 LSB | linearity, every corner |
-| DNL, 4 mismatch samples | low-power mode, 1 kHz turn | 0.070 to 0.144 LSB (tt), 0.151 LSB worst (ss_cold) | 0.5 LSB | linearity, every corner |
-| INL, 4 mismatch samples | low-power mode, 1 kHz turn | 0.16 to 0.26 LSB (tt), 0.305 LSB worst (ss_cold) | 1 LSB | linearity, every corner |
-| supply current | fast mode | 282.5 uA | 350 uA | rotate, tt |
-| supply current | low-power mode | 76.8 uA | 80 uA | rotate, tt |
-| amplifier phase margin, differential loop | both modes | 69.3 deg or more | 55 deg | loop, every corner |
-| amplifier phase margin, common-mode loop | both modes | 75.9 deg or more | 55 deg | loop, every corner |
-| code changes beyond the expected one, sensor at rest past the 63/0 edge | both modes, 300 mV | 0 (tt both modes, ss_cold and ff_hot fast mode); low-power runs at ss_cold and ff_hot time out | 0 | standstill |
-| bias settling after a supply ramp | 1 us and 1 ms ramps, both modes | 7.08 us at most | 100 us | startup, every corner |
+The fold routes the smaller magnitude to f1 and the larger to f2, and fine comparator k trips where f1 / (f1 + f2) passes the ratio of its tap pair, which the strings place at k x 5.625 degrees inside the octant. With t fine comparators tripped (after a majority bubble fix over neighbours), the code is 8 x octant + t in even octants and 8 x octant + 7 - t in odd ones, which keeps the code rising through every octant edge.
 
-Every linearity sample ran to its end in that run, the four low-power samples at ss_cold included.
+Each octant decision is held by a lockout latch for longer than the amplifiers' recovery from the kick that the fold gives at a sign edge. The held bits also set the hysteresis of their own comparators, so a sensor at rest next to a sign edge does not toggle the fold.
 
-![DNL and INL of one turn in low-power mode](rotate_tt_low.png)
+## Modes
 
-![DNL and INL of one turn in fast mode](rotate_tt_fast.png)
+| | low-power | fast |
+|---|---|---|
+| bias unit current | 0.5 uA | 2 uA |
+| rotation rate of the specification | 10 kHz | 100 kHz |
 
-Both plots are of one 10 kHz (low-power) and one 100 kHz (fast) turn at tt on the drawn cells, extracted, drawn by `python3 -m roctan_meas.turn_report` from the rotate runs of the clean-clone CI run of commit 680666f. The clock quantises every transition to 0.064 LSB in fast mode.
+The supply current and the block figures of each mode are given below. The mode pin may be changed while the converter runs, and the bias settles after a step in either direction within the limit of row bias_mode_step. Around the step the code leads or trails the angle by a few LSB until the other mode's lag has taken over, so a turn that spans a step is not a linearity measurement.
+
+## Specification
+
+Each row below is judged at every corner that it names (tt at 1.2 V and 27 C, ss_cold at 1.14 V and -40 C, ff_hot at 1.32 V and 125 C, with the passives at their matching corners), and the worst value is given with the point where it occurred. Rows from the locked specification come first, then the rows of our own (marked own) from `signoff/roctan.toml`, `signoff/core.toml` and `signoff/comparator.toml`.
+
+The figures are those of the clean-clone CI run of commit d25d7de (`.ci/run`, `signoff run` on every configuration, drawn cells extracted), taken from its summary in the README. They are laid out as `python3 doc/datasheet_rows.py` prints them from the report.json files of `signoff run`, and the table is meant to be replaced by that script's output from the next CI run. Where the summary gave no figure for a met row, the worst column says so. The run column names the bench and what it simulated: "extracted" means the drawn core and comparator extracted with the other blocks from their schematics, "schematic" means no drawn cell is in the bench, and "model" means the behavioural model fed by block runs (comparator extracted).
+
+| row | limit | worst | at | run | status |
+|---|---|---|---|---|---|
+| function_typical_fast | at least 64 codes | 64 codes | tt, fast | rotate, extracted | met |
+| function_typical_low | at least 64 codes | 64 codes | tt, low-power | rotate, extracted | met |
+| codes_in_order_fast | at least 64 codes | 64 codes | every corner, fast | rotate, extracted | met |
+| codes_in_order_low | at least 64 codes | 64 codes | every corner, low-power | rotate, extracted | met |
+| transition_error_fast | at most 1 LSB | 0.566 LSB | ff_hot, fast (0.464 LSB at tt) | rotate, extracted | met |
+| transition_error_low | at most 1 LSB | 0.173 LSB | ss_cold, low-power (0.044 LSB at tt) | rotate, extracted | met |
+| supply_current_fast | at most 350 uA | 281.3 uA | tt, fast | rotate, extracted | met |
+| supply_current_low | at most 80 uA | 76.6 uA | tt, low-power | rotate, extracted | met |
+| dnl | at most 0.5 LSB | 0.114 LSB | ss_cold, low-power, 4 samples | linearity, extracted | met |
+| inl | at most 1 LSB | 0.381 LSB | ss_cold, low-power, 4 samples | linearity, extracted | met |
+| dnl_low_power_stretch | at most 0.25 LSB | 0.099 LSB | tt, low-power, 4 samples | linearity, extracted | met (stretch) |
+| phase_margin_differential | at least 55 deg | 69.3 deg | ss_cold, fast | loop, schematic | met |
+| phase_margin_common_mode | at least 55 deg | 75.9 deg | ff_hot, fast | loop, schematic | met |
+| bias_startup | at most 100 us | 9.64 us | tt, fast | startup, schematic | met |
+| model_dnl_yield | at least 98 % | 100 % | every corner, both modes, 2 samples | model | met |
+| model_agreement | at most 0.15 LSB | 0.064 LSB | ss_cold, low-power, 4 samples | linearity, model against extracted | met |
+| encoder_bench | at most 0 checks | 0 checks | | RTL | met |
+| encoder_reset | at most 0 bits | 0 bits | | RTL | met |
+| encoder_route | at most 0 violations | 0 violations | | encoder flow | met |
+| encoder_setup_slack | at least 0 ns | 4.71 ns | the flow's slow and fast corners | encoder flow | met |
+| encoder_hold_slack | at least 0 ns | 0.106 ns | the flow's slow and fast corners | encoder flow | met |
+| standstill_extra_changes (own) | at most 0 changes | 0 changes | every corner, both modes | standstill, extracted | met |
+| codes_in_order_low_300mv (own) | at least 64 codes | 64 codes | ss_cold, low-power, 300 mV | rotate, extracted | met |
+| bias_mode_step (own) | at most 5 us | 0.874 us | ss_cold | startup, schematic | met |
+| amplifier_offset (own) | at most 0.3 mV | 0.244 mV | tt, low-power, sigma of 30 samples | ota, schematic | met |
+| amplifier_output_resistance (own) | at most 250 Ohm | 113.6 Ohm | ff_hot, low-power | ota, schematic | met |
+| comparator_hysteresis (own) | 2 to 5 mV | 2.16 to 3.14 mV over every corner | | comparator, extracted | met |
+| comparator_offset (own) | at most 0.6 mV | 0.302 mV | tt, fast, sigma of 30 samples | comparator, extracted | met |
+| comparator_delay_fast (own) | at most 120 ns | 110.1 ns | ff_hot, fast | comparator, extracted | met |
+| comparator_swing (own) | at least 99 % | not in the summary | | comparator, extracted | met |
+| comparator_current_fast (own) | at most 16 uA | 14.7 uA | tt, fast | comparator, extracted | met |
+| comparator_current_low (own) | at most 4 uA | 3.95 uA | tt, low-power | comparator, extracted | met |
+| fold_routing (own) | at most 0 octants | not in the summary | | fold, schematic | met |
+| fold_gate_resistance (own) | at most 0.8 kOhm | not in the summary | | fold, schematic | met |
+| fold_end_resistance_spread (own) | at most 0.6 kOhm | 0.303 kOhm | ss_cold | fold, schematic | met |
+| ladder_tap_error (own) | at most 0.03 LSB | 0.0165 LSB | ff_hot | ladder, schematic | met |
+| noise_fast_hot (own) | at most 500 uV | 454 uV | ff_hot, fast | noise, extracted | met |
+| noise_all_corners (own) | at most 500 uV | not in the summary | | noise, extracted | (stretch) |
+| noise_rppd_check (own) | 0.9 to 1.1 ratio | not in the summary | ff_hot, fast | noise, extracted | met |
+| core: trip_error (own) | at most 0.05 LSB | 0.017 LSB | ff_hot, low-power | core_trip, core extracted | met |
+| core: lag_spread (own) | at most 0.4 LSB | 0.674 LSB | ss_cold, fast (0.044 LSB in low-power mode) | core_lag, core extracted | open |
+| comparator: comparator_delay (own) | at most 120 ns | not in the summary | every corner, fast | comparator, extracted | met |
+
+The core and the comparator have no DRC error under the kit's deck and match their schematics in LVS in the same run.
+
+### Open items
+
+These items stand in `signoff/pending`. Each is run and printed, and none is hidden by a looser limit.
+
+| item | best figure | reason |
+|---|---|---|
+| core lag_spread, fast mode | 0.576 LSB (ff_hot), 0.665 LSB (tt) against 0.4 LSB | The fine comparators' lags at the 100 kHz slew run from 111 to 215 ns at tt along the profile of the taps' Elmore delays into 0.58 pF a comparator input. The schematic core reads 0.633 LSB, so the drawn wiring adds about 0.03 LSB. Low-power mode meets the row. |
+| comparator input capacitance (own) | 0.40 pF low-power, 0.57 to 0.59 pF fast, against 0.25 pF in the plan | A weak-inversion NMOS pair that meets the 0.6 mV offset row presents at least 0.5 pF in fast mode in this kit, so the offset row was kept and the lag spread stays open. |
+| sign lockout trap at ss_cold (own) | no row covers it yet | A start from zero at ss_cold with the sensor at rest at -2 degrees leaves the sign lockout's ramp at its reader's threshold and the sign bit toggling, in both modes (60 us scratch runs of the standstill deck, extracted). A hold that restarts from the rail at each change is the planned fix. |
+
+In fast mode the lag spread shows in the converter as transition error. The rotate rows, which carry that error, are met at every corner with 0.43 LSB of margin.
+
+## Supply current
+
+The analog supply current is the mean over one turn of the rotate bench at the rate of each mode (20 mV bridges, drawn cells extracted). The specification bounds it at tt alone.
+
+| corner | low-power, 10 kHz | fast, 100 kHz | run |
+|---|---|---|---|
+| tt | 76.6 uA | 281.3 uA | CI run of d25d7de |
+
+## Linearity
+
+The plots give the DNL and INL of each code from the last whole turn of the linearity bench (1 kHz turn, 20 mV bridges). `doc/plots.py` replays the recorded comparator outputs through the encoder RTL where the run folder has no code record, and forms the transitions, DNL and INL with the functions of the linearity bench. Given the run folders of a whole `signoff run`, it draws the run with the worst DNL in each mode.
+
+![DNL and INL per code, fast mode](linearity_fast.png)
+
+![DNL and INL per code, low-power mode](linearity_low_power.png)
+
+The plots above come from our own turns at tt without mismatch (`signoff sim signoff/roctan.toml linearity --corner tt --at fast=F --at rotation_hz=1000 --at bridge_mv=20 --samples 0`, drawn cells extracted), which printed 64 codes in order in both modes. Without mismatch the INL repeats over every pair of octants, because the fold maps each pair onto the same fine comparators, taken in one order and then in the other. The mismatch samples of the CI run are not drawn here, and `make datasheet-plots` on that run's folder draws the worst of them.
+
+## Model population
+
+The model bench runs the comparator, amplifier, string and noise decks at each corner, mode and mismatch sample and feeds their figures to a population of 200 converters drawn with the sample's seed. Each converter's worst DNL is taken over both directions of turn and with either channel at 0.95 of the other, at 150, 200 and 300 mV peak at the amplifier outputs. The yield counts the converters that stay within 0.5 LSB at every amplitude. The bench writes the population to `population.csv` in its run folder.
+
+![Worst DNL of each converter against amplitude, with the yield of each run](model_population.png)
+
+The plot comes from `signoff sim signoff/roctan.toml model --corner tt` (samples 1 and 2 in each mode, comparator extracted, the other blocks from their schematics), whose block figures equal those of the CI run at tt. Every run reads a yield of 100%. The worst converter lies closest to the limit at 150 mV, at 0.445 LSB in fast mode and 0.431 LSB in low-power mode, both in sample 1, where two of the ten comparator copies sit 1.2 and 1.5 mV off and raise the offset sigma that the population draws from.
+
+## Channel amplifier loops
+
+The loop bench breaks each amplifier at its output pins, outside the gain network and the CMFB sense, with the bridge and a lumped string load (67 kOhm and 1 pF a side). The loop gain is formed from a voltage and a current injection, driven differentially for the differential loop and in phase for the common-mode loop, and the deck writes both curves to `loop_dm.dat` and `loop_cm.dat`.
+
+![Differential and common-mode loop gain in both modes](loop_gain.png)
+
+The curves come from `signoff sim signoff/roctan.toml loop --corner tt` (schematic). The differential loop crosses unity at 0.246 MHz in low-power mode and 0.902 MHz in fast mode, the common-mode loop at 0.213 and 0.640 MHz. The phase margins are given in the plot's legend, and the worst of every corner in the specification table.
 
 ## Blocks at tt
 
-| block | figure | low-power | fast | run |
-|---|---|---|---|---|
-| bias | unit current into a diode | 0.499 uA | 1.99 uA | bias deck |
-| channel amplifier | closed-loop gain from the bridge | 9.970 | 9.978 | ota deck |
-| channel amplifier | closed-loop bandwidth | 0.281 MHz | 1.38 MHz | ota deck |
-| channel amplifier | closed-loop output resistance | 62 Ohm | 25 Ohm | ota deck |
-| channel amplifier | supply current | 18.3 uA | 67.8 uA | ota deck |
-| channel amplifier | input offset, sigma of 30 samples | 0.244 mV | 0.224 mV | ota deck |
-| comparator | hysteresis half-width | 2.95 mV | 2.78 mV | comparator deck, schematic |
-| comparator | delay at the tap slew | | 89 ns (97.5 ns drawn) | comparator deck, schematic; signoff/comparator.toml, extracted |
-| comparator | input offset, sigma of 30 samples | | 0.50 mV | comparator deck, schematic |
-| comparator | input capacitance at the trip point, differential drive | 0.40 pF | 0.58 pF | ac at 1 MHz outside CI, schematic |
-| comparator | supply current | 3.94 uA | 14.7 uA | comparator deck, schematic |
-| fold | gate resistance at mid-rail | 0.17 kOhm | 0.17 kOhm | fold deck |
-| fold | lockout hold | 4.8 us | 1.26 us | fold deck |
-| strings | worst tap error seen from the amplifier outputs through the fold | 0.0042 LSB | | ladder deck |
+The figures below come from the model bench's own block decks at tt, which simulate the drawn comparator extracted and the other blocks from their schematics (`signoff sim signoff/roctan.toml model --corner tt`, two mismatch samples, both given where they differ).
+
+| block | figure | low-power | fast |
+|---|---|---|---|
+| comparator | hysteresis half-width, mean of ten copies | 2.51 mV | 2.47 mV |
+| comparator | delay from its trip level at the tap slew, mean of ten copies | 173 to 174 ns | 99 to 100 ns |
+| comparator | offset, rms of ten copies about zero | 0.693, 0.394 mV | 0.648, 0.364 mV |
+| channel amplifier | input offset, rms of eight copies | 0.248, 0.264 mV | 0.214, 0.241 mV |
+| channel amplifier | closed-loop output resistance, largest of eight copies | 66.1 Ohm | 25.8 Ohm |
+| channel amplifier | differential loop unity-gain frequency (loop bench) | 0.246 MHz | 0.902 MHz |
+| chain | noise at a comparator input, largest, estimate from .noise | 320 uV | 412 uV |
+| strings | worst tap error seen from the amplifier outputs, 150 to 300 mV | 0.005 LSB | 0.005 LSB |
 
 ## Layout
 
-The core (both strings and the seven fine comparators) is drawn by `layout/core.py` from the kit's PCells, which `layout/pcells.py` makes in KLayout, and places the comparator of `layout/comparator.py` seven times in a row above the strings. Each comparator's input pair is two plus two pieces in ABBA order with a dummy piece at each end.
+The core is drawn by `layout/core.py` from the kit's PCells, which `layout/pcells.py` makes in KLayout, and places the comparator of `layout/comparator.py` seven times in a row above the strings. Each comparator's input pair is two plus two pieces in ABBA order with a dummy piece at each end.
 
-Strings A and B are interleaved segment by segment in one orientation, each segment drawn as rppd pieces of 34.955 um with at most one trim piece. The segment pairs are spread so that the taps of comparator k rise through a gap of the strings at its lower left corner, one comparator pitch (48 um) after the gap of comparator k - 1. No tap wire passes another comparator. String A starts at the lower edge of the strings and string B at the upper edge, so taps a_k and b_k are joined on opposite edges, and their two risers have a vss shield between them. Dummy pieces tied to vss close both ends of the strings and both sides of every gap. The figures below come from `signoff run signoff/core.toml` on the extracted core (C only).
+Strings A and B are interleaved segment by segment in one orientation, each segment drawn as rppd pieces of 34.955 um with at most one trim piece. The segment pairs are spread so that the taps of comparator k rise through a gap of the strings at its lower left corner, one comparator pitch (48 um) after the gap of comparator k - 1, and no tap wire passes another comparator. String A starts at the lower edge of the strings and string B at the upper edge, so taps a_k and b_k are joined on opposite edges, and their two risers have a vss shield between them. Dummy pieces tied to vss close both ends of the strings and both sides of every gap.
 
 | figure | value | run |
 |---|---|---|
-| size | 476 x 135 um (64,337 um2) | core, DRC and LVS |
-| DRC errors, kit deck | 0 | core |
-| LVS | match | core |
-| wiring capacitance | 2.67 pF | core, extraction |
-| static trip error, worst of the seven comparators, 150 mV peak | 0.0021 LSB fast, 0.0095 LSB low-power (tt); 0.017 LSB worst (ff_hot, low-power) | core_trip, every corner |
-| lag spread of the seven comparators at the rotation slew | 0.665 LSB fast, 0.044 LSB low-power (tt); 0.674 LSB worst (ss_cold, fast) | core_lag, every corner |
+| core size | 476 x 135 um (64,337 um2) | `signoff run signoff/core.toml` |
+| core wiring capacitance | 2.67 pF | `signoff run signoff/core.toml`, extraction |
+| comparator size | 43 x 88 um, 38 extracted devices | `signoff run signoff/comparator.toml` |
 
-The drawn comparator of `layout/comparator.py` (43 x 88 um, 38 extracted devices) also serves the three octant comparators, and every converter bench simulates the core and the comparator extracted. The comparator is judged alone in `signoff/comparator.toml` (DRC 0, LVS match, delay at the tap slew 97.5, 100.0 and 110.2 ns at tt, ss_cold and ff_hot in fast mode, extracted).
+The drawn comparator also serves the three octant comparators. `make plot` draws the core below from its GDS.
 
 ![Drawn core](core_layout.png)
+
+## Plots and tables
+
+| output | made by |
+|---|---|
+| `doc/linearity_fast.png`, `doc/linearity_low_power.png`, `doc/model_population.png`, `doc/loop_gain.png` | `make datasheet-plots RUNS="FOLDER ..."`, from the `--out` folders of `signoff run` or `signoff sim` (`build/signoff/roctan` unless RUNS is given) |
+| specification table | `python3 doc/datasheet_rows.py [REPORT.json ...]`, from `build/signoff/NAME/report.json` of each configuration unless reports are given |
+| supply current table | `python3 doc/datasheet_rows.py --supply FOLDER ...`, from the rotate runs under the folders |
+| `doc/core_layout.png`, `doc/comparator_layout.png` | `make plot` |

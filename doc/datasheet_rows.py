@@ -69,7 +69,7 @@ def worst_and_where(text):
 
 def describe_point(where):
     """Corner, mode and sample of a point such as 'ss_cold bridge_mv=20.0 fast=0.0 sample 3'."""
-    words = where.split()
+    words = where.replace(",", " ").split()
     if not words:
         return ""
     parts = [words[0]]
@@ -151,22 +151,30 @@ def rows_table(report_paths):
 
 def supply_table(folders):
     """Mean supply current of every rotate run under the folders, by corner and mode."""
+    corners = sorted(corner_names(), key=len, reverse=True)
     found = {}
     for folder in folders:
         for log in sorted(pathlib.Path(folder).glob("spec/rotate/*/run.log")):
             values = re.findall(r"^\s*idd_ua\s*=\s*([-+0-9.eE]+)", log.read_text(errors="replace"), re.MULTILINE)
-            params = (log.parent / "run.sp").read_text(errors="replace") if (log.parent / "run.sp").exists() else ""
-            corner = re.match(r"^\* run at (\S+),", params)
-            mode = re.search(r"^\.param fast=([01])", params, re.MULTILINE)
-            rate = re.search(r"^\.param rotation_hz=([-+0-9.eE]+)", params, re.MULTILINE)
-            amplitude = re.search(r"^\.param bridge_mv=([-+0-9.eE]+)", params, re.MULTILINE)
-            if values and corner and mode:
-                key = (corner.group(1), MODES[mode.group(1)], rate.group(1) if rate else "", amplitude.group(1) if amplitude else "")
-                found[key] = float(values[-1])
+            deck = (log.parent / "run.sp").read_text(errors="replace") if (log.parent / "run.sp").exists() else ""
+            corner = next((name for name in corners if log.parent.name.startswith(name + "_")), None)
+            point = {name: re.search(rf"^\.param {name}=([-+0-9.eE]+)", deck, re.MULTILINE)
+                     for name in ("fast", "rotation_hz", "bridge_mv")}
+            if not values or corner is None or None in point.values():
+                raise ValueError(f"{log.parent}: no supply current, corner or operating point")
+            fast = str(int(float(point["fast"].group(1))))
+            key = (corner, MODES[fast], float(point["rotation_hz"].group(1)), float(point["bridge_mv"].group(1)))
+            found[key] = float(values[-1])
+    if not found:
+        raise ValueError("no rotate run under " + " ".join(map(str, folders)))
     lines = ["| corner | mode | rotation (Hz) | bridge (mV peak) | supply current (uA) |", "|---|---|---|---|---|"]
     for (corner, mode, rate, amplitude), value in sorted(found.items()):
-        lines.append(f"| {corner} | {mode} | {float(rate):g} | {float(amplitude):g} | {value:.1f} |")
+        lines.append(f"| {corner} | {mode} | {rate:g} | {amplitude:g} | {value:.1f} |")
     return lines
+
+
+def corner_names():
+    return [corner["name"] for corner in tomllib.loads((ROOT / "signoff" / "roctan.limits.toml").read_text())["corner"]]
 
 
 def main():

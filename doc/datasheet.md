@@ -33,7 +33,7 @@ Each octant decision is held by a lockout latch for longer than the amplifiers' 
 
 | | low-power | fast |
 |---|---|---|
-| bias unit current | 0.5 uA | 2 uA |
+| bias unit current, design | 0.5 uA | 2 uA |
 | rotation rate of the specification | 10 kHz | 100 kHz |
 
 The supply current and the block figures of each mode are given below. The mode pin may be changed while the converter runs, and the bias settles after a step in either direction within the limit of row bias_mode_step. Around the step the code leads or trails the angle by a few LSB until the other mode's lag has taken over, so a turn that spans a step is not a linearity measurement.
@@ -105,11 +105,18 @@ In fast mode the lag spread shows in the converter as transition error. The rota
 
 ## Supply current
 
-The analog supply current is the mean over one turn of the rotate bench at the rate of each mode (20 mV bridges, drawn cells extracted). The specification bounds it at tt alone.
+The analog supply current is the mean over one turn of the rotate bench at the rate of each mode (20 mV bridges, drawn cells extracted). The specification bounds it at tt alone, where both modes are met. The beta-multiplier bias follows T/R, so the current rises at ff_hot and falls at ss_cold.
 
-| corner | low-power, 10 kHz | fast, 100 kHz | run |
-|---|---|---|---|
-| tt | 76.6 uA | 281.3 uA | CI run of d25d7de |
+| corner | mode | rotation (Hz) | bridge (mV peak) | supply current (uA) |
+|---|---|---|---|---|
+| ff_hot | fast | 100000 | 20 | 473.2 |
+| ff_hot | low-power | 10000 | 20 | 128.8 |
+| ss_cold | fast | 100000 | 20 | 181.9 |
+| ss_cold | low-power | 10000 | 20 | 49.5 |
+| tt | fast | 100000 | 20 | 281.3 |
+| tt | low-power | 10000 | 20 | 76.6 |
+
+The tt rows come from the CI run of d25d7de. The ss_cold and ff_hot rows come from our own rotate runs (`signoff sim signoff/roctan.toml rotate --corner ss_cold,ff_hot --at fast=1 --at rotation_hz=100000 --at bridge_mv=20`, and the same with `fast=0` at 10 kHz), which also gave 64 codes in order and transition errors of 0.507 and 0.566 LSB in fast mode and 0.173 and 0.060 LSB in low-power mode at ss_cold and ff_hot. `python3 doc/datasheet_rows.py --supply FOLDER ...` prints this table from the rotate runs under the given folders.
 
 ## Linearity
 
@@ -139,18 +146,28 @@ The curves come from `signoff sim signoff/roctan.toml loop --corner tt` (schemat
 
 ## Blocks at tt
 
-The figures below come from the model bench's own block decks at tt, which simulate the drawn comparator extracted and the other blocks from their schematics (`signoff sim signoff/roctan.toml model --corner tt`, two mismatch samples, both given where they differ).
+The block benches were run at tt without mismatch (`signoff sim signoff/roctan.toml bias ota comparator fold ladder --corner tt --samples 0`). The comparator is the drawn cell, extracted, and the other blocks are schematics. The spreads come from the model bench's copies of the blocks (`signoff sim signoff/roctan.toml model --corner tt`, two mismatch samples, both given), and the unity-gain frequencies from the loop bench above.
 
-| block | figure | low-power | fast |
-|---|---|---|---|
-| comparator | hysteresis half-width, mean of ten copies | 2.51 mV | 2.47 mV |
-| comparator | delay from its trip level at the tap slew, mean of ten copies | 173 to 174 ns | 99 to 100 ns |
-| comparator | offset, rms of ten copies about zero | 0.693, 0.394 mV | 0.648, 0.364 mV |
-| channel amplifier | input offset, rms of eight copies | 0.248, 0.264 mV | 0.214, 0.241 mV |
-| channel amplifier | closed-loop output resistance, largest of eight copies | 66.1 Ohm | 25.8 Ohm |
-| channel amplifier | differential loop unity-gain frequency (loop bench) | 0.246 MHz | 0.902 MHz |
-| chain | noise at a comparator input, largest, estimate from .noise | 320 uV | 412 uV |
-| strings | worst tap error seen from the amplifier outputs, 150 to 300 mV | 0.005 LSB | 0.005 LSB |
+| block | figure | low-power | fast | run |
+|---|---|---|---|---|
+| bias | unit current into a diode | 0.498 uA | 1.98 uA | bias |
+| channel amplifier | closed-loop gain from the bridge | 9.970 | 9.978 | ota |
+| channel amplifier | closed-loop bandwidth | 0.281 MHz | 1.38 MHz | ota |
+| channel amplifier | closed-loop output resistance | 61.9 Ohm | 25.3 Ohm | ota |
+| channel amplifier | supply current | 18.3 uA | 67.8 uA | ota |
+| channel amplifier | differential loop unity-gain frequency | 0.246 MHz | 0.902 MHz | loop |
+| channel amplifier | input offset, rms of eight copies | 0.248, 0.264 mV | 0.214, 0.241 mV | model |
+| comparator | hysteresis half-width | 2.53 mV | 2.51 mV | comparator |
+| comparator | delay from its trip level at the tap slew, worse edge | 171.9 ns | 97.5 ns | comparator |
+| comparator | supply current | 3.95 uA | 14.7 uA | comparator |
+| comparator | offset, rms of ten copies about zero | 0.693, 0.394 mV | 0.648, 0.364 mV | model |
+| fold | gate resistance, largest of mid-rail and 150 mV either side | 0.171 kOhm | 0.171 kOhm | fold |
+| fold | end resistance spread over the signal swing | 0.143 kOhm | 0.143 kOhm | fold |
+| fold | lockout hold | 4.80 us | 1.26 us | fold |
+| strings | worst tap error seen from the amplifier outputs, 150 to 300 mV | 0.0042 LSB | | ladder |
+| chain | noise at a comparator input, largest, estimate from .noise | 319, 320 uV | 408, 412 uV | model |
+
+The model bench's ten comparator copies are too few to set a sigma closely, which is why its comparator offsets read above the row comparator_offset, taken over 30 samples of one comparator.
 
 ## Layout
 

@@ -7,12 +7,15 @@ The operating points are found from the nodeset that the deck already holds, so 
 of the circuit needs a nodeset written by hand first.
 """
 
-import glob
 import os
 import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+
+from roctan_model.agreement import osdi_lines  # noqa: E402
 
 COLD_SUPPLY = 1.17
 RAIL_FRACTION = 0.02
@@ -82,8 +85,7 @@ def prepare(folder):
     text = open(os.path.join(folder, "run.sp")).read()
     if not os.path.exists(os.path.join(folder, ".spiceinit")):
         with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-            for model in sorted(glob.glob(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi"))):
-                handle.write(f"osdi {model}\n")
+            handle.writelines(osdi_lines(text.splitlines()))
     supply = float(re.search(r"(?m)^\.param vdd=(\S+)", text).group(1))
     return text, supply
 

@@ -120,14 +120,27 @@ End resistance spread at ss_cold
 Held bits at mid-rail in the ladder bench
    After the fold gates were widened, the ladder bench read tap errors of 0.9 to 6.4 LSB at tt. Its DC sweep had found an operating point with the lockout latches' outputs near mid-rail (0.29 V on the s gate driver), so both the straight and the swapped fold gates conducted and the strings saw the mean of S and C. The DC solution of the latch loop is not unique, and the earlier fold happened to land on the right one. The bench now drives the held bits with DC sources, and the row reads 0.0042 to 0.0165 LSB (``signoff sim ladder``, schematic).
 
-Sign lockout trapped after a mode step (open)
+Sign lockout trapped after a mode step
    On the old bias at ss_cold, with the sensor at rest at -2 degrees (S about -10 mV), a step of the mode pin from fast to low-power collapsed the bias for a few us, and 58 us later the held sign bit still toggled every 0.3 us. The lockout's ramp sat at 0.36 of the supply, the long inverter's threshold, so each hold was about zero, and each fold switch kicked the amplifier outputs by about 80 mV across zero and flipped the sign comparator again. The ramp has no reset. A hold lasts from wherever the ramp stands when the held bit changes to the threshold, and a held bit that changes again before the ramp has swung to its rail gets a shorter hold. Once the flips come faster than a swing, the equal charge and discharge currents keep the ramp dithering at the threshold.
 
    On the new bias the standstill deck's operating point fails in fast mode at ss_cold (gmin and source stepping), and its transient fallback had not finished after 2.5 minutes. The check therefore starts under ``uic`` after a 1 us supply ramp, settles in fast mode, steps the pin to low-power at 25 us and runs to 85 us, with the sensor creep moved past the record (scratch copy of the deck that ``signoff sim signoff/roctan.toml standstill --corner ss_cold --at fast=1`` writes, run with ``ngspice -b``, drawn cells extracted). With the lockout unchanged the run had not finished after 30 CPU minutes and was stopped, so it gives no answer yet.
 
    The same run with a bypass of the starved sources while the latch is open (an inverter on ``open`` and two 0.5/0.5 um switches across ``xmps`` and ``xmns``, meant to put the ramp at its rail before every hold) ended in 12 CPU minutes. There the bias no longer collapses (``ifold`` goes from 0.326 V to 0.274 V). The step alone flips the sign comparator at 25.3 us with S still at -0.9 mV, and the fold kick takes S to -55 mV. That first hold runs its full 11 us, but when the latch opens at 36.1 us the comparator already reads the other way, so the latch closes again within a gate delay and the next hold starts with the ramp at 0.38 V, at the threshold. Two short holds (0.8 us and 0.2 us) follow before the held bit settles at 37.2 us, and it stays put to 85 us. The bypass cannot act when the latch closes again at once, which is the case above, so it was not kept. A hold that starts from the rail whatever the ramp's level, from a short reset pulse at each change of the held bit or a Schmitt reader whose hysteresis sets a least hold, is the next step, and the fold rows and this check must then be run again.
 
-   The trap does not need a mode step. A start from zero under ``uic`` at ss_cold after a 1 us supply ramp, with the sensor at rest at -2 degrees and its creep moved past the record, ended 60 us later with the same state in both modes on the new bias: the sign lockout's ramp at 0.415 V (low-power) and 0.429 V (fast) with its latch closed, and S at +35 and +20 mV at the amplifier outputs against -10.5 mV at rest (scratch decks from the run folder of ``signoff sim signoff/roctan.toml standstill --corner ss_cold``, drawn cells extracted, 41 and 58 minutes on one thread). The standstill row does not see it, because that deck starts from the operating point at rest. The rotate and linearity turns start at 2.8 degrees and have kept every code in order at ss_cold. A converter powered up near a sign edge at ss_cold can therefore chatter on its sign bit, which no row yet covers. It is listed as open.
+   The trap does not need a mode step. A start from zero under ``uic`` at ss_cold after a 1 us supply ramp, with the sensor at rest at -2 degrees and its creep moved past the record, ended 60 us later with the same state in both modes on the new bias: the sign lockout's ramp at 0.415 V (low-power) and 0.429 V (fast) with its latch closed, and S at +35 and +20 mV at the amplifier outputs against -10.5 mV at rest (scratch decks from the run folder of ``signoff sim signoff/roctan.toml standstill --corner ss_cold``, drawn cells extracted, 41 and 58 minutes on one thread). The standstill row does not see it, because that deck starts from the operating point at rest. The rotate and linearity turns start at 2.8 degrees and have kept every code in order at ss_cold. A converter powered up near a sign edge at ss_cold could therefore chatter on its sign bit.
+
+   Each lockout now clamps its ramp while its latch is open. A transmission gate (0.3/0.13 um NMOS on ``open``, 0.6/0.13 um PMOS on ``open_b``) ties the ramp to ``delayed_b``, which is the rail the next hold starts from. Because ``delayed_b`` changes only when a hold ends, the clamp never pushes the ramp the wrong way when the held bit changes. The latch gate is ``open`` through two inverters whose rising edge alone is slow (a 0.15/40 um NMOS into a 0.3/20 um PMOS, about 0.11 us at tt), so a raw bit that has already changed is passed only once the ramp is on its rail. Its falling edge takes a few gate delays, so the latch still closes at once after a change. The lockout has 8 transistors more than the unclamped one, against 58 for the reset pulse that this replaces.
+
+   The clamp cannot put the ramp on its rail within an RC time. When it closes, ``delayed_b`` is still between the rails, and the ramp leaves the reader's threshold only as fast as the long inverter slews ``delayed``. The ramp reached 5% of its rail 36 to 75 ns after ``open`` rose at tt, and a first gate delay of 10 ns gave latch openings with the ramp at 0.35 to 0.6 V. A 0.15/20 um NMOS gave 61 ns, still short of the 75 ns in low-power mode, and doubling its length lengthened the holds at rest by another 0.05 us. A weaker clamp keeps ``delayed_b`` from being pulled back across the XOR threshold, which with a 1/0.13 um NMOS made ``open`` ring for 20 ns. The fast edges of ``gate_b`` couple through the long PMOS into ``gate``, which overshoots to 1.86 V and -0.38 V for about 0.1 ns at each closing.
+
+   The lockout bench drives the fold's sign lockout with a raw bit that toggles every 1 us (low-power) or 0.25 us (fast), faster than a hold. It prints the shortest hold as a share of the shorter hold at rest, and the largest distance of the ramp from its rail at a latch opening (``ramp_gap_at_open``, a share of the supply). The row ``lockout_min_hold`` asks for 0.75. A failed measure prints no share. The bench limits the time step to 5 ns, because in fast mode at ss_cold it stopped at 48.5 us with "timestep too small" on node ``ibias`` at 20 ns. Figures, schematic, low-power and fast:
+
+   - old lockout, tt, fast mode: shortest hold 0.218 us against 1.265 us at rest after a rise (156 changes in 40 us), from an earlier form of the bench that toggled every 0.25 us in both modes and took the hold after a rise as its reference (``signoff sim signoff/roctan.toml lockout --corner tt``). Against the 0.71 us after a fall, this is a share of 0.31. The same run stopped with "timestep too small" in low-power mode.
+   - clamp, tt: shares 1.12 and 0.99, holds at rest 4.93/2.68 us and 1.38/0.83 us (after a rise/after a fall), ramp gap at opening 0.17% and 0.37% (``signoff sim signoff/roctan.toml lockout --corner tt``). The holds at rest were 4.88/2.56 us and 1.285/0.717 us with the reset pulse. The gate delay adds about 0.11 us to every hold.
+   - clamp, ss_cold: shares 1.00 and 1.22, holds 6.93/3.93 us and 1.67/1.03 us, gap 0.40% and 0.24% (same command).
+   - clamp, ff_hot: shares 1.38 and 1.00, holds 4.01/2.17 us and 1.33/0.84 us, gap 0.02% and 0.42% (same command).
+
+   The fold bench at the corners, the standstill rows with a new nodeset and the 60 us start at ss_cold have not been run after the change, so the trap itself is not yet shown to be gone in the converter. It stays listed as open.
 
 Converter
 ---------
@@ -167,6 +180,16 @@ Low-power transition error at ss_cold from an unsettled start
    Nothing here is a steady-state error. The saved run's own turn from 30 to 130 us reads 0.172 LSB, with -0.02 LSB at transition 9. The rotate turn now settles 50 us in low-power mode, as the linearity turn does, and 15 us in fast mode as before. The low-power rotate run at ss_cold then reads 0.172 LSB, worst at transition 49, and takes 670 s against 512 s (``signoff sim signoff/roctan.toml rotate --corner ss_cold --at fast=0 --at rotation_hz=10000 --at bridge_mv=20``, drawn cells extracted). The same run reads 0.044 LSB at tt as before, with 76.8 uA of supply current, and 0.060 LSB at ff_hot. At ss_cold and 300 mV the turn keeps its 64 codes in order.
 
    In the converter at ss_cold the amplifiers start slower than the 10 us in low-power mode of the note on their start from power-up. No row covers the converter's own time to settle after power-up.
+
+CI over its 60 minute aim (open)
+   The landing CI run of commit 9894da8 took 4794 s (80 minutes) against the aim of 60, and the clean-clone run of d25d7de 85 minutes with 549 CPU minutes. The 24 linearity turns and the seven rotate turns are most of it. In a nominal fast-mode linearity turn at tt, 627 of 713 s went into loading the 848 transistors (ngspice's ``rusage``), 126,000 Newton iterations over 41,600 time points. About 85 bursts of small steps hold 23,500 of the 28,800 accepted points: the start from zero (about 5,000 points in the first 20 us), 64 code edges at about 230 points each, and the octant edges at 400 to 650. We tried the following on scratch copies of that turn (``signoff sim signoff/roctan.toml linearity --corner tt --at fast=1 --samples 0``, drawn cells extracted), and none is in the benches:
+
+   - ``trtol=7``: stopped with "timestep too small" at the first code edge, 41 us.
+   - ``chgtol=1e-14``: stopped the same way at 25.8 us.
+   - ``trtol=2``: ran to its end with 15% fewer iterations (107,800). Left out, because each looser tolerance so far has stopped some sample at some corner, and a stopped turn fails CI.
+   - ``method=trap``: 21% fewer iterations (99,300) but the same CPU time (718 s against 713 s), as each iteration cost more.
+   - A start from the operating point at rest in code 63, from the standstill deck's nodeset: 17.5% fewer iterations at tt, and 46% in the 100 kHz fast-mode rotate turn, whose record is short beside the start. Newton then did not find the low-power operating point at ss_cold in any of the four mismatch samples or in the nominal rotate turn, and the transient fallback failed in two of the four. Moving the nodeset's 300 mV state to the turn's 200 mV and 2.8 degrees failed already at 250 mV (scratch operating points of the standstill deck at ss_cold), while the same deck at 300 mV converged with the turn's own hierarchy, options and sensor.
+   - A rotate turn without the clock, its comparator edges replayed through the encoder as in the linearity turn: 29,966 accepted points and 131,700 iterations at tt in fast mode, no fewer than the clocked turn at ss_cold (29,364 and 127,900), with nearly the same figures at tt (64 codes, 0.456 LSB against 0.464, 281.3 uA).
 
 Standstill run stalled at ff_hot and at ss_cold (fixed)
    The first standstill deck stopped with "timestep too small" at the sign flip at ff_hot. With the bridges drawn as Thevenin sources behind 1 kOhm and ``chgtol=1e-15``, the run is met at tt and ff_hot in both modes (``signoff sim standstill``, schematic). Which of the two changes mended it was not isolated. The deck starts from an operating point, because under ``uic`` its start-up at tt crept along at about 3 ns a time point. At ss_cold that operating point, found only by the transient fallback, had not finished after 17 minutes in either mode. A start under ``uic`` after a 1 us supply ramp, settling 50 us in low-power mode as the turns do, had not finished after 8 minutes at ss_cold either. Its first 4 us alone took 39 CPU seconds, with time points of about 0.3 ns through the ramp and 10 ns after it, so the start-up and not the operating point sets the cost there.

@@ -201,6 +201,8 @@ With the drawn core and comparator extracted in every converter bench, one rotat
 
 The clean-clone CI run of commit d25d7de (`.ci/run` with an empty HOME, 8 cores), the first with the model bench, the agreement figure and the segment trim fault, took 85.0 minutes of wall time and 549 CPU minutes, over the 60 minute aim. The spec check alone took 71 minutes and the faults 11. It ended SIGNOFF PASS for the comparator, SIGNOFF OPEN for the core (lag_spread) and SIGNOFF FAIL for the converter on two items: the model_agreement row was met everywhere while still listed as pending, and one patched run of the dead start-up fault (ss_cold, low-power, 1 ms ramp) passed the start-up bench's 3 minutes, which made the row an error and not a catch. The row was taken off the list and the bench's limit raised to 8 minutes in the next commit, which was not run through a whole CI run again.
 
+The landing CI run of commit 9894da8 took 4794 s (80 minutes). In a nominal fast-mode linearity turn at tt (`signoff sim signoff/roctan.toml linearity --corner tt --at fast=1 --samples 0`, 713 s of analysis), 627 s went into loading the 848 transistors, so the cost is time points times devices. About 85 bursts of short steps hold 23,500 of its 28,800 accepted points: the start from zero (about 5,000 points), the 64 code edges and the octant edges. Looser truncation and charge tolerances stopped that turn at its first edges, the trapezoidal method saved iterations but no CPU time, a rotate turn without the clock took as many time points as the clocked one, and a start from the operating point at rest failed in low-power mode at ss_cold. The failure notes give the figures, and the CI time stays on the pending list.
+
 Since the linearity deck also writes the nodes of the model fit, a low-power turn at tt took 703.6 and 704.7 s of ngspice analysis time (31,000 accepted and 14,300 rejected time points, `signoff sim signoff/roctan.toml linearity --corner tt --samples 2 -j 2`), inside the 458 to 748 s that the 24 turns took before, and a fast-mode turn 571.9 and 579.7 s. The comparator block run of the post script adds about 36 s. The same turn without the saves was not rerun on the same machine load, so the change is not yet measured against its own baseline.
 
 ## Documents

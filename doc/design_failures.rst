@@ -313,7 +313,7 @@ Standstill start on the drawn cells
 
    ``benches/standstill_nodeset.py`` now writes the nodeset from the operating points at rest at tt and at ss_cold in both modes, keyed on the supply (ss_cold below 1.17 V) and the mode pin. It runs the bench's own decks with the clock and the encoder's co-simulation taken out, because every event iteration made ngspice repeat the whole operating point and its fallback (4 passes in 10 minutes against one pass of 2 minutes without them). The operating points start from the nodeset already in the deck and must reach the rest levels of the three octant bits and their lockout ramps, or the script fails. The first nodeset of this kind was put together by hand from the tt operating points and the ss_cold operating points that Newton reached from a mixed guess: tt levels, the bias nodes of the settled ss_cold states, and, in fast mode, the ss_cold operating point of the circuit before the bias change. Each operating point then takes about 2 s.
 
-   With that nodeset Newton converges at every corner in both modes without stepping, and the row is met everywhere with 0 extra changes (``signoff sim signoff/roctan.toml standstill -j 4``, drawn cells extracted). The runs took 67.6 to 127.6 s on one thread (127.6 s at tt in fast mode), so the bench's ``minutes`` is now 5.
+   With that nodeset Newton converges at every corner in both modes without stepping, and the row is met everywhere with 0 extra changes (``signoff sim signoff/roctan.toml standstill -j 4``, drawn cells extracted). The runs took 67.6 to 127.6 s on one thread (127.6 s at tt in fast mode), so the bench's ``minutes`` is now 5. With the clamped lockout and a nodeset written for it, the row is still met everywhere with 0 extra changes, and the runs took 100 to 209 s with seven other simulations on the machine (209 s at tt in fast mode, ``signoff sim signoff/roctan.toml standstill -j 4``), so ``minutes`` is now 7.
 
 
 

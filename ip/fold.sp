@@ -74,7 +74,7 @@ xmps  psrc pcharge vdd  vdd sg13_lv_pmos w=1u l=4u ng=1 ad=0.3p as=0.3p pd=2.6u 
 xmpsw ramp held    psrc vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
 xmnsw ramp held    nsrc vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
 xmns  nsrc ncharge vss  vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u   $ Iu / 5
-xcram ramp vss cap_cmim w=15u l=15u   $ hold of about 4 us at 0.1 uA, 1 us in fast mode
+xcram ramp vss cap_cmim w=13u l=13u   $ fast-mode hold after a rise 1.9 us at ss_cold, under the 2.5 us between magnitude edges at 100 kHz
 
 * A long inverter reads the slow ramp, to keep its crossing current under 1 uA.
 xmpl  delayed ramp vdd vdd sg13_lv_pmos w=0.5u l=20u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u

@@ -1,5 +1,3 @@
-"""Markdown tables of the datasheet from the report.json of signoff run and its run folders."""
-
 import argparse
 import fnmatch
 import json

@@ -1,5 +1,3 @@
-"""Datasheet plots from the run folders of signoff run or signoff sim."""
-
 import argparse
 import pathlib
 import re
@@ -133,12 +131,7 @@ def plot_linearity(runs, out, problems):
             axes.grid(alpha=0.3)
         upper.set_title(f"{MODES[fast]} mode, {run.label()}: DNL {np.max(np.abs(dnl)):.3f} LSB, "
                         f"INL {np.max(np.abs(inl)):.3f} LSB", fontsize=9)
-        figure.tight_layout()
-        path = out / f"linearity_{FILE_MODES[fast]}.png"
-        figure.savefig(path, dpi=DPI)
-        pyplot.close(figure)
-        print(f"{path}: {run.folder}")
-        written.append(path)
+        written.append(save(figure, out / f"linearity_{FILE_MODES[fast]}.png", [run.folder]))
     return written
 
 
@@ -169,12 +162,15 @@ def plot_population(runs, out):
         axes.legend(fontsize=6, loc="upper left")
         axes.grid(alpha=0.3)
     panels[0][0].set_ylabel("worst |DNL| of a converter (LSB)")
+    return [save(figure, out / "model_population.png", [run.folder for run, _, _ in tables])]
+
+
+def save(figure, path, folders):
     figure.tight_layout()
-    path = out / "model_population.png"
     figure.savefig(path, dpi=DPI)
     pyplot.close(figure)
-    print(f"{path}: {', '.join(str(run.folder) for run, _, _ in tables)}")
-    return [path]
+    print(f"{path}: {', '.join(str(folder) for folder in folders)}")
+    return path
 
 
 # LOOP GAIN
@@ -213,12 +209,7 @@ def plot_loop(runs, out):
     for axes in (upper, lower):
         axes.grid(alpha=0.3, which="both")
     upper.set_title(f"channel amplifier loops at {corner}", fontsize=9)
-    figure.tight_layout()
-    path = out / "loop_gain.png"
-    figure.savefig(path, dpi=DPI)
-    pyplot.close(figure)
-    print(f"{path}: {', '.join(str(run.folder) for run in chosen)}")
-    return [path]
+    return [save(figure, out / "loop_gain.png", [run.folder for run in chosen])]
 
 
 def main():

@@ -207,11 +207,8 @@
 .nodeset v(xdut.xanalog.xfold.xbuf_s.net1)={vdd}
 .nodeset v(xdut.xanalog.xfold.xlock_c.delayed)={vdd}
 .nodeset v(xdut.xanalog.xfold.xlock_c.delayed_b)=0
-.nodeset v(xdut.xanalog.xfold.xlock_c.gate)={vdd}
-.nodeset v(xdut.xanalog.xfold.xlock_c.gate_b)=0
 .nodeset v(xdut.xanalog.xfold.xlock_c.nsrc)=0
 .nodeset v(xdut.xanalog.xfold.xlock_c.open)={vdd}
-.nodeset v(xdut.xanalog.xfold.xlock_c.open_b)=0
 .nodeset v(xdut.xanalog.xfold.xlock_c.psrc)={vdd}
 .nodeset v(xdut.xanalog.xfold.xlock_c.ramp)=0
 .nodeset v(xdut.xanalog.xfold.xlock_c.xcram.1)=0
@@ -230,11 +227,8 @@
 .nodeset v(xdut.xanalog.xfold.xlock_c.xopen.net6)={(vdd < 1.17 ? 0.098 : 0.158)*vdd}
 .nodeset v(xdut.xanalog.xfold.xlock_m.delayed)=0
 .nodeset v(xdut.xanalog.xfold.xlock_m.delayed_b)={vdd}
-.nodeset v(xdut.xanalog.xfold.xlock_m.gate)={vdd}
-.nodeset v(xdut.xanalog.xfold.xlock_m.gate_b)=0
 .nodeset v(xdut.xanalog.xfold.xlock_m.nsrc)=0
 .nodeset v(xdut.xanalog.xfold.xlock_m.open)={vdd}
-.nodeset v(xdut.xanalog.xfold.xlock_m.open_b)=0
 .nodeset v(xdut.xanalog.xfold.xlock_m.psrc)={vdd}
 .nodeset v(xdut.xanalog.xfold.xlock_m.ramp)={vdd}
 .nodeset v(xdut.xanalog.xfold.xlock_m.xcram.1)={vdd}
@@ -253,11 +247,8 @@
 .nodeset v(xdut.xanalog.xfold.xlock_m.xopen.net6)={vdd}
 .nodeset v(xdut.xanalog.xfold.xlock_s.delayed)=0
 .nodeset v(xdut.xanalog.xfold.xlock_s.delayed_b)={vdd}
-.nodeset v(xdut.xanalog.xfold.xlock_s.gate)={vdd}
-.nodeset v(xdut.xanalog.xfold.xlock_s.gate_b)=0
 .nodeset v(xdut.xanalog.xfold.xlock_s.nsrc)=0
 .nodeset v(xdut.xanalog.xfold.xlock_s.open)={vdd}
-.nodeset v(xdut.xanalog.xfold.xlock_s.open_b)=0
 .nodeset v(xdut.xanalog.xfold.xlock_s.psrc)={vdd}
 .nodeset v(xdut.xanalog.xfold.xlock_s.ramp)={vdd}
 .nodeset v(xdut.xanalog.xfold.xlock_s.xcram.1)={vdd}

@@ -120,7 +120,7 @@ End resistance spread at ss_cold
 Held bits at mid-rail in the ladder bench
    After the fold gates were widened, the ladder bench read tap errors of 0.9 to 6.4 LSB at tt. Its DC sweep had found an operating point with the lockout latches' outputs near mid-rail (0.29 V on the s gate driver), so both the straight and the swapped fold gates conducted and the strings saw the mean of S and C. The DC solution of the latch loop is not unique, and the earlier fold happened to land on the right one. The bench now drives the held bits with DC sources, and the row reads 0.0042 to 0.0165 LSB (``signoff sim ladder``, schematic).
 
-Sign lockout trapped after a mode step (fixed)
+Sign lockout trapped after a mode step (open)
    On the old bias at ss_cold, with the sensor at rest at -2 degrees (S about -10 mV), a step of the mode pin from fast to low-power collapsed the bias for a few us, and 58 us later the held sign bit still toggled every 0.3 us. The lockout's ramp sat at 0.36 of the supply, the long inverter's threshold, so each hold was about zero, and each fold switch kicked the amplifier outputs by about 80 mV across zero and flipped the sign comparator again. The ramp has no reset. A hold lasts from wherever the ramp stands when the held bit changes to the threshold, and a held bit that changes again before the ramp has swung to its rail gets a shorter hold. Once the flips come faster than a swing, the equal charge and discharge currents keep the ramp dithering at the threshold.
 
    On the new bias the standstill deck's operating point fails in fast mode at ss_cold (gmin and source stepping), and its transient fallback had not finished after 2.5 minutes. The check therefore starts under ``uic`` after a 1 us supply ramp, settles in fast mode, steps the pin to low-power at 25 us and runs to 85 us, with the sensor creep moved past the record (scratch copy of the deck that ``signoff sim signoff/roctan.toml standstill --corner ss_cold --at fast=1`` writes, run with ``ngspice -b``, drawn cells extracted). With the lockout unchanged the run had not finished after 30 CPU minutes and was stopped, so it gives no answer yet.
@@ -143,6 +143,8 @@ Sign lockout trapped after a mode step (fixed)
    The 60 us start from zero at ss_cold with the sensor at rest at -2 degrees now ends settled in both modes. In low-power mode the held sign bit rises during the start-up, falls at 8.6 us and stays low to 60 us, and in fast mode it stays low throughout. In both the ramp sits on its rail and S at about -10 mV, its level at rest (scratch decks from the standstill run folders at ss_cold, drawn cells extracted, 317 s and 222 s of analysis on one thread). The standstill row is met at every corner in both modes with a nodeset written for the clamped lockout.
 
    In the converter at ss_cold the fold's bias unit runs about a third below its tt value, so the magnitude lockout's hold after a rise came to 2.49 us in the 100 kHz fast-mode turn, against the 2.5 us between magnitude edges. The gate delay, 93 ns there, then held back the next change of m, which came 76 ns late at each entry of octants 3 and 7, and the turn's transition error at ss_cold rose from 0.507 to 0.887 LSB (``signoff sim signoff/roctan.toml rotate --corner ss_cold``, extracted, and a copy of its deck that saved the lockout nodes). The unclamped lockout had kept only 0.1 us of that margin. The ramp capacitor is now 13 x 13 um instead of 15 x 15 um, which shortens every hold by a quarter. With it the lockout bench reads shares of 1.31 and 1.04 at tt, 1.00 and 1.00 at ss_cold, and 1.00 and 1.00 at ff_hot (low-power and fast), with holds at rest after a rise of 4.18 and 1.18 us at tt and 5.78 and 1.42 us at ss_cold (``signoff sim signoff/roctan.toml lockout``, schematic), the standstill row still reads 0 extra changes at every corner in both modes (``signoff sim signoff/roctan.toml standstill``, extracted), and the fast-mode turn at ss_cold reads 64 codes in order and 0.508 LSB (``signoff sim signoff/roctan.toml rotate --corner ss_cold --at fast=1 --at rotation_hz=100000 --at bridge_mv=20``, extracted).
+
+   The clamped lockout is not in the fold. In the clean-clone CI run of commit ad3b29d, which held it, two of the four low-power linearity samples at ss_cold stopped with "timestep too small" (sample 1 at 17.6 us, during the start from zero, and sample 2 at 624.9 us), which no linearity turn had done since the drawn cells came in. Every other linearity and rotate turn of that run kept 64 codes in order. The stops were not studied for lack of time. Candidates are the slow edges of the new gate-delay inverters (a 0.15/40 um NMOS and a 0.3/20 um PMOS) and the overshoot of ``gate``. The fold is back to the unclamped lockout, with its 15 x 15 um ramp capacitor, and the trap stays open.
 
 Converter
 ---------
@@ -315,7 +317,7 @@ Standstill start on the drawn cells
 
    ``benches/standstill_nodeset.py`` now writes the nodeset from the operating points at rest at tt and at ss_cold in both modes, keyed on the supply (ss_cold below 1.17 V) and the mode pin. It runs the bench's own decks with the clock and the encoder's co-simulation taken out, because every event iteration made ngspice repeat the whole operating point and its fallback (4 passes in 10 minutes against one pass of 2 minutes without them). The operating points start from the nodeset already in the deck and must reach the rest levels of the three octant bits and their lockout ramps, or the script fails. The first nodeset of this kind was put together by hand from the tt operating points and the ss_cold operating points that Newton reached from a mixed guess: tt levels, the bias nodes of the settled ss_cold states, and, in fast mode, the ss_cold operating point of the circuit before the bias change. Each operating point then takes about 2 s.
 
-   With that nodeset Newton converges at every corner in both modes without stepping, and the row is met everywhere with 0 extra changes (``signoff sim signoff/roctan.toml standstill -j 4``, drawn cells extracted). The runs took 67.6 to 127.6 s on one thread (127.6 s at tt in fast mode), so the bench's ``minutes`` is now 5. With the clamped lockout and a nodeset written for it, the row is still met everywhere with 0 extra changes, and the runs took 100 to 209 s with seven other simulations on the machine (209 s at tt in fast mode, ``signoff sim signoff/roctan.toml standstill -j 4``), so ``minutes`` is now 7.
+   With that nodeset Newton converges at every corner in both modes without stepping, and the row is met everywhere with 0 extra changes (``signoff sim signoff/roctan.toml standstill -j 4``, drawn cells extracted). The runs took 67.6 to 127.6 s on one thread (127.6 s at tt in fast mode), so the bench's ``minutes`` is now 5.
 
 
 

@@ -219,8 +219,8 @@ The core was then drawn and put into the converter, where the fast turn lost cod
    * - R36
      - CI took 54 minutes on the core's schematic, and the extracted core doubled a low-power turn.
      - serious
-     - Fewer extracted devices (38 a comparator against 69, so 266 MOS in the core against 483), a smaller core, and each bench's ``minutes`` about twice its run at tt. The rppd bodies that Magic extracts as nets of their own are noted in the tool notes.
-     - CI time of the clean-clone run in the README.
+     - Fewer extracted devices (38 a comparator against 69, so 266 MOS in the core against 483), a smaller core, and each bench's ``minutes`` about twice its run at tt. The rppd bodies that Magic extracts as nets of their own are noted in the tool notes. Looser tolerances, the trapezoidal method, a clock-free rotate turn and a start from the operating point were tried and not kept (failure note "CI over its 60 minute aim").
+     - Not closed: CI takes 80 to 85 minutes against the aim of 60, which stands as ci-time in the pending list. The README gives the wall and CPU time of the clean-clone runs.
    * - R37
      - In low-power mode at ss_cold one transition of the second octant erred by 1.112 LSB on the drawn cells (0.875 LSB on the core's schematic), against -0.04 LSB at the same transitions of the other odd octants.
      - moderate
@@ -250,4 +250,4 @@ The core was then drawn and put into the converter, where the fast turn lost cod
      - With the extracted core doubling the turns, CI would come to about 98 minutes, and the linearity bench's 20 minutes would likely time out at ss_cold.
      - moderate
      - Fewer extracted devices, the extracted turns measured at tt before the budget was set (rotate 10.8 CPU min fast and 8.6 low-power), and the linearity bench's ``minutes`` raised to 30.
-     - CI time of the clean-clone run in the README.
+     - Every linearity turn has run to its end in the clean-clone CI runs since, inside its 30 minutes. The whole run stays over its 60 minute aim (ci-time in the pending list).

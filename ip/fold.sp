@@ -66,7 +66,7 @@ xmp a off b vdd sg13_lv_pmos w=80u l=0.13u ng=4 ad=24p as=24p pd=161.6u ps=161.6
 
 * LATCH
 * Transparent while the held bit and its delayed copy agree, closed for one hold after each change.
-xlatch held raw gate vdd vss sg13g2_dlhq_1
+xlatch held raw open vdd vss sg13g2_dlhq_1
 xopen  open held delayed_b vdd vss sg13g2_xor2_1
 
 * STARVED DELAY
@@ -74,30 +74,11 @@ xmps  psrc pcharge vdd  vdd sg13_lv_pmos w=1u l=4u ng=1 ad=0.3p as=0.3p pd=2.6u 
 xmpsw ramp held    psrc vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
 xmnsw ramp held    nsrc vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
 xmns  nsrc ncharge vss  vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u   $ Iu / 5
-xcram ramp vss cap_cmim w=13u l=13u   $ fast-mode hold after a rise 1.9 us at ss_cold, under the 2.5 us between magnitude edges at 100 kHz
+xcram ramp vss cap_cmim w=15u l=15u   $ hold of about 4 us at 0.1 uA, 1 us in fast mode
 
 * A long inverter reads the slow ramp, to keep its crossing current under 1 uA.
 xmpl  delayed ramp vdd vdd sg13_lv_pmos w=0.5u l=20u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
 xmnl  delayed ramp vss vss sg13_lv_nmos w=0.5u l=20u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
 xinvl delayed_b delayed vdd vss sg13g2_inv_1
-
-* RAMP CLAMP
-* While the latch is open the ramp is tied to delayed_b, the rail that the next hold starts from.
-* The reader's own output is used because it changes only when a hold ends, never when the held
-* bit does, and at that moment it pulls the ramp off the threshold to the far rail.
-* The gate is kept weak against sg13g2_inv_1, so that closing it onto a ramp at the threshold
-* cannot pull delayed_b back across the XOR's threshold.
-xinvo open_b open vdd vss sg13g2_inv_1
-xmcn  ramp open   delayed_b vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u   $ about 10 kOhm, 3 ns into the ramp
-xmcp  ramp open_b delayed_b vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
-
-* GATE DELAY
-* The latch opens about 20 ns after the clamp closes, so that a raw bit that has already changed
-* finds the ramp on its rail, and closes within a few gate delays of a change of the held bit.
-* Only the rising edge is slow: a long NMOS into the long PMOS of the second stage.
-xmpg1 gate_b open   vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xmng1 gate_b open   vss vss sg13_lv_nmos w=0.15u l=40u ng=1 ad=0.05p as=0.05p pd=0.9u ps=0.9u   $ slow fall
-xmpg2 gate   gate_b vdd vdd sg13_lv_pmos w=0.3u l=20u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u    $ slow rise, load of the first stage
-xmng2 gate   gate_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 
 .ends fold_lockout

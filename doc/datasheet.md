@@ -99,7 +99,8 @@ These items stand in `signoff/pending`. Each is run and printed, and none is hid
 |---|---|---|
 | core lag_spread, fast mode | 0.576 LSB (ff_hot), 0.665 LSB (tt) against 0.4 LSB | The fine comparators' lags at the 100 kHz slew run from 111 to 215 ns at tt along the profile of the taps' Elmore delays into 0.58 pF a comparator input. The schematic core reads 0.633 LSB, so the drawn wiring adds about 0.03 LSB. Low-power mode meets the row. |
 | comparator input capacitance (own) | 0.40 pF low-power, 0.57 to 0.59 pF fast, against 0.25 pF in the plan | A weak-inversion NMOS pair that meets the 0.6 mV offset row presents at least 0.5 pF in fast mode in this kit, so the offset row was kept and the lag spread stays open. |
-| sign lockout trap at ss_cold (own) | no row covers it yet | A start from zero at ss_cold with the sensor at rest at -2 degrees leaves the sign lockout's ramp at its reader's threshold and the sign bit toggling, in both modes (60 us scratch runs of the standstill deck, extracted). A hold that restarts from the rail at each change is the planned fix. |
+| sign lockout trap at ss_cold (own) | no row covers it yet | A start from zero at ss_cold with the sensor at rest at -2 degrees leaves the sign lockout's ramp at its reader's threshold and the sign bit toggling, in both modes (60 us scratch runs of the standstill deck, extracted). A ramp clamped to the rail of its next hold removed it, but stopped two low-power linearity turns at ss_cold, so it is not in the fold. |
+| CI time (own) | 80 to 85 minutes on 8 cores against 60 | The linearity and rotate turns are most of it, and no faster start or looser tolerance that was tried kept every turn running. |
 
 In fast mode the lag spread shows in the converter as transition error. The rotate rows, which carry that error, are met at every corner with 0.43 LSB of margin.
 

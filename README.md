@@ -203,6 +203,8 @@ The clean-clone CI run of commit d25d7de (`.ci/run` with an empty HOME, 8 cores)
 
 The landing CI run of commit 9894da8 took 4794 s (80 minutes). In a nominal fast-mode linearity turn at tt (`signoff sim signoff/roctan.toml linearity --corner tt --at fast=1 --samples 0`, 713 s of analysis), 627 s went into loading the 848 transistors, so the cost is time points times devices. About 85 bursts of short steps hold 23,500 of its 28,800 accepted points: the start from zero (about 5,000 points), the 64 code edges and the octant edges. Looser truncation and charge tolerances stopped that turn at its first edges, the trapezoidal method saved iterations but no CPU time, a rotate turn without the clock took as many time points as the clocked one, and a start from the operating point at rest failed in low-power mode at ss_cold. The failure notes give the figures, and the CI time stays on the pending list.
 
+A clean-clone CI run of commit ad3b29d, which held a clamped lockout in the fold, was stopped after 90 minutes, before its spec check had ended. By then two low-power linearity turns at ss_cold stopped with "timestep too small" and the model bench's noise decks at ss_cold lost their operating point, so the fold went back to the lockout of commit 9894da8 (see the failure notes). The commits since then were not run through a whole CI run.
+
 Since the linearity deck also writes the nodes of the model fit, a low-power turn at tt took 703.6 and 704.7 s of ngspice analysis time (31,000 accepted and 14,300 rejected time points, `signoff sim signoff/roctan.toml linearity --corner tt --samples 2 -j 2`), inside the 458 to 748 s that the 24 turns took before, and a fast-mode turn 571.9 and 579.7 s. The comparator block run of the post script adds about 36 s. The same turn without the saves was not rerun on the same machine load, so the change is not yet measured against its own baseline.
 
 ## Documents

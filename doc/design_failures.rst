@@ -144,7 +144,7 @@ Sign lockout trapped after a mode step (open)
 
    In the converter at ss_cold the fold's bias unit runs about a third below its tt value, so the magnitude lockout's hold after a rise came to 2.49 us in the 100 kHz fast-mode turn, against the 2.5 us between magnitude edges. The gate delay, 93 ns there, then held back the next change of m, which came 76 ns late at each entry of octants 3 and 7, and the turn's transition error at ss_cold rose from 0.507 to 0.887 LSB (``signoff sim signoff/roctan.toml rotate --corner ss_cold``, extracted, and a copy of its deck that saved the lockout nodes). The unclamped lockout had kept only 0.1 us of that margin. The ramp capacitor is now 13 x 13 um instead of 15 x 15 um, which shortens every hold by a quarter. With it the lockout bench reads shares of 1.31 and 1.04 at tt, 1.00 and 1.00 at ss_cold, and 1.00 and 1.00 at ff_hot (low-power and fast), with holds at rest after a rise of 4.18 and 1.18 us at tt and 5.78 and 1.42 us at ss_cold (``signoff sim signoff/roctan.toml lockout``, schematic), the standstill row still reads 0 extra changes at every corner in both modes (``signoff sim signoff/roctan.toml standstill``, extracted), and the fast-mode turn at ss_cold reads 64 codes in order and 0.508 LSB (``signoff sim signoff/roctan.toml rotate --corner ss_cold --at fast=1 --at rotation_hz=100000 --at bridge_mv=20``, extracted).
 
-   The clamped lockout is not in the fold. In the clean-clone CI run of commit ad3b29d, which held it, two of the four low-power linearity samples at ss_cold stopped with "timestep too small" (sample 1 at 17.6 us, during the start from zero, and sample 2 at 624.9 us), which no linearity turn had done since the drawn cells came in. Every other linearity and rotate turn of that run kept 64 codes in order. The stops were not studied for lack of time. Candidates are the slow edges of the new gate-delay inverters (a 0.15/40 um NMOS and a 0.3/20 um PMOS) and the overshoot of ``gate``. The fold is back to the unclamped lockout, with its 15 x 15 um ramp capacitor, and the trap stays open.
+   The clamped lockout is not in the fold. In the clean-clone CI run of commit ad3b29d, which held it, two of the four low-power linearity samples at ss_cold stopped with "timestep too small" (sample 1 at 17.6 us, during the start from zero, and sample 2 at 624.9 us), which no linearity turn had done since the drawn cells came in. Every other linearity and rotate turn of that run kept 64 codes in order. The stops were not studied for lack of time. Candidates are the slow edges of the new gate-delay inverters (a 0.15/40 um NMOS and a 0.3/20 um PMOS) and the overshoot of ``gate``. The fold is back to the unclamped lockout, with its 15 x 15 um ramp capacitor, and the trap stays open. With it the four low-power samples at ss_cold ran to their end again, with DNL 0.114 LSB and INL 0.381 LSB (``signoff sim signoff/roctan.toml linearity --corner ss_cold --at fast=0``, extracted), and the model bench at ss_cold read a yield of 100% in all four runs (``signoff sim signoff/roctan.toml model --corner ss_cold``).
 
 Converter
 ---------

@@ -149,20 +149,20 @@ def rows_table(report_paths):
 
 def supply_table(folders):
     """Mean supply current of every rotate run under the folders, by corner and mode."""
-    corners = sorted(corner_names(), key=len, reverse=True)
+    corners = corner_names()
     found = {}
     for folder in folders:
         for log in sorted(pathlib.Path(folder).glob("spec/rotate/*/run.log")):
-            values = re.findall(r"^\s*idd_ua\s*=\s*([-+0-9.eE]+)", log.read_text(errors="replace"), re.MULTILINE)
+            value = printed(log.parent, "idd_ua")
             deck = (log.parent / "run.sp").read_text(errors="replace") if (log.parent / "run.sp").exists() else ""
-            corner = next((name for name in corners if log.parent.name.startswith(name + "_")), None)
+            corner = corner_of(log.parent.name, corners)
             point = {name: re.search(rf"^\.param {name}=([-+0-9.eE]+)", deck, re.MULTILINE)
                      for name in ("fast", "rotation_hz", "bridge_mv")}
-            if not values or corner is None or None in point.values():
+            if value is None or corner is None or None in point.values():
                 raise ValueError(f"{log.parent}: no supply current, corner or operating point")
             fast = str(int(float(point["fast"].group(1))))
             key = (corner, MODES[fast], float(point["rotation_hz"].group(1)), float(point["bridge_mv"].group(1)))
-            found[key] = float(values[-1])
+            found[key] = value
     if not found:
         raise ValueError("no rotate run under " + " ".join(map(str, folders)))
     lines = ["| corner | mode | rotation (Hz) | bridge (mV peak) | supply current (uA) |", "|---|---|---|---|---|"]
@@ -171,8 +171,26 @@ def supply_table(folders):
     return lines
 
 
+# RUN FOLDERS
+
 def corner_names():
-    return [corner["name"] for corner in tomllib.loads((ROOT / "signoff" / "roctan.limits.toml").read_text())["corner"]]
+    """The corners of the specification, longest name first, so that a prefix match finds the right one."""
+    limits = tomllib.loads((ROOT / "signoff" / "roctan.limits.toml").read_text())
+    return sorted((corner["name"] for corner in limits["corner"]), key=len, reverse=True)
+
+
+def corner_of(name, corners):
+    """The corner that a run folder's name begins with, or None."""
+    return next((corner for corner in corners if name == corner or name.startswith(corner + "_")), None)
+
+
+def printed(folder, name):
+    """The last value printed under name in a run's log, or None."""
+    log = folder / "run.log"
+    if not log.exists():
+        return None
+    values = re.findall(rf"^\s*{name}\s*=\s*([-+0-9.eE]+)\s*$", log.read_text(errors="replace"), re.MULTILINE)
+    return float(values[-1]) if values else None
 
 
 def main():

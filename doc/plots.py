@@ -3,7 +3,6 @@ import pathlib
 import re
 import sys
 import tempfile
-import tomllib
 
 import numpy as np
 
@@ -13,6 +12,8 @@ sys.path.insert(0, str(ROOT))
 from roctan_meas import transitions
 from roctan_meas.replay import events_from_record, read_record, replay
 from roctan_model import population
+
+from datasheet_rows import corner_names, corner_of, printed
 
 import matplotlib
 matplotlib.use("Agg")
@@ -30,11 +31,6 @@ class RunError(ValueError):
 
 # RUN FOLDERS
 
-def corner_names():
-    limits = tomllib.loads((ROOT / "signoff" / "roctan.limits.toml").read_text())
-    return sorted((corner["name"] for corner in limits["corner"]), key=len, reverse=True)
-
-
 class Run:
     """One run folder, spec/BENCH/CORNER_PARAMETERS[_sample_N]."""
 
@@ -42,7 +38,7 @@ class Run:
         self.folder = folder
         self.bench = folder.parent.name
         name = folder.name
-        self.corner = next((corner for corner in corners if name == corner or name.startswith(corner + "_")), None)
+        self.corner = corner_of(name, corners)
         if self.corner is None:
             raise RunError(f"{folder}: no known corner in the folder name")
         mode = re.search(r"(?:^|_)fast_([01])(?:\.0)?(?:_|$)", name)
@@ -73,15 +69,6 @@ def find_runs(paths):
                 run = Run(folder, corners)
                 runs.setdefault(run.bench, []).append(run)
     return runs
-
-
-def printed(folder, name):
-    """The last value printed under name in a run's log, or None."""
-    log = folder / "run.log"
-    if not log.exists():
-        return None
-    values = re.findall(rf"^\s*{name}\s*=\s*([-+0-9.eE]+)\s*$", log.read_text(errors="replace"), re.MULTILINE)
-    return float(values[-1]) if values else None
 
 
 # LINEARITY

@@ -1,7 +1,7 @@
 Roctan encoder read through its pins
 
-* The comparator inputs step through five held states, ten clock periods each, and the code
-* is read one period before each step. Every pin is driven through a source resistance with
+* The comparator inputs step through five held states, ten clock periods each, and
+* encoder_pins_post.py reads the code one period before each step. Every pin is driven through a source resistance with
 * real edges, the clock as the chip's clock is driven.
 .param clock_hz=100meg
 .param period={1/clock_hz}
@@ -29,18 +29,17 @@ rrst rst_source rst_n 1k
 * 3        0 0 1  0000001  5        46
 * 4        0 1 0  0000000  7        63
 * 5        0 0 0  0000000  4        32
-.func level(a, b, c, d, e) {vdd * (a*(time < t2) + b*(time >= t2)*(time < t3) + c*(time >= t3)*(time < t4) + d*(time >= t4)*(time < t5) + e*(time >= t5))}
 .param t2={release + hold} t3={release + 2*hold} t4={release + 3*hold} t5={release + 4*hold}
-bs  s_source  0 v = level(1, 1, 0, 0, 0)
-bc  c_source  0 v = level(1, 1, 0, 1, 0)
-bm  m_source  0 v = level(0, 1, 1, 0, 0)
-bt1 t1_source 0 v = level(1, 1, 1, 0, 0)
-bt2 t2_source 0 v = level(1, 1, 0, 0, 0)
-bt3 t3_source 0 v = level(1, 1, 0, 0, 0)
-bt4 t4_source 0 v = level(0, 1, 0, 0, 0)
-bt5 t5_source 0 v = level(0, 1, 0, 0, 0)
-bt6 t6_source 0 v = 0
-bt7 t7_source 0 v = 0
+vs  s_source 0 pwl(0 {vdd} {t3} {vdd} {t3 + edge} 0)
+vc  c_source 0 pwl(0 {vdd} {t3} {vdd} {t3 + edge} 0 {t4} 0 {t4 + edge} {vdd} {t5} {vdd} {t5 + edge} 0)
+vm  m_source 0 pwl(0 0 {t2} 0 {t2 + edge} {vdd} {t4} {vdd} {t4 + edge} 0)
+vt1 t1_source 0 pwl(0 {vdd} {t4} {vdd} {t4 + edge} 0)
+vt2 t2_source 0 pwl(0 {vdd} {t3} {vdd} {t3 + edge} 0)
+vt3 t3_source 0 pwl(0 {vdd} {t3} {vdd} {t3 + edge} 0)
+vt4 t4_source 0 pwl(0 0 {t2} 0 {t2 + edge} {vdd} {t3} {vdd} {t3 + edge} 0)
+vt5 t5_source 0 pwl(0 0 {t2} 0 {t2 + edge} {vdd} {t3} {vdd} {t3 + edge} 0)
+vt6 t6_source 0 0
+vt7 t7_source 0 0
 rs  s_source  s  1k
 rc  c_source  c  1k
 rm  m_source  m  1k
@@ -55,38 +54,12 @@ rt7 t7_source t7 1k
 .include $ROOT/ip/encoder.sp
 xdut vdd 0 clk rst_n s c m t1 t2 t3 t4 t5 t6 t7 code0 code1 code2 code3 code4 code5 encoder_digital
 
-* CODE READ-BACK
-abits [code0 code1 code2 code3 code4 code5] [bit0 bit1 bit2 bit3 bit4 bit5] bit_level
-.model bit_level dac_bridge out_low=0 out_high=1 t_rise=10p t_fall=10p
-
 .control
 set num_threads=1
-save bit0 bit1 bit2 bit3 bit4 bit5
+save vdd
 tran 0.1n $&stop_s
-let expected = vector(5)
-let expected[0] = 3
-let expected[1] = 10
-let expected[2] = 46
-let expected[3] = 63
-let expected[4] = 32
-let errors = 0
-let state = 0
-while state < 5
-  let when = $&release + (state + 1)*$&hold - $&period
-  meas tran b0 find v(bit0) at=$&when
-  meas tran b1 find v(bit1) at=$&when
-  meas tran b2 find v(bit2) at=$&when
-  meas tran b3 find v(bit3) at=$&when
-  meas tran b4 find v(bit4) at=$&when
-  meas tran b5 find v(bit5) at=$&when
-  let code = (b0 gt 0.5) + 2*(b1 gt 0.5) + 4*(b2 gt 0.5) + 8*(b3 gt 0.5) + 16*(b4 gt 0.5) + 32*(b5 gt 0.5)
-  echo "state $&state: code $&code"
-  if code ne expected[state]
-    let errors = errors + 1
-  end
-  let state = state + 1
-end
-echo "code_errors = $&errors"
+eprvcd code0 code1 code2 code3 code4 code5 > code.vcd
+echo "$&release $&hold $&period 3 10 46 63 32" > pins_params.txt
 .endc
 
 .end

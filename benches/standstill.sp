@@ -61,10 +61,15 @@ rvcm2 vcm 0 500k
 
 * CLOCK AND RESET
 * The slow clock lets the analog step grow to 100 ns, under the encoder's output latency.
-aclk 0 clk clock_source
+* Its edges fall a quarter period off the whole microseconds, where the sensor control steps.
+aclk 0 clk_digital clock_source
 .model clock_source d_osc cntl_array=[-1 1] freq_array=[{clock_hz} {clock_hz}] duty_cycle=0.5
-+ init_phase=0 rise_delay=10p fall_delay=10p
-vrst rst_n 0 pwl(0 0 {3.5/clock_hz} 0 {3.5/clock_hz + 20n} {vdd})
++ init_phase=90 rise_delay=10p fall_delay=10p
+aclk_out [clk_digital] [clk_source] clock_driver
+.model clock_driver dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
+rclk clk_source clk 100
+vrst rst_source 0 pwl(0 0 {3.5/clock_hz} 0 {3.5/clock_hz + 20n} {vdd})
+rrst rst_source rst_n 1k
 
 .include $ROOT/ip/encoder.sp
 .include $ROOT/ip/roctan.sp

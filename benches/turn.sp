@@ -36,10 +36,16 @@ rvcm1 bridge vcm 500k
 rvcm2 vcm 0 500k
 
 * CLOCK AND RESET
-aclk 0 clk clock_source
+* The clock reaches its pin from a digital oscillator through a bridge with 0.2 ns edges and
+* 100 Ohm, because a pulse source's breakpoints took 2.3 times the time points of this driver.
+aclk 0 clk_digital clock_source
 .model clock_source d_osc cntl_array=[-1 1] freq_array=[{clock_hz} {clock_hz}] duty_cycle=0.5
 + init_phase=0 rise_delay=10p fall_delay=10p
-vrst rst_n 0 pwl(0 0 {3/clock_hz} 0 {3/clock_hz + 1n} {vdd})
+aclk_out [clk_digital] [clk_source] clock_driver
+.model clock_driver dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
+rclk clk_source clk 100
+vrst rst_source 0 pwl(0 0 {3/clock_hz} 0 {3/clock_hz + 1n} {vdd})
+rrst rst_source rst_n 1k
 
 .include $ROOT/benches/sensor.sp
 .include $ROOT/ip/encoder.sp

@@ -257,6 +257,12 @@ Standstill run too slow
 Unknown code for one clock
    The input bridges had an unknown band from 0.3 to 0.7 of the supply. A clock edge during a comparator edge sampled X, which ran through the synchronisers to the code. The bridges now have one threshold at mid-rail.
 
+Clock pin never read
+   The encoder view passed every comparator output and rst_n through its mid-rail bridge, but took clk straight into the co-simulated RTL. Driven as a chip's clock is driven, a 0 to 1.2 V pulse through 100 Ohm, the pin got ngspice's automatic bridge, whose default thresholds that clock never reaches, so the code stayed 0 (row encoder_pin_read, 5 of 5 held states wrong at tt). The turn benches had fed the pin from a digital oscillator, straight onto the digital side. The clock now passes the same mid-rail bridge as rst_n, and every bench drives it through 100 Ohm with 0.2 ns edges.
+
+Time points of a pulse clock
+   With the clock from a pulse source, a 4 us piece of the fast turn at tt took 10,508 time points against 1,811 with the digital oscillator, because every pulse corner is a breakpoint that cuts the step and the integration order. A digital oscillator into a dac bridge with the same edges took 4,546. The turn and standstill benches use that driver, and the standstill clock's edges sit a quarter period off the whole microseconds, since a pulse edge on the step of its sensor control had stopped that run with too small a time step. The fast turn at tt took 1078 s of analysis with this driver against 713 s with the oscillator alone.
+
 Noise bench operating point
    At ss_cold in low-power mode the operating point of the noise bench went to NaN, and gmin stepping, source stepping and the transient start all failed. The deck adds ``rshunt=1e12`` and moves the bridge arms with ``alter`` through 10, 5 and 3 degrees, so that each operating point starts from the last.
 

@@ -251,3 +251,8 @@ The core was then drawn and put into the converter, where the fast turn lost cod
      - moderate
      - Fewer extracted devices, the extracted turns measured at tt before the budget was set (rotate 10.8 CPU min fast and 8.6 low-power), and the linearity bench's ``minutes`` raised to 30.
      - Every linearity turn has run to its end in the clean-clone CI runs since, inside its 30 minutes. The whole run stays over its 60 minute aim (ci-time in the pending list).
+   * - R55
+     - Driven as a chip's clock, 0 to 1.2 V through 100 Ohm, the clk pin met ngspice's automatic bridge, whose thresholds it never reaches, so the code stayed 0. The benches had driven clk digitally.
+     - serious
+     - clk passes the mid-rail bridge of rst_n, and the benches drive it through 100 Ohm with 0.2 ns edges.
+     - Row encoder_pin_read of our own (``benches/encoder_pins.sp``), 0 at every corner.

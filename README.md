@@ -26,7 +26,7 @@ Roctan is an angle-to-digital converter IP for AMR position sensors on IHP SG13G
 | strings | `ip/ladder.sp` | `benches/ladder.sp` |
 | core (strings and fine comparators), drawn | `ip/core.sp`, layout by `layout/pcells.py` and `layout/core.py` | `benches/core_trip.sp`, `benches/core_lag.sp` (`signoff/core.toml`) |
 | converter top | `ip/roctan.sp` (`roctan`, and `roctan_analog` without the encoder) | `benches/turn.sp`, `benches/linearity.sp`, `benches/standstill.sp`, `benches/noise.sp` |
-| encoder | `rtl/encoder.sv`, `ip/encoder.sp` (input buffers and co-simulation wrapper) | `tests/rtl/`, `flow/encoder/`, `benches/replay.sv` |
+| encoder | `rtl/encoder.sv`, `ip/encoder.sp` (input buffers and co-simulation wrapper) | `tests/rtl/`, `flow/encoder/`, `benches/replay.sv`, `benches/encoder_pins.sp` |
 
 The fold has two more ports than the plan's list, `mp` and `mn`, which carry the subtraction pair's midpoints to the magnitude comparator. The comparator's last port is `icas`, a bias unit that runs through the cascode's gate diode into the tail (it was `ihys`). The octant comparators read their sources through series rppd sized from the fine comparators' mean tap delay, so that the fold switches 0.2 LSB ahead of the mean fine decision in fast mode (see the failure notes).
 
@@ -61,6 +61,7 @@ Every converter bench simulates the drawn core and the drawn comparator extracte
 | worst tap error seen from the amplifier outputs (our own row) | ladder, all corners | 0.0165 LSB (ff_hot) | 0.03 LSB |
 | noise at a comparator input, fast mode, estimate from .noise (our own row) | noise, ff_hot | 454 uV rms | 500 uV rms |
 | encoder bench failures, unknown outputs after reset | encoder (Icarus, RTL) | 0, 0 | 0, 0 |
+| codes read wrong through the pins in five held states, clock through 100 Ohm with 0.2 ns edges (our own row) | encoder_pins, all corners, 100 and 10 MHz (`signoff sim signoff/roctan.toml encoder_pins`) | 0 | 0 |
 | encoder route violations, setup and hold slack at 100 MHz | flow (stock OpenROAD flow) | 0, 4.71 ns, 0.106 ns | 0, 0 ns, 0 ns |
 | core and comparator DRC errors, LVS | `signoff/core.toml`, `signoff/comparator.toml` | 0, match | 0, match |
 | core static trip error, 150 mV peak (our own row) | core_trip, extracted core, all corners, both modes | 0.017 LSB (ff_hot, low-power) | 0.05 LSB |

@@ -13,8 +13,8 @@ The core (both strings and the seven fine comparators) and the comparator are dr
 | cosp, cosn | analog in | cosine bridge, as the sine bridge |
 | vcm | analog in | mid-rail reference, feeds gates only (a resistive divider of vdd in the benches) |
 | fast | digital in | high: fast mode, low: low-power mode |
-| clk | digital in | encoder clock, 1000 times the rotation frequency and at least 10 MHz in the benches |
-| rst_n | digital in | asynchronous active-low reset of the encoder, held low over one clock edge |
+| clk | digital in | encoder clock, 1000 times the rotation frequency and at least 10 MHz in the benches, read at one threshold at mid-rail |
+| rst_n | digital in | asynchronous active-low reset of the encoder, held low over one clock edge, read at one threshold at mid-rail |
 | code[5:0] | digital out | angle code, three clocks of latency (two synchroniser stages and the output register) |
 
 ## Conversion

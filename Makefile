@@ -7,12 +7,16 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all test pytest signoff rotate linearity plot datasheet-plots clean
 
-all: build/encoder.vvp build/replay.vvp build/layout/core.gds build/layout/comparator.gds
+all: build/encoder.vvp build/replay.vvp build/encoder/encoder_cells.sp build/layout/core.gds build/layout/comparator.gds
 
 # ENCODER
 build/encoder.vvp: rtl/encoder.sv
 	mkdir -p build
 	$(IVERILOG) -g2012 -o $@ $<
+
+# The routed netlist on the kit's cells, whose supply current the rotate bench adds to the turn's.
+build/encoder/encoder_cells.sp: rtl/encoder.sv flow/encoder/config.mk flow/encoder/constraint.sdc flow/encoder/netlist.sh flow/encoder/netlist.py
+	sh flow/encoder/netlist.sh
 
 # Replays the comparator events of a linearity turn through the encoder.
 build/replay.vvp: rtl/encoder.sv benches/replay.sv

@@ -15,7 +15,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from roctan_model.agreement import osdi_lines  # noqa: E402
+from roctan_meas.side_deck import osdi_lines  # noqa: E402
 
 COLD_SUPPLY = 1.17
 RAIL_FRACTION = 0.02

@@ -15,6 +15,7 @@ Roctan whole converter turning at rotation_hz
 .csparam start_deg={start_deg}
 .csparam stop_s={settle_s + 1/rotation_hz}
 .csparam step_s={0.25/clock_hz}
+.csparam clock_hz={clock_hz}
 .csparam from_s={settle_s}
 
 * SUPPLIES
@@ -64,9 +65,10 @@ tran $&step_s $&stop_s 0 20n uic
 rusage all
 eprvcd code0 code1 code2 code3 code4 code5 > code.vcd
 echo "$&start_deg $&rotation_hz $&stop_s" > turn_params.txt
+echo "$&clock_hz" > clock.txt
 meas tran idd avg i(vvdd) from=$&from_s to=$&stop_s
-let idd_ua = -idd * 1e6
-echo "idd_ua = $&idd_ua"
+let idd_analog_ua = -idd * 1e6
+echo "idd_analog_ua = $&idd_analog_ua"
 .endc
 
 .end

@@ -7,6 +7,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from roctan_meas import side_deck, supply
 from roctan_meas.replay import events_from_record, read_record, replay
 from roctan_meas.transitions import RecordError, load_turn, read_turn_params, transition_angles, turn_figures
 from roctan_model import agreement, model
@@ -33,6 +34,17 @@ def main():
     for figure, name in PRINTED[sys.argv[1]].items():
         if figure in figures:
             print(f"{name} = {figures[figure]:.4g}")
+    if sys.argv[1] == "rotate":
+        # The encoder runs as RTL in the turn, so its cells' current comes from a run of its own.
+        try:
+            analog = side_deck.printed((folder / "run.log").read_text(), "idd_analog_ua")
+            clock_hz = float((folder / "clock.txt").read_text())
+            logic = supply.encoder_current(folder, clock_hz)
+        except (OSError, ValueError, RecordError) as error:
+            print(f"idd_ua not measured: {error}")
+        else:
+            print(f"idd_encoder_ua = {logic:.4g}")
+            print(f"idd_ua = {analog + logic:.4g}")
     if sys.argv[1] == "linearity":
         # The agreement figure gates only its own row, so a failure here leaves it unmeasured
         # and keeps the linearity figures above.

@@ -2,13 +2,12 @@
 difference of the model's transition angles from the turn's."""
 
 import math
-import os
 import pathlib
 import re
-import subprocess
 
 import numpy as np
 
+from roctan_meas import side_deck
 from roctan_meas.transitions import RecordError
 from roctan_model.model import COMPARATORS, MAGNITUDE, SIGN_C, SIGN_S, TAPS, Converter
 
@@ -108,32 +107,6 @@ def fit_turn(folder, start_deg, rotation_hz, stop_s):
 
 # COMPARATOR BLOCK RUN
 
-def block_header(run_deck, folder):
-    """The turn's header up to its cell netlist, with the nominal libraries of the same corner."""
-    header = []
-    for line in open(run_deck):
-        if line.lower().startswith(".lib"):
-            line = re.sub(r"_mismatch\b", "", line)
-        if line.lower().startswith(".option"):
-            line = re.sub(r"\bseed=\S+\s*", "", line)
-        if line.strip().lower() == ".include cells.spice":
-            header.append(f".include {folder.resolve() / 'cells.spice'}\n")
-            return header
-        header.append(line)
-    raise RecordError(f"{run_deck}: no cell netlist included")
-
-
-def osdi_lines(header):
-    """osdi lines for the kit of the header's model libraries."""
-    for line in header:
-        if line.lower().startswith(".lib"):
-            models = pathlib.Path(line.split()[1]).parent
-            compiled = sorted((models.parent / "osdi").glob("*.osdi"))
-            if compiled:
-                return [f"osdi {path}\n" for path in compiled]
-    raise RecordError("no compiled device models found next to the header's libraries")
-
-
 def crossings(time, value, level, rising):
     above = value > level
     index = np.flatnonzero(above[1:] != above[:-1])
@@ -191,16 +164,7 @@ def comparator_parameters(record, supply):
 
 def run_block(folder, tap_slew):
     """Simulate the comparators at the turn's corner and mode in a folder of their own."""
-    header = block_header(folder / "run.sp", folder)
-    work = folder / "comparator_turn"
-    work.mkdir(exist_ok=True)
-    (work / ".spiceinit").write_text("".join(["set num_threads=1\n", "set norefvalue\n"] + osdi_lines(header)))
-    body = open(BLOCK_DECK).readlines()[1:]
-    (work / "run.sp").write_text("".join(header + [f".param tap_slew={tap_slew:.6g}\n"] + body))
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True)
-    (work / "run.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^Error", result.stdout + result.stderr, re.MULTILINE):
-        raise RecordError(f"the comparator block run failed, see {work / 'run.log'}")
+    work, _ = side_deck.run(folder, "comparator_turn", BLOCK_DECK, [f".param tap_slew={tap_slew:.6g}\n"])
     return work / "comparator_turn.dat"
 
 

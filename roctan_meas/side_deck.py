@@ -1,0 +1,70 @@
+"""Decks that a post script runs beside a bench's run, at the run's corner and supply."""
+
+import pathlib
+import re
+import subprocess
+
+from roctan_meas.transitions import RecordError
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+
+def header(run_deck, folder, cells=True):
+    """The run's header up to its cell netlist, with the nominal libraries of the same corner."""
+    lines = []
+    for line in open(run_deck):
+        if line.lower().startswith(".lib"):
+            line = re.sub(r"_mismatch\b", "", line)
+        if line.lower().startswith(".option"):
+            line = re.sub(r"\bseed=\S+\s*", "", line)
+        if line.strip().lower() == ".include cells.spice":
+            if cells:
+                lines.append(f".include {pathlib.Path(folder).resolve() / 'cells.spice'}\n")
+            return lines
+        lines.append(line)
+    raise RecordError(f"{run_deck}: no cell netlist included")
+
+
+def kit_folder(lines):
+    """The kit's folder, from the header's model libraries (KIT/libs.tech/ngspice/models/LIB)."""
+    for line in lines:
+        if line.lower().startswith(".lib"):
+            return pathlib.Path(line.split()[1]).parents[3]
+    raise RecordError("no model library in the header")
+
+
+def osdi_lines(lines):
+    """osdi lines for the kit of the header's model libraries."""
+    compiled = sorted((kit_folder(lines) / "libs.tech" / "ngspice" / "osdi").glob("*.osdi"))
+    if not compiled:
+        raise RecordError("no compiled device models found next to the header's libraries")
+    return [f"osdi {path}\n" for path in compiled]
+
+
+def run(folder, name, deck, extra, cells=True):
+    """Run the deck's body behind the run's header, with the extra lines after it so that their
+    parameters win, in folder/name and with $ROOT standing for the project's folder. Returns the
+    work folder and ngspice's output."""
+    lines = header(pathlib.Path(folder) / "run.sp", folder, cells)
+    work = pathlib.Path(folder) / name
+    work.mkdir(exist_ok=True)
+    (work / ".spiceinit").write_text("".join(["set num_threads=1\n", "set norefvalue\n"] + osdi_lines(lines)))
+    body = [line.replace("$ROOT", str(ROOT)) for line in open(deck).readlines()[1:]]
+    while body and body[-1].strip().lower() in ("", ".end"):
+        body.pop()
+    (work / "run.sp").write_text("".join(lines + body + list(extra) + [".end\n"]))
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (work / "run.log").write_text(output)
+    if result.returncode != 0 or re.search(r"^Error", output, re.MULTILINE):
+        raise RecordError(f"the {name} run failed, see {work / 'run.log'}")
+    return work, output
+
+
+def printed(output, name):
+    """The last value printed as 'name = number'."""
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", output, re.MULTILINE)
+    try:
+        return float(found[-1])
+    except (IndexError, ValueError) as error:
+        raise RecordError(f"no value of {name} printed") from error

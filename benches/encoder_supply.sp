@@ -2,8 +2,8 @@ Roctan encoder on the kit's cells drawing its supply at its clock
 
 * A turn of 1000 clocks brings 64 code steps, one every 15.6 clocks. The current is averaged
 * over 16 clocks that hold one code step, t4 tripping from code 3, so the inputs change as often
-* as in a turn. Most of the current is the clock's, which every period draws alike.
-.param clock_hz=10meg
+* as in a turn. Most of the current is the clock's, which every period draws alike. The post
+* script of the turn sets clock_hz.
 .param period={1/clock_hz}
 .param edge=1n
 .csparam from_s={6*period}

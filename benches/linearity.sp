@@ -2,8 +2,9 @@ Roctan whole converter turning once at rotation_hz with no clock
 
 * The analog run records the ten comparator outputs that the encoder reads, after its input
 * buffers, and the post script replays their mid-rail crossings through the encoder RTL in
-* Icarus to form the code. The model agreement is fitted from the amplifier outputs, the fold
-* outputs and the fine taps, written at the 1 us maximum step to keep the record small.
+* Icarus at the encoder clock of the mode to form the code. The model agreement is fitted
+* from the amplifier outputs, the fold outputs and the fine taps, written at the 1 us maximum
+* step to keep the record small.
 .param fast=1 rotation_hz=1k bridge_mv=20
 .param start_deg=2.8
 .param settle_s={fast > 0.5 ? 20u : 50u}
@@ -12,6 +13,8 @@ Roctan whole converter turning once at rotation_hz with no clock
 .csparam start_deg={start_deg}
 .csparam stop_s={settle_s + 1/rotation_hz}
 .csparam max_step={max_step}
+.include $ROOT/benches/clock.sp
+.csparam clock_hz={clock_hz}
 
 * SUPPLIES
 * The bridges and the vcm divider run from a bench supply of their own.
@@ -63,6 +66,7 @@ wrdata nodes.dat xdut.sp xdut.sn xdut.cp xdut.cn xdut.f1p xdut.f1n xdut.f2p xdut
 + xdut.xcore.a1 xdut.xcore.a2 xdut.xcore.a3 xdut.xcore.a4 xdut.xcore.a5 xdut.xcore.a6 xdut.xcore.a7
 + xdut.xcore.b1 xdut.xcore.b2 xdut.xcore.b3 xdut.xcore.b4 xdut.xcore.b5 xdut.xcore.b6 xdut.xcore.b7
 echo "$&start_deg $&rotation_hz $&stop_s" > turn_params.txt
+echo "$&clock_hz" > clock.txt
 .endc
 
 .end

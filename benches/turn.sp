@@ -1,10 +1,10 @@
 Roctan whole converter turning at rotation_hz
 
-* The clock runs at 1000 times the rotation. One turn is recorded after the bias has started
-* and the amplifiers and one lockout hold have settled.
+* The clock runs at the encoder clock of the mode. One turn is recorded after the bias has
+* started and the amplifiers and one lockout hold have settled.
 .param fast=1 rotation_hz=100k bridge_mv=20
 .param start_deg=2.8
-.param clock_hz={1000*rotation_hz}
+.include $ROOT/benches/clock.sp
 * In low-power mode the channel amplifiers' output common mode climbs to about 1.09 V after
 * the uic start and settles only after about 25 us at ss_cold, so that mode settles 50 us,
 * as in the linearity turn.

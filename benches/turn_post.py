@@ -9,7 +9,8 @@ sys.path.insert(0, str(ROOT))
 
 from roctan_meas import side_deck, supply
 from roctan_meas.replay import events_from_record, read_record, replay
-from roctan_meas.transitions import RecordError, load_turn, read_turn_params, transition_angles, turn_figures
+from roctan_meas.transitions import (RecordError, load_turn, read_clock, read_turn_params, transition_angles,
+                                     turn_figures)
 from roctan_model import agreement, model
 
 # Figures of each bench, and the names under which they are printed.
@@ -27,7 +28,8 @@ def main():
         if sys.argv[1] == "linearity":
             _, _, stop_s = read_turn_params(folder / "turn_params.txt")
             time, states = events_from_record(*read_record(folder / "comparators.dat"))
-            replay(time, states, folder / "code.vcd", stop_s, ROOT / "build" / "replay.vvp", folder)
+            replay(time, states, folder / "code.vcd", stop_s, ROOT / "build" / "replay.vvp", folder,
+                   read_clock(folder / "clock.txt"))
         figures, missed = turn_figures(folder / "code.vcd", folder / "turn_params.txt")
     except RecordError as error:
         sys.exit(f"turn_post: no figures: {error}")
@@ -38,8 +40,7 @@ def main():
         # The encoder runs as RTL in the turn, so its cells' current comes from a run of its own.
         try:
             analog = side_deck.printed((folder / "run.log").read_text(), "idd_analog_ua")
-            clock_hz = float((folder / "clock.txt").read_text())
-            logic = supply.encoder_current(folder, clock_hz)
+            logic = supply.encoder_current(folder, read_clock(folder / "clock.txt"))
         except (OSError, ValueError, RecordError) as error:
             print(f"idd_ua not measured: {error}")
         else:
@@ -67,7 +68,8 @@ def model_agreement(folder):
     fine, octant = agreement.comparator_parameters(record, agreement.supply_of(folder / "run.sp"))
 
     measured = transition_angles(*load_turn(folder / "code.vcd", folder / "turn_params.txt"))
-    predicted = model.transition_angles(agreement.converter(fit, fine, octant), rotation_hz)
+    latency_s = agreement.ENCODER_LATENCY_CLOCKS / read_clock(folder / "clock.txt")
+    predicted = model.transition_angles(agreement.converter(fit, fine, octant, latency_s), rotation_hz)
     np.savetxt(folder / "model_angles.txt", np.column_stack([measured, predicted]), fmt="%.5f",
                header="turn_deg model_deg")
     lines = agreement.describe(fit, fine, octant)

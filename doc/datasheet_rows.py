@@ -153,21 +153,24 @@ def supply_table(folders):
     found = {}
     for folder in folders:
         for log in sorted(pathlib.Path(folder).glob("spec/rotate/*/run.log")):
-            value = printed(log.parent, "idd_ua")
+            value = [printed(log.parent, name, "post.log") for name in ("idd_ua", "idd_encoder_ua")]
+            value.append(printed(log.parent, "idd_analog_ua"))
+            clock = (log.parent / "clock.txt").read_text().strip() if (log.parent / "clock.txt").exists() else None
             deck = (log.parent / "run.sp").read_text(errors="replace") if (log.parent / "run.sp").exists() else ""
             corner = corner_of(log.parent.name, corners)
             point = {name: re.search(rf"^\.param {name}=([-+0-9.eE]+)", deck, re.MULTILINE)
                      for name in ("fast", "rotation_hz", "bridge_mv")}
-            if value is None or corner is None or None in point.values():
+            if None in value or clock is None or corner is None or None in point.values():
                 raise ValueError(f"{log.parent}: no supply current, corner or operating point")
             fast = str(int(float(point["fast"].group(1))))
             key = (corner, MODES[fast], float(point["rotation_hz"].group(1)), float(point["bridge_mv"].group(1)))
-            found[key] = value
+            found[key] = (float(clock) / 1e6, *value)
     if not found:
         raise ValueError("no rotate run under " + " ".join(map(str, folders)))
-    lines = ["| corner | mode | rotation (Hz) | bridge (mV peak) | supply current (uA) |", "|---|---|---|---|---|"]
-    for (corner, mode, rate, amplitude), value in sorted(found.items()):
-        lines.append(f"| {corner} | {mode} | {rate:g} | {amplitude:g} | {value:.1f} |")
+    lines = ["| corner | mode | rotation (Hz) | bridge (mV peak) | clock (MHz) | converter (uA) | encoder (uA) | analog (uA) |",
+             "|---|---|---|---|---|---|---|---|"]
+    for (corner, mode, rate, amplitude), (clock, total, encoder, analog) in sorted(found.items()):
+        lines.append(f"| {corner} | {mode} | {rate:g} | {amplitude:g} | {clock:g} | {total:.1f} | {encoder:.2f} | {analog:.1f} |")
     return lines
 
 
@@ -184,9 +187,9 @@ def corner_of(name, corners):
     return next((corner for corner in corners if name == corner or name.startswith(corner + "_")), None)
 
 
-def printed(folder, name):
-    """The last value printed under name in a run's log, or None."""
-    log = folder / "run.log"
+def printed(folder, name, log_name="run.log"):
+    """The last value printed under name in a run's log (or its post script's), or None."""
+    log = folder / log_name
     if not log.exists():
         return None
     values = re.findall(rf"^\s*{name}\s*=\s*([-+0-9.eE]+)\s*$", log.read_text(errors="replace"), re.MULTILINE)

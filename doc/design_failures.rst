@@ -263,6 +263,9 @@ Clock pin never read
 Time points of a pulse clock
    With the clock from a pulse source, a 4 us piece of the fast turn at tt took 10,508 time points against 1,811 with the digital oscillator, because every pulse corner is a breakpoint that cuts the step and the integration order. A digital oscillator into a dac bridge with the same edges took 4,546. The turn and standstill benches use that driver, and the standstill clock's edges sit a quarter period off the whole microseconds, since a pulse edge on the step of its sensor control had stopped that run with too small a time step. The fast turn at tt took 1078 s of analysis with this driver against 713 s with the oscillator alone.
 
+Supply current over the limit with the encoder's logic
+   The supply rows counted the analog turn alone, with the encoder as a co-simulated model that draws no current, and the current budget had no line for the logic. The encoder's routed netlist on the kit's cells, simulated beside the turn at tt, drew 71.9 uA at the 100 MHz clock and 7.2 uA at 10 MHz, which gave 353.2 and 83.8 uA against 350 and 80. Nearly all of it is the clock tree and the 26 flip-flops' clock inverters, so it follows the clock. The clock now runs at 50 MHz in fast mode and 2.5 MHz in low-power mode (500 and 250 times the specified rotation rate), which gives 317.7 and 78.5 uA at tt, with transition errors of at most 0.565 and 0.236 LSB over the corners. The linearity turn replays its events at the same clocks, and the model's agreement adds the encoder's mean latency of 2.5 clocks to every comparator delay (without it the nominal low-power turn at tt read 0.095 LSB of rms difference, with it 0.032).
+
 Noise bench operating point
    At ss_cold in low-power mode the operating point of the noise bench went to NaN, and gmin stepping, source stepping and the transient start all failed. The deck adds ``rshunt=1e12`` and moves the bridge arms with ``alter`` through 10, 5 and 3 degrees, so that each operating point starts from the last.
 

@@ -256,3 +256,8 @@ The core was then drawn and put into the converter, where the fast turn lost cod
      - serious
      - clk passes the mid-rail bridge of rst_n, and the benches drive it through 100 Ohm with 0.2 ns edges.
      - Row encoder_pin_read of our own (``benches/encoder_pins.sp``), 0 at every corner.
+   * - R56
+     - The supply rows left out the encoder's logic, a model drawing nothing. Its routed netlist on the kit's cells drew 71.9 uA at 100 MHz and 7.2 uA at 10 MHz, giving 353 and 84 uA at tt.
+     - moderate
+     - The clock runs at 50 MHz in fast mode and 2.5 MHz in low-power mode, and the supply rows add the netlist's current.
+     - Rows supply_current_fast and supply_current_low (rotate at tt with ``benches/encoder_supply.sp``): 317.7 and 78.5 uA.

@@ -84,7 +84,8 @@ def turn_theta(folder):
     time, states = events_from_record(*read_record(folder / "comparators.dat"))
     with tempfile.TemporaryDirectory(prefix="plots_") as work:
         code = pathlib.Path(work) / "code.vcd"
-        replay(time, states, code, stop_s, ROOT / "build" / "replay.vvp", work)
+        replay(time, states, code, stop_s, ROOT / "build" / "replay.vvp", work,
+               transitions.read_clock(folder / "clock.txt"))
         return transitions.transition_angles(*transitions.load_turn(code, params))
 
 

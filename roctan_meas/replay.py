@@ -9,7 +9,6 @@ from roctan_meas.transitions import RecordError
 
 # Comparator outputs in the order that the replay bench takes them (s, c, m, then t7 down to t1).
 COMPARATORS = ["s", "c", "m"] + [f"t{k}" for k in range(7, 0, -1)]
-CLOCK_PERIOD_NS = 10.0
 
 
 # RECORDS
@@ -86,8 +85,8 @@ def write_events(time, states, path):
     return len(lines)
 
 
-def replay(time, states, code_vcd, stop_s, bench_vvp, work_folder):
-    """Run the events through the encoder in Icarus and write the code as a VCD.
+def replay(time, states, code_vcd, stop_s, bench_vvp, work_folder, clock_hz):
+    """Run the events through the encoder in Icarus at clock_hz and write the code as a VCD.
 
     Each state holds the ten bits in the order of COMPARATORS.
     """
@@ -96,7 +95,7 @@ def replay(time, states, code_vcd, stop_s, bench_vvp, work_folder):
     events = pathlib.Path(work_folder) / "events.txt"
     count = write_events(time, states, events)
     command = ["vvp", "-n", str(bench_vvp), f"+events={events}", f"+vcd={code_vcd}",
-               f"+stop_ns={stop_s * 1e9:.4f}", f"+period_ns={CLOCK_PERIOD_NS}"]
+               f"+stop_ns={stop_s * 1e9:.4f}", f"+period_ns={1e9 / clock_hz:.6g}"]
     try:
         result = subprocess.run(command, capture_output=True, text=True, timeout=600)
     except (OSError, subprocess.TimeoutExpired) as error:

@@ -42,17 +42,14 @@ def osdi_lines(lines):
 
 
 def run(folder, name, deck, extra, cells=True):
-    """Run the deck's body behind the run's header, with the extra lines after it so that their
-    parameters win, in folder/name and with $ROOT standing for the project's folder. Returns the
-    work folder and ngspice's output."""
+    """Run the deck's body behind the run's header and the extra lines, in folder/name, with
+    $ROOT standing for the project's folder. Returns the work folder and ngspice's output."""
     lines = header(pathlib.Path(folder) / "run.sp", folder, cells)
     work = pathlib.Path(folder) / name
     work.mkdir(exist_ok=True)
     (work / ".spiceinit").write_text("".join(["set num_threads=1\n", "set norefvalue\n"] + osdi_lines(lines)))
     body = [line.replace("$ROOT", str(ROOT)) for line in open(deck).readlines()[1:]]
-    while body and body[-1].strip().lower() in ("", ".end"):
-        body.pop()
-    (work / "run.sp").write_text("".join(lines + body + list(extra) + [".end\n"]))
+    (work / "run.sp").write_text("".join(lines + list(extra) + body))
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True)
     output = result.stdout + result.stderr
     (work / "run.log").write_text(output)

@@ -8,8 +8,9 @@ NETLIST = side_deck.ROOT / "build" / "encoder" / "encoder_cells.sp"
 CODE_END = 4            # octant 0 with t1 to t4 tripped
 
 # The figure is a mean over 16 clocks, which these tolerances moved by 0.6% against those of
-# sign-off (7.287 against 7.331 uA at 10 MHz, tt) in a third of the run time.
-OPTIONS = ".option reltol=1e-3 abstol=1e-12 chgtol=1e-15\n"
+# sign-off (7.287 against 7.331 uA at 10 MHz, tt) in a third of the run time. KLU, because
+# Sparse 1.3 spent 719 of 878 s refactoring the cold logic's matrix at ss_cold.
+OPTIONS = ".option reltol=1e-3 abstol=1e-12 chgtol=1e-15 klu\n"
 
 
 def encoder_current(folder, clock_hz):

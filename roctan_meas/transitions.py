@@ -112,6 +112,14 @@ def read_numbers(path, names):
         raise RecordError(f"{path}: expected {', '.join(names)}") from error
 
 
+def read_clock(path):
+    """The encoder clock in Hz that a deck wrote."""
+    clock_hz, = read_numbers(path, ("clock_hz",))
+    if clock_hz <= 0:
+        raise RecordError(f"{path}: the clock must be positive")
+    return clock_hz
+
+
 def read_turn_params(path):
     """Start angle (deg), rotation frequency (Hz, negative when turning backwards) and stop time (s)."""
     start_deg, rotation_hz, stop_s = read_numbers(path, ("start_deg", "rotation_hz", "stop_s"))

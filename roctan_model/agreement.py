@@ -17,6 +17,9 @@ BLOCK_DECK = ROOT / "benches" / "comparator_turn.sp"
 FOLD_NODES = ("xdut.sp", "xdut.sn", "xdut.cp", "xdut.cn", "xdut.f1p", "xdut.f1n", "xdut.f2p", "xdut.f2n")
 TAP_NODES = tuple(f"xdut.xcore.{side}{k}" for side in "ab" for k in range(1, TAPS + 1))
 EDGE_GUARD_DEG = 2.0     # fold switching left out of the ratio fit
+# A comparator edge waits 0 to 1 clock for the first synchroniser edge, then one clock each in
+# the second stage and the output register.
+ENCODER_LATENCY_CLOCKS = 2.5
 
 
 # RECORDS
@@ -185,13 +188,15 @@ def tap_slew(amplitude, rotation_hz):
     return float(np.mean([amplitude * omega / (math.sin(phi) + math.cos(phi)) for phi in angles]))
 
 
-def converter(fit, fine, octant):
+def converter(fit, fine, octant, latency_s=0.0):
+    """The model converter of a turn, every comparator's delay lengthened by the encoder's latency."""
     Vos = np.zeros(len(COMPARATORS))
     Vhys = np.zeros(len(COMPARATORS))
     tau = np.zeros(len(COMPARATORS))
     Vos[:TAPS], Vhys[:TAPS], tau[:TAPS] = fine
     for index in (SIGN_S, SIGN_C, MAGNITUDE):
         Vos[index], Vhys[index], tau[index] = octant
+    tau += latency_s
     return Converter(
         amplitude_S=fit["amplitude_S"], amplitude_C=fit["amplitude_C"],
         offset_S=fit["offset_S"], offset_C=fit["offset_C"],

@@ -82,3 +82,13 @@ def test_ratio_fit_returns_the_taps_through_the_fold():
     ratios = model.design_ratios() + np.linspace(-2e-4, 3e-4, TAPS)
     taps = [F1 - ratio * (F1 + F2) for ratio in ratios]
     assert agreement.fit_ratios(phi_deg, S, C, 0.98 * F1, 0.98 * F2, taps) == pytest.approx(ratios, abs=1e-12)
+
+
+def test_encoder_latency_lengthens_every_delay():
+    fit = {"amplitude_S": 0.2, "amplitude_C": 0.2, "offset_S": 0.0, "offset_C": 0.0, "ratios": np.linspace(0.1, 0.9, TAPS)}
+    fine, octant = (1e-4, 5e-3, 100e-9), (2e-4, 6e-3, 120e-9)
+    plain = agreement.converter(fit, fine, octant)
+    late = agreement.converter(fit, fine, octant, latency_s=1e-6)
+    assert late.tau == pytest.approx(plain.tau + 1e-6)
+    assert plain.tau[0] == pytest.approx(100e-9)
+    assert late.Vos == pytest.approx(plain.Vos)

@@ -22,9 +22,9 @@ def recorded(events):
     return transitions.read_signals(events, [f"{name}_d" for name in replay.COMPARATORS])
 
 
-def replayed(bench, folder, events):
+def replayed(bench, folder, events, clock_hz=100e6):
     _, _, stop_s = transitions.read_turn_params(CASES / "events_known.params")
-    replay.replay(*recorded(events), folder / "code.vcd", stop_s, bench, folder)
+    replay.replay(*recorded(events), folder / "code.vcd", stop_s, bench, folder, clock_hz)
     return transitions.turn_figures(folder / "code.vcd", CASES / "events_known.params")
 
 
@@ -38,6 +38,25 @@ def test_known_events_give_known_figures(bench, tmp_path):
     assert found["codes_in_order"] == 64
     assert found["transition_error_lsb"] == pytest.approx(0.45 + 0.17 / 64, abs=0.003)
     assert found["dnl_lsb"] == pytest.approx(0.65, abs=0.003)
+
+
+def test_slow_clock_moves_the_figures_by_at_most_one_clock(bench, tmp_path):
+    # 2.5 MHz at a 1 kHz turn is 0.0256 LSB a clock.
+    found, missed = replayed(bench, tmp_path, CASES / "events_known.vcd", 2.5e6)
+    assert not missed
+    assert found["codes_in_order"] == 64
+    assert found["transition_error_lsb"] == pytest.approx(0.45 + 0.17 / 64, abs=0.0256)
+    assert found["dnl_lsb"] == pytest.approx(0.65, abs=0.0256)
+
+
+def test_code_lags_its_event_by_two_to_three_clocks(bench, tmp_path):
+    time, states = recorded(CASES / "events_known.vcd")
+    _, _, stop_s = transitions.read_turn_params(CASES / "events_known.params")
+    replay.replay(time, states, tmp_path / "code.vcd", stop_s, bench, tmp_path, 2.5e6)
+    code_time, _ = transitions.read_vcd(tmp_path / "code.vcd")
+    event = time[len(time) // 2]
+    lag = code_time[code_time > event][0] - event
+    assert 2 * 400e-9 <= lag <= 3 * 400e-9 + 1e-9
 
 
 def test_each_replayed_edge_in_place(bench, tmp_path):
@@ -87,12 +106,12 @@ def test_garbled_events_fail(bench, tmp_path):
 
 def test_missing_bench_fails(tmp_path):
     with pytest.raises(transitions.RecordError):
-        replay.replay(*recorded(CASES / "events_known.vcd"), tmp_path / "code.vcd", 1.1e-3, tmp_path / "none.vvp", tmp_path)
+        replay.replay(*recorded(CASES / "events_known.vcd"), tmp_path / "code.vcd", 1.1e-3, tmp_path / "none.vvp", tmp_path, 100e6)
 
 
 def test_events_past_the_stop_fail(bench, tmp_path):
     with pytest.raises(transitions.RecordError):
-        replay.replay(*recorded(CASES / "events_known.vcd"), tmp_path / "code.vcd", 0.5e-3, bench, tmp_path)
+        replay.replay(*recorded(CASES / "events_known.vcd"), tmp_path / "code.vcd", 0.5e-3, bench, tmp_path, 100e6)
 
 
 # ANALOG RECORD
@@ -136,3 +155,11 @@ def test_record_with_text_fails(tmp_path):
     record.write_text((CASES / "record_known.dat").read_text().replace("1.200000000e+00", "nan?", 1))
     with pytest.raises(transitions.RecordError):
         replay.read_record(record)
+
+
+@pytest.mark.parametrize("text", ["", "clock\n", "-2.5e6\n", "2.5e6 1\n"])
+def test_bad_clock_file_fails(tmp_path, text):
+    path = tmp_path / "clock.txt"
+    path.write_text(text)
+    with pytest.raises(transitions.RecordError):
+        transitions.read_clock(path)

@@ -26,23 +26,23 @@ Roctan is an angle-to-digital converter IP for AMR position sensors on IHP SG13G
 | strings | `ip/ladder.sp` | `benches/ladder.sp` |
 | core (strings and fine comparators), drawn | `ip/core.sp`, layout by `layout/pcells.py` and `layout/core.py` | `benches/core_trip.sp`, `benches/core_lag.sp` (`signoff/core.toml`) |
 | converter top | `ip/roctan.sp` (`roctan`, and `roctan_analog` without the encoder) | `benches/turn.sp`, `benches/linearity.sp`, `benches/standstill.sp`, `benches/noise.sp` |
-| encoder | `rtl/encoder.sv`, `ip/encoder.sp` (input buffers and co-simulation wrapper) | `tests/rtl/`, `flow/encoder/`, `benches/replay.sv`, `benches/encoder_pins.sp` |
+| encoder | `rtl/encoder.sv`, `ip/encoder.sp` (input buffers and co-simulation wrapper), routed netlist on the kit's cells by `flow/encoder/netlist.sh` | `tests/rtl/`, `flow/encoder/`, `benches/replay.sv`, `benches/encoder_pins.sp`, `benches/encoder_supply.sp` |
 
 The fold has two more ports than the plan's list, `mp` and `mn`, which carry the subtraction pair's midpoints to the magnitude comparator. The comparator's last port is `icas`, a bias unit that runs through the cascode's gate diode into the tail (it was `ihys`). The octant comparators read their sources through series rppd sized from the fine comparators' mean tap delay, so that the fold switches 0.2 LSB ahead of the mean fine decision in fast mode (see the failure notes).
 
 ## Results
 
-Every converter bench simulates the drawn core and the drawn comparator extracted (C only), the other blocks from their schematics. The figures below come from the clean-clone CI run of commit d25d7de (`.ci/run`, `signoff run` on every configuration), at every corner that the row names (tt, ss_cold and ff_hot unless the row is held at tt alone). The value is the worst of them. The model rows are model figures from block runs (comparator extracted). `signoff/pending` lists every row that is not met everywhere, with its best figure.
+Every converter bench simulates the drawn core and the drawn comparator extracted (C only), the other blocks from their schematics. The rotate rows and the pin row below come from our own runs of the benches named in the table, with the encoder clocked at 50 MHz in fast mode and 2.5 MHz in low-power mode. The other figures come from the clean-clone CI run of commit d25d7de (`.ci/run`, `signoff run` on every configuration), at every corner that the row names (tt, ss_cold and ff_hot unless the row is held at tt alone). The value is the worst of them. The model rows are model figures from block runs (comparator extracted). `signoff/pending` lists every row that is not met everywhere, with its best figure.
 
 | figure | run | value | limit |
 |---|---|---|---|
 | codes in order, fast mode, 100 kHz | rotate, all corners | 64 | 64 |
 | codes in order, low-power mode, 10 kHz | rotate, all corners | 64 | 64 |
 | codes in order, low-power mode, 300 mV (our own row) | rotate, ss_cold | 64 | 64 |
-| transition error, fast mode | rotate, all corners | 0.566 LSB (ff_hot), 0.464 LSB (tt) | 1 LSB |
-| transition error, low-power mode | rotate, all corners | 0.044 LSB (tt), 0.173 LSB (ss_cold) | 1 LSB |
-| supply current, fast mode | rotate, tt | 281.3 uA | 350 uA |
-| supply current, low-power mode | rotate, tt | 76.6 uA | 80 uA |
+| transition error, fast mode, 50 MHz clock | rotate, all corners (`signoff sim signoff/roctan.toml rotate`) | 0.565 LSB (ff_hot), 0.507 LSB (tt) | 1 LSB |
+| transition error, low-power mode, 2.5 MHz clock | rotate, all corners (`signoff sim signoff/roctan.toml rotate`) | 0.156 LSB (tt), 0.236 LSB (ss_cold) | 1 LSB |
+| supply current of the converter, fast mode, 50 MHz clock | rotate, tt (`signoff sim signoff/roctan.toml rotate`), analog turn plus the encoder's routed netlist on the kit's cells | 317.7 uA (281.3 analog, 36.3 encoder) | 350 uA |
+| supply current of the converter, low-power mode, 2.5 MHz clock | rotate, tt, as above | 78.5 uA (76.6 analog, 1.84 encoder) | 80 uA |
 | DNL, 4 mismatch samples, 1 kHz | linearity, all corners, both modes, every sample ran | 0.114 LSB (ss_cold, low-power) | 0.5 LSB |
 | INL, 4 mismatch samples, 1 kHz | linearity, all corners, both modes | 0.381 LSB (ss_cold, low-power) | 1 LSB |
 | DNL, low-power mode, typical (stretch) | linearity, tt | 0.099 LSB | 0.25 LSB |
@@ -61,7 +61,7 @@ Every converter bench simulates the drawn core and the drawn comparator extracte
 | worst tap error seen from the amplifier outputs (our own row) | ladder, all corners | 0.0165 LSB (ff_hot) | 0.03 LSB |
 | noise at a comparator input, fast mode, estimate from .noise (our own row) | noise, ff_hot | 454 uV rms | 500 uV rms |
 | encoder bench failures, unknown outputs after reset | encoder (Icarus, RTL) | 0, 0 | 0, 0 |
-| codes read wrong through the pins in five held states, clock through 100 Ohm with 0.2 ns edges (our own row) | encoder_pins, all corners, 100 and 10 MHz (`signoff sim signoff/roctan.toml encoder_pins`) | 0 | 0 |
+| codes read wrong through the pins in five held states, clock through 100 Ohm with 0.2 ns edges (our own row) | encoder_pins, all corners, 50 and 2.5 MHz (`signoff sim signoff/roctan.toml encoder_pins`) | 0 | 0 |
 | encoder route violations, setup and hold slack at 100 MHz | flow (stock OpenROAD flow) | 0, 4.71 ns, 0.106 ns | 0, 0 ns, 0 ns |
 | core and comparator DRC errors, LVS | `signoff/core.toml`, `signoff/comparator.toml` | 0, match | 0, match |
 | core static trip error, 150 mV peak (our own row) | core_trip, extracted core, all corners, both modes | 0.017 LSB (ff_hot, low-power) | 0.05 LSB |
@@ -70,6 +70,8 @@ Every converter bench simulates the drawn core and the drawn comparator extracte
 | rms difference of the model's 64 transitions from the turn's, parameters measured in place (model against extracted transistors) | linearity, all corners, both modes, 4 samples | 0.064 LSB (ss_cold, low-power) | 0.15 LSB |
 
 The comparator offset reads lower on the drawn comparator, whose pair is two pieces a side, than on the schematic, whose pair is one device of two fingers a side. The kit's mismatch model may not scale a device's spread with its fingers as it does with separate devices, which was not looked into.
+
+The converter has one supply. The rotate deck measures the turn's mean current in vvdd, which feeds the analog blocks and the encoder's input buffers while the encoder itself runs as RTL. Its post script adds the current of the encoder's routed netlist (the stock flow's CDL written onto the kit's cell netlists, clock tree and hold buffers included), simulated on transistors at the turn's corner and clock over 16 clocks that hold one code step, as often as a turn steps (`benches/encoder_supply.sp`, reltol 1e-3, which read 7.287 against 7.331 uA at sign-off's tolerances at 10 MHz). At tt the encoder draws 73.1 uA at 100 MHz and 7.33 uA at 10 MHz, so the clock of each mode was lowered to 50 MHz and 2.5 MHz (500 and 250 times the specified rotation rate).
 
 The loop bench breaks each amplifier at its output pins, outside the gain network and the CMFB sense, with the bridge and a lumped load of the strings (67 kOhm and 1 pF a side). The common-mode margin is the loop gain of that break driven in phase. The deck writes the magnitude and phase of both loops to `loop_dm.dat` and `loop_cm.dat` in its run folder.
 

@@ -13,7 +13,7 @@ The core (both strings and the seven fine comparators) and the comparator are dr
 | cosp, cosn | analog in | cosine bridge, as the sine bridge |
 | vcm | analog in | mid-rail reference, feeds gates only (a resistive divider of vdd in the benches) |
 | fast | digital in | high: fast mode, low: low-power mode |
-| clk | digital in | encoder clock, 1000 times the rotation frequency and at least 10 MHz in the benches, read at one threshold at mid-rail |
+| clk | digital in | encoder clock, 50 MHz in fast mode and 2.5 MHz in low-power mode, read at one threshold at mid-rail |
 | rst_n | digital in | asynchronous active-low reset of the encoder, held low over one clock edge, read at one threshold at mid-rail |
 | code[5:0] | digital out | angle code, three clocks of latency (two synchroniser stages and the output register) |
 
@@ -35,6 +35,7 @@ Each octant decision is held by a lockout latch for longer than the amplifiers' 
 |---|---|---|
 | bias unit current, design | 0.5 uA | 2 uA |
 | rotation rate of the specification | 10 kHz | 100 kHz |
+| encoder clock | 2.5 MHz | 50 MHz |
 
 The supply current and the block figures of each mode are given below. The mode pin may be changed while the converter runs, and the bias settles after a step in either direction within the limit of row bias_mode_step. Around the step the code leads or trails the angle by a few LSB until the other mode's lag has taken over, so a turn that spans a step is not a linearity measurement.
 
@@ -42,7 +43,7 @@ The supply current and the block figures of each mode are given below. The mode 
 
 Each row below is judged at every corner that it names (tt at 1.2 V and 27 C, ss_cold at 1.14 V and -40 C, ff_hot at 1.32 V and 125 C, with the passives at their matching corners), and the worst value is given with the point where it occurred. Rows from the locked specification come first, then the rows of our own (marked own) from `signoff/roctan.toml`, `signoff/core.toml` and `signoff/comparator.toml`.
 
-The figures are those of the clean-clone CI run of commit d25d7de (`.ci/run`, `signoff run` on every configuration, drawn cells extracted), taken from its summary in the README. They are laid out as `python3 doc/datasheet_rows.py` prints them from the report.json files of `signoff run`, and the table is meant to be replaced by that script's output from the next CI run. Where the summary gave no figure for a met row, the worst column says so. The run column names the bench and what it simulated: "extracted" means the drawn core and comparator extracted with the other blocks from their schematics, "schematic" means no drawn cell is in the bench, and "model" means the behavioural model fed by block runs (comparator extracted).
+The rotate rows (codes in order, transition error and supply current) come from our own rotate runs at every corner with the encoder clocks of the Modes table (`signoff sim signoff/roctan.toml rotate`, drawn cells extracted). The other figures are those of the clean-clone CI run of commit d25d7de (`.ci/run`, `signoff run` on every configuration, drawn cells extracted), taken from its summary in the README. They are laid out as `python3 doc/datasheet_rows.py` prints them from the report.json files of `signoff run`, and the table is meant to be replaced by that script's output from the next CI run. Where the summary gave no figure for a met row, the worst column says so. The run column names the bench and what it simulated: "extracted" means the drawn core and comparator extracted with the other blocks from their schematics, "schematic" means no drawn cell is in the bench, and "model" means the behavioural model fed by block runs (comparator extracted).
 
 | row | limit | worst | at | run | status |
 |---|---|---|---|---|---|
@@ -50,10 +51,10 @@ The figures are those of the clean-clone CI run of commit d25d7de (`.ci/run`, `s
 | function_typical_low | at least 64 codes | 64 codes | tt, low-power | rotate, extracted | met |
 | codes_in_order_fast | at least 64 codes | 64 codes | every corner, fast | rotate, extracted | met |
 | codes_in_order_low | at least 64 codes | 64 codes | every corner, low-power | rotate, extracted | met |
-| transition_error_fast | at most 1 LSB | 0.566 LSB | ff_hot, fast (0.464 LSB at tt) | rotate, extracted | met |
-| transition_error_low | at most 1 LSB | 0.173 LSB | ss_cold, low-power (0.044 LSB at tt) | rotate, extracted | met |
-| supply_current_fast | at most 350 uA | 281.3 uA | tt, fast | rotate, extracted | met |
-| supply_current_low | at most 80 uA | 76.6 uA | tt, low-power | rotate, extracted | met |
+| transition_error_fast | at most 1 LSB | 0.565 LSB | ff_hot, fast, 50 MHz clock (0.507 LSB at tt) | rotate, extracted | met |
+| transition_error_low | at most 1 LSB | 0.236 LSB | ss_cold, low-power, 2.5 MHz clock (0.156 LSB at tt) | rotate, extracted | met |
+| supply_current_fast | at most 350 uA | 317.7 uA | tt, fast, 50 MHz clock | rotate, extracted, encoder cells | met |
+| supply_current_low | at most 80 uA | 78.5 uA | tt, low-power, 2.5 MHz clock | rotate, extracted, encoder cells | met |
 | dnl | at most 0.5 LSB | 0.114 LSB | ss_cold, low-power, 4 samples | linearity, extracted | met |
 | inl | at most 1 LSB | 0.381 LSB | ss_cold, low-power, 4 samples | linearity, extracted | met |
 | dnl_low_power_stretch | at most 0.25 LSB | 0.099 LSB | tt, low-power, 4 samples | linearity, extracted | met (stretch) |
@@ -106,18 +107,32 @@ In fast mode the lag spread shows in the converter as transition error. The rota
 
 ## Supply current
 
-The analog supply current is the mean over one turn of the rotate bench at the rate of each mode (20 mV bridges, drawn cells extracted). The specification bounds it at tt alone, where both modes are met. The beta-multiplier bias follows T/R, so the current rises at ff_hot and falls at ss_cold.
+The converter has one supply, and its current is given with the encoder included. The rotate bench takes the mean current over one turn at the rate of each mode (20 mV bridges, drawn cells extracted), which feeds the analog blocks and the encoder's input buffers while the encoder runs as RTL. To that it adds the current of the encoder's routed netlist, the stock flow's CDL on the kit's cell netlists with its clock tree and hold buffers, simulated on transistors at the same corner and clock over 16 clocks that hold one code step (a turn steps the code every 15.6 clocks at 1000 clocks a turn). The specification bounds the current at tt alone, where both modes are met. The beta-multiplier bias follows T/R, so the analog current rises at ff_hot and falls at ss_cold, and the encoder's leakage at 125 C is most of its 6.9 uA at ff_hot in low-power mode.
 
-| corner | mode | rotation (Hz) | bridge (mV peak) | supply current (uA) |
-|---|---|---|---|---|
-| ff_hot | fast | 100000 | 20 | 473.2 |
-| ff_hot | low-power | 10000 | 20 | 128.8 |
-| ss_cold | fast | 100000 | 20 | 181.9 |
-| ss_cold | low-power | 10000 | 20 | 49.5 |
-| tt | fast | 100000 | 20 | 281.3 |
-| tt | low-power | 10000 | 20 | 76.6 |
+| corner | mode | rotation (Hz) | bridge (mV peak) | clock (MHz) | converter (uA) | encoder (uA) | analog (uA) |
+|---|---|---|---|---|---|---|---|
+| ff_hot | fast | 100000 | 20 | 50 | 520.8 | 47.63 | 473.2 |
+| ff_hot | low-power | 10000 | 20 | 2.5 | 135.7 | 6.90 | 128.8 |
+| ss_cold | fast | 100000 | 20 | 50 | 215.8 | 33.91 | 181.9 |
+| ss_cold | low-power | 10000 | 20 | 2.5 | 51.2 | 1.70 | 49.5 |
+| ss_cold | low-power | 10000 | 30 | 2.5 | 51.4 | 1.70 | 49.7 |
+| tt | fast | 100000 | 20 | 50 | 317.7 | 36.33 | 281.3 |
+| tt | low-power | 10000 | 20 | 2.5 | 78.5 | 1.84 | 76.6 |
 
-The tt rows come from the CI run of d25d7de. The ss_cold and ff_hot rows come from our own rotate runs (`signoff sim signoff/roctan.toml rotate --corner ss_cold,ff_hot --at fast=1 --at rotation_hz=100000 --at bridge_mv=20`, and the same with `fast=0` at 10 kHz), which also gave 64 codes in order and transition errors of 0.507 and 0.566 LSB in fast mode and 0.173 and 0.060 LSB in low-power mode at ss_cold and ff_hot. `python3 doc/datasheet_rows.py --supply FOLDER ...` prints this table from the rotate runs under the given folders.
+The table comes from our own rotate runs at every corner (`signoff sim signoff/roctan.toml rotate`), printed by `python3 doc/datasheet_rows.py --supply FOLDER ...` from the rotate runs under the given folders.
+
+The clock sets the encoder's current almost alone. At tt the encoder draws 73.1 uA at 100 MHz and 7.33 uA at 10 MHz, so each mode runs at a clock that leaves the analog blocks their current:
+
+| budget at tt | low-power (uA) | fast (uA) |
+|---|---|---|
+| analog turn (amplifiers, comparators, bias, fold, encoder input buffers) | 76.6 | 281.3 |
+| of which the two channel amplifiers (ota bench) | 36.6 | 135.6 |
+| of which the ten comparators (comparator bench, extracted) | 39.5 | 147.0 |
+| encoder logic at 2.5 and 50 MHz | 1.84 | 36.3 |
+| converter | 78.5 | 317.7 |
+| limit | 80 | 350 |
+
+The amplifier and comparator lines are the block benches' figures at tt, and they add up to the analog turn's current within 1.3 uA.
 
 ## Linearity
 

@@ -12,6 +12,7 @@ Roctan encoder read through its pins
 .csparam hold={hold}
 .csparam period={period}
 .csparam stop_s={release + 5*hold}
+.csparam step_s={period/100}
 
 * SUPPLY
 vvdd vdd 0 {vdd}
@@ -57,7 +58,7 @@ xdut vdd 0 clk rst_n s c m t1 t2 t3 t4 t5 t6 t7 code0 code1 code2 code3 code4 co
 .control
 set num_threads=1
 save vdd
-tran 0.1n $&stop_s
+tran $&step_s $&stop_s
 eprvcd code0 code1 code2 code3 code4 code5 > code.vcd
 echo "$&release $&hold $&period 3 10 46 63 32" > pins_params.txt
 .endc

@@ -1,4 +1,4 @@
-Roctan channel amplifier loops loaded by the converter, outside CI
+Roctan channel amplifier loops loaded by the converter
 
 .param fast=0 bridge_mv=20
 .param deflection={bridge_mv*1m/vdd}

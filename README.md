@@ -32,20 +32,20 @@ The fold has two more ports than the plan's list, `mp` and `mn`, which carry the
 
 ## Results
 
-Every converter bench simulates the drawn core and the drawn comparator extracted (C only), the other blocks from their schematics. The rotate rows and the pin row below come from our own runs of the benches named in the table, with the encoder clocked at 50 MHz in fast mode and 2.5 MHz in low-power mode. The other figures come from the clean-clone CI run of commit d25d7de (`.ci/run`, `signoff run` on every configuration), at every corner that the row names (tt, ss_cold and ff_hot unless the row is held at tt alone). The value is the worst of them. The model rows are model figures from block runs (comparator extracted). `signoff/pending` lists every row that is not met everywhere, with its best figure.
+Every converter bench simulates the drawn core and the drawn comparator extracted (C only), the other blocks from their schematics. The encoder is clocked at 50 MHz in fast mode and 2.5 MHz in low-power mode. The rotate, linearity, model agreement and pin figures below come from the clean-clone CI run of commit 8476498, and the others from the clean-clone CI run of commit d25d7de, whose circuits they share (`.ci/run`, `signoff run` on every configuration), at every corner that the row names (tt, ss_cold and ff_hot unless the row is held at tt alone). The value is the worst of them. The model rows are model figures from block runs (comparator extracted). `signoff/pending` lists every row that is not met everywhere, with its best figure.
 
 | figure | run | value | limit |
 |---|---|---|---|
 | codes in order, fast mode, 100 kHz | rotate, all corners | 64 | 64 |
 | codes in order, low-power mode, 10 kHz | rotate, all corners | 64 | 64 |
 | codes in order, low-power mode, 300 mV (our own row) | rotate, ss_cold | 64 | 64 |
-| transition error, fast mode, 50 MHz clock | rotate, all corners (`signoff sim signoff/roctan.toml rotate`) | 0.565 LSB (ff_hot), 0.507 LSB (tt) | 1 LSB |
-| transition error, low-power mode, 2.5 MHz clock | rotate, all corners (`signoff sim signoff/roctan.toml rotate`) | 0.156 LSB (tt), 0.236 LSB (ss_cold) | 1 LSB |
-| supply current of the converter, fast mode, 50 MHz clock | rotate, tt (`signoff sim signoff/roctan.toml rotate`), analog turn plus the encoder's routed netlist on the kit's cells | 317.7 uA (281.3 analog, 36.3 encoder) | 350 uA |
+| transition error, fast mode, 50 MHz clock | rotate, all corners (CI run of 8476498) | 0.565 LSB (ff_hot), 0.507 LSB (tt) | 1 LSB |
+| transition error, low-power mode, 2.5 MHz clock | rotate, all corners (CI run of 8476498) | 0.156 LSB (tt), 0.236 LSB (ss_cold) | 1 LSB |
+| supply current of the converter, fast mode, 50 MHz clock | rotate, tt (CI run of 8476498), analog turn plus the encoder's routed netlist on the kit's cells | 317.7 uA (281.3 analog, 36.3 encoder) | 350 uA |
 | supply current of the converter, low-power mode, 2.5 MHz clock | rotate, tt, as above | 78.5 uA (76.6 analog, 1.84 encoder) | 80 uA |
-| DNL, 4 mismatch samples, 1 kHz | linearity, all corners, both modes, every sample ran | 0.114 LSB (ss_cold, low-power) | 0.5 LSB |
-| INL, 4 mismatch samples, 1 kHz | linearity, all corners, both modes | 0.381 LSB (ss_cold, low-power) | 1 LSB |
-| DNL, low-power mode, typical (stretch) | linearity, tt | 0.099 LSB | 0.25 LSB |
+| DNL, 4 mismatch samples, 1 kHz | linearity, all corners, both modes, every sample ran | 0.126 LSB (ss_cold, low-power) | 0.5 LSB |
+| INL, 4 mismatch samples, 1 kHz | linearity, all corners, both modes | 0.388 LSB (ss_cold, low-power) | 1 LSB |
+| DNL, low-power mode, typical (stretch) | linearity, tt | 0.104 LSB | 0.25 LSB |
 | phase margin, differential loop | loop, all corners, both modes | 69.3 deg (ss_cold, fast) | 55 deg |
 | phase margin, common-mode loop, break outside the CMFB sense | loop, all corners, both modes | 75.9 deg (ff_hot, fast) | 55 deg |
 | bias settling, 1 us and 1 ms supply ramps | startup, all corners, both modes | 9.64 us (tt, fast) | 100 us |
@@ -61,13 +61,13 @@ Every converter bench simulates the drawn core and the drawn comparator extracte
 | worst tap error seen from the amplifier outputs (our own row) | ladder, all corners | 0.0165 LSB (ff_hot) | 0.03 LSB |
 | noise at a comparator input, fast mode, estimate from .noise (our own row) | noise, ff_hot | 454 uV rms | 500 uV rms |
 | encoder bench failures, unknown outputs after reset | encoder (Icarus, RTL) | 0, 0 | 0, 0 |
-| codes read wrong through the pins in five held states, clock through 100 Ohm with 0.2 ns edges (our own row) | encoder_pins, all corners, 50 and 2.5 MHz (`signoff sim signoff/roctan.toml encoder_pins`) | 0 | 0 |
+| codes read wrong through the pins in five held states, clock through 100 Ohm with 0.2 ns edges (our own row) | encoder_pins, all corners, 50 and 2.5 MHz (CI run of 8476498) | 0 | 0 |
 | encoder route violations, setup and hold slack at 100 MHz | flow (stock OpenROAD flow) | 0, 4.71 ns, 0.106 ns | 0, 0 ns, 0 ns |
 | core and comparator DRC errors, LVS | `signoff/core.toml`, `signoff/comparator.toml` | 0, match | 0, match |
 | core static trip error, 150 mV peak (our own row) | core_trip, extracted core, all corners, both modes | 0.017 LSB (ff_hot, low-power) | 0.05 LSB |
 | lag spread of the seven fine comparators at the rotation slew (our own row) | core_lag, extracted core, all corners, both modes | 0.674 LSB (ss_cold, fast), 0.044 LSB in low-power mode (pending) | 0.4 LSB |
 | DNL yield of a 200-converter population (model, from block runs) | model, all corners, both modes, 2 samples | 100% in all twelve runs | 98% |
-| rms difference of the model's 64 transitions from the turn's, parameters measured in place (model against extracted transistors) | linearity, all corners, both modes, 4 samples | 0.064 LSB (ss_cold, low-power) | 0.15 LSB |
+| rms difference of the model's 64 transitions from the turn's, parameters measured in place (model against extracted transistors) | linearity, all corners, both modes, 4 samples | 0.063 LSB (ss_cold, low-power) | 0.15 LSB |
 
 The comparator offset reads lower on the drawn comparator, whose pair is two pieces a side, than on the schematic, whose pair is one device of two fingers a side. The kit's mismatch model may not scale a device's spread with its fingers as it does with separate devices, which was not looked into.
 
@@ -209,6 +209,8 @@ The landing CI run of commit 9894da8 took 4794 s (80 minutes). In a nominal fast
 A clean-clone CI run of commit ad3b29d, which held a clamped lockout in the fold, was stopped after 90 minutes, before its spec check had ended. By then two low-power linearity turns at ss_cold stopped with "timestep too small" and the model bench's noise decks at ss_cold lost their operating point, so the fold went back to the lockout of commit 9894da8 (see the failure notes). The commits since then were not run through a whole CI run.
 
 Since the linearity deck also writes the nodes of the model fit, a low-power turn at tt took 703.6 and 704.7 s of ngspice analysis time (31,000 accepted and 14,300 rejected time points, `signoff sim signoff/roctan.toml linearity --corner tt --samples 2 -j 2`), inside the 458 to 748 s that the 24 turns took before, and a fast-mode turn 571.9 and 579.7 s. The comparator block run of the post script adds about 36 s. The same turn without the saves was not rerun on the same machine load, so the change is not yet measured against its own baseline.
+
+The clean-clone CI run of commit 8476498 (`.ci/run` with an empty HOME and shared/ beside the clone, 8 cores) took 73.6 minutes of wall time and 485 CPU minutes, with exit 0: SIGNOFF PASS for the converter and the comparator, SIGNOFF OPEN for the core (lag_spread). The converter's spec check took 61.5 minutes and its faults 8.6. A rotate turn took 711 to 916 s of analysis and its encoder side run about 2 minutes, a standstill run 124 to 179 s.
 
 ## Documents
 

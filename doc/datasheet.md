@@ -43,52 +43,53 @@ The supply current and the block figures of each mode are given below. The mode 
 
 Each row below is judged at every corner that it names (tt at 1.2 V and 27 C, ss_cold at 1.14 V and -40 C, ff_hot at 1.32 V and 125 C, with the passives at their matching corners), and the worst value is given with the point where it occurred. Rows from the locked specification come first, then the rows of our own (marked own) from `signoff/roctan.toml`, `signoff/core.toml` and `signoff/comparator.toml`.
 
-The rotate rows (codes in order, transition error and supply current) come from our own rotate runs at every corner with the encoder clocks of the Modes table (`signoff sim signoff/roctan.toml rotate`, drawn cells extracted). The other figures are those of the clean-clone CI run of commit d25d7de (`.ci/run`, `signoff run` on every configuration, drawn cells extracted), taken from its summary in the README. They are laid out as `python3 doc/datasheet_rows.py` prints them from the report.json files of `signoff run`, and the table is meant to be replaced by that script's output from the next CI run. Where the summary gave no figure for a met row, the worst column says so. The run column names the bench and what it simulated: "extracted" means the drawn core and comparator extracted with the other blocks from their schematics, "schematic" means no drawn cell is in the bench, and "model" means the behavioural model fed by block runs (comparator extracted).
+The figures are those of the clean-clone CI run of commit 8476498 (`.ci/run`, `signoff run` on every configuration, drawn cells extracted, the encoder clocked at 50 MHz in fast mode and 2.5 MHz in low-power mode). The table is the output of `python3 doc/datasheet_rows.py` on that run's report.json files, with the figure of the stretch DNL row taken from the run's summary note. The run column names the bench and what it simulated: "extracted" means the drawn core and comparator extracted with the other blocks from their schematics, "schematic" means no drawn cell is in the bench, and "model" means the behavioural model fed by block runs (comparator extracted).
 
 | row | limit | worst | at | run | status |
 |---|---|---|---|---|---|
 | function_typical_fast | at least 64 codes | 64 codes | tt, fast | rotate, extracted | met |
 | function_typical_low | at least 64 codes | 64 codes | tt, low-power | rotate, extracted | met |
-| codes_in_order_fast | at least 64 codes | 64 codes | every corner, fast | rotate, extracted | met |
-| codes_in_order_low | at least 64 codes | 64 codes | every corner, low-power | rotate, extracted | met |
-| transition_error_fast | at most 1 LSB | 0.565 LSB | ff_hot, fast, 50 MHz clock (0.507 LSB at tt) | rotate, extracted | met |
-| transition_error_low | at most 1 LSB | 0.236 LSB | ss_cold, low-power, 2.5 MHz clock (0.156 LSB at tt) | rotate, extracted | met |
-| supply_current_fast | at most 350 uA | 317.7 uA | tt, fast, 50 MHz clock | rotate, extracted, encoder cells | met |
-| supply_current_low | at most 80 uA | 78.5 uA | tt, low-power, 2.5 MHz clock | rotate, extracted, encoder cells | met |
-| dnl | at most 0.5 LSB | 0.114 LSB | ss_cold, low-power, 4 samples | linearity, extracted | met |
-| inl | at most 1 LSB | 0.381 LSB | ss_cold, low-power, 4 samples | linearity, extracted | met |
-| dnl_low_power_stretch | at most 0.25 LSB | 0.099 LSB | tt, low-power, 4 samples | linearity, extracted | met (stretch) |
-| phase_margin_differential | at least 55 deg | 69.3 deg | ss_cold, fast | loop, schematic | met |
-| phase_margin_common_mode | at least 55 deg | 75.9 deg | ff_hot, fast | loop, schematic | met |
-| bias_startup | at most 100 us | 9.64 us | tt, fast | startup, schematic | met |
-| model_dnl_yield | at least 98 % | 100 % | every corner, both modes, 2 samples | model | met |
-| model_agreement | at most 0.15 LSB | 0.064 LSB | ss_cold, low-power, 4 samples | linearity, model against extracted | met |
-| encoder_bench | at most 0 checks | 0 checks | | RTL | met |
-| encoder_reset | at most 0 bits | 0 bits | | RTL | met |
-| encoder_route | at most 0 violations | 0 violations | | encoder flow | met |
-| encoder_setup_slack | at least 0 ns | 4.71 ns | the flow's slow and fast corners | encoder flow | met |
-| encoder_hold_slack | at least 0 ns | 0.106 ns | the flow's slow and fast corners | encoder flow | met |
-| standstill_extra_changes (own) | at most 0 changes | 0 changes | every corner, both modes | standstill, extracted | met |
-| codes_in_order_low_300mv (own) | at least 64 codes | 64 codes | ss_cold, low-power, 300 mV | rotate, extracted | met |
-| bias_mode_step (own) | at most 5 us | 0.874 us | ss_cold | startup, schematic | met |
-| amplifier_offset (own) | at most 0.3 mV | 0.244 mV | tt, low-power, sigma of 30 samples | ota, schematic | met |
-| amplifier_output_resistance (own) | at most 250 Ohm | 113.6 Ohm | ff_hot, low-power | ota, schematic | met |
-| comparator_hysteresis (own) | 2 to 5 mV | 2.16 to 3.14 mV over every corner | | comparator, extracted | met |
-| comparator_offset (own) | at most 0.6 mV | 0.302 mV | tt, fast, sigma of 30 samples | comparator, extracted | met |
-| comparator_delay_fast (own) | at most 120 ns | 110.1 ns | ff_hot, fast | comparator, extracted | met |
-| comparator_swing (own) | at least 99 % | not in the summary | | comparator, extracted | met |
-| comparator_current_fast (own) | at most 16 uA | 14.7 uA | tt, fast | comparator, extracted | met |
-| comparator_current_low (own) | at most 4 uA | 3.95 uA | tt, low-power | comparator, extracted | met |
-| fold_routing (own) | at most 0 octants | not in the summary | | fold, schematic | met |
-| fold_gate_resistance (own) | at most 0.8 kOhm | not in the summary | | fold, schematic | met |
-| fold_end_resistance_spread (own) | at most 0.6 kOhm | 0.303 kOhm | ss_cold | fold, schematic | met |
-| ladder_tap_error (own) | at most 0.03 LSB | 0.0165 LSB | ff_hot | ladder, schematic | met |
-| noise_fast_hot (own) | at most 500 uV | 454 uV | ff_hot, fast | noise, extracted | met |
+| codes_in_order_fast | at least 64 codes | 64 codes | tt, fast | rotate, extracted | met |
+| codes_in_order_low | at least 64 codes | 64 codes | tt, low-power | rotate, extracted | met |
+| transition_error_fast | at most 1 LSB | 0.5647 LSB | ff_hot, fast | rotate, extracted | met |
+| transition_error_low | at most 1 LSB | 0.2356 LSB | ss_cold, low-power | rotate, extracted | met |
+| supply_current_fast | at most 350 uA | 317.7 uA | tt, fast | rotate, extracted | met |
+| supply_current_low | at most 80 uA | 78.46 uA | tt, low-power | rotate, extracted | met |
+| dnl | at most 0.5 LSB | 0.1264 LSB | ss_cold, low-power, sample 3 | linearity, extracted | met |
+| inl | at most 1 LSB | 0.388 LSB | ss_cold, low-power, sample 2 | linearity, extracted | met |
+| dnl_low_power_stretch | at most 0.25 LSB | 0.104 LSB | tt, low-power, sample 3 | linearity, extracted | met (stretch) |
+| phase_margin_differential | at least 55 deg | 69.3249 deg | ss_cold, fast | loop, schematic | met |
+| phase_margin_common_mode | at least 55 deg | 75.9343 deg | ff_hot, fast | loop, schematic | met |
+| bias_startup | at most 100 us | 9.642 us | tt, fast, ramp_us 1 | startup, schematic | met |
+| model_dnl_yield | at least 98 % | 100 % | tt, low-power, sample 1 | model | met |
+| model_agreement | at most 0.15 LSB | 0.06253 LSB | ss_cold, low-power, sample 4 | linearity, model against extracted | met |
+| encoder_bench | at most 0 checks | 0 checks | tt | RTL | met |
+| encoder_reset | at most 0 bits | 0 bits | tt | RTL | met |
+| encoder_route | at most 0 violations | 0 violations | tt | encoder flow | met |
+| encoder_setup_slack | at least 0 ns | 4.713 ns | tt | encoder flow | met |
+| encoder_hold_slack | at least 0 ns | 0.1061 ns | tt | encoder flow | met |
+| standstill_extra_changes (own) | at most 0 changes | 0 changes | tt, low-power | standstill, extracted | met |
+| codes_in_order_low_300mv (own) | at least 64 codes | 64 codes | ss_cold, low-power | rotate, extracted | met |
+| bias_mode_step (own) | at most 5 us | 0.874 us | ss_cold, low-power, ramp_us 1 | startup, schematic | met |
+| amplifier_offset (own) | at most 0.3 mV | 0.244394 mV | tt, low-power, sigma of 30 samples | ota, schematic | met |
+| amplifier_output_resistance (own) | at most 250 Ohm | 113.619 Ohm | ff_hot, low-power | ota, schematic | met |
+| comparator_hysteresis (own) | 2 to 5 mV | 2.1571 mV | ss_cold, fast | comparator, extracted | met |
+| comparator_offset (own) | at most 0.6 mV | 0.3020818 mV | tt, fast, sigma of 30 samples | comparator, extracted | met |
+| comparator_delay_fast (own) | at most 120 ns | 110.14 ns | ff_hot, fast | comparator, extracted | met |
+| comparator_swing (own) | at least 99 % | 99.9973 % | ff_hot, low-power | comparator, extracted | met |
+| comparator_current_fast (own) | at most 16 uA | 14.6967 uA | tt, fast | comparator, extracted | met |
+| comparator_current_low (own) | at most 4 uA | 3.94595 uA | tt, low-power | comparator, extracted | met |
+| fold_routing (own) | at most 0 octants | 0 octants | tt, low-power | fold, schematic | met |
+| fold_gate_resistance (own) | at most 0.8 kOhm | 0.289814 kOhm | ss_cold, low-power | fold, schematic | met |
+| fold_end_resistance_spread (own) | at most 0.6 kOhm | 0.303242 kOhm | ss_cold, low-power | fold, schematic | met |
+| ladder_tap_error (own) | at most 0.03 LSB | 0.0165428 LSB | ff_hot | ladder, schematic | met |
+| noise_fast_hot (own) | at most 500 uV | 453.645 uV | ff_hot, fast | noise, extracted | met |
 | noise_all_corners (own) | at most 500 uV | not in the summary | | noise, extracted | (stretch) |
-| noise_rppd_check (own) | 0.9 to 1.1 ratio | not in the summary | ff_hot, fast | noise, extracted | met |
-| core: trip_error (own) | at most 0.05 LSB | 0.017 LSB | ff_hot, low-power | core_trip, core extracted | met |
-| core: lag_spread (own) | at most 0.4 LSB | 0.674 LSB | ss_cold, fast (0.044 LSB in low-power mode) | core_lag, core extracted | open |
-| comparator: comparator_delay (own) | at most 120 ns | not in the summary | every corner, fast | comparator, extracted | met |
+| noise_rppd_check (own) | 0.9 to 1.1 ratio | 1.00016 ratio | ff_hot, fast | noise, extracted | met |
+| encoder_pin_read (own) | at most 0 codes | 0 codes | tt, clock_hz 50000000.0 | encoder_pins, schematic | met |
+| comparator: comparator_delay (own) | at most 120 ns | 110.15 ns | ff_hot, fast | comparator, extracted | met |
+| core: trip_error (own) | at most 0.05 LSB | 0.0172172 LSB | ff_hot, low-power | core_trip, extracted | met |
+| core: lag_spread (own) | at most 0.4 LSB | 0.674452 LSB | ss_cold, fast | core_lag, extracted | open |
 
 The core and the comparator have no DRC error under the kit's deck and match their schematics in LVS in the same run.
 
@@ -101,7 +102,8 @@ These items stand in `signoff/pending`. Each is run and printed, and none is hid
 | core lag_spread, fast mode | 0.576 LSB (ff_hot), 0.665 LSB (tt) against 0.4 LSB | The fine comparators' lags at the 100 kHz slew run from 111 to 215 ns at tt along the profile of the taps' Elmore delays into 0.58 pF a comparator input. The schematic core reads 0.633 LSB, so the drawn wiring adds about 0.03 LSB. Low-power mode meets the row. |
 | comparator input capacitance (own) | 0.40 pF low-power, 0.57 to 0.59 pF fast, against 0.25 pF in the plan | A weak-inversion NMOS pair that meets the 0.6 mV offset row presents at least 0.5 pF in fast mode in this kit, so the offset row was kept and the lag spread stays open. |
 | sign lockout trap at ss_cold (own) | no row covers it yet | A start from zero at ss_cold with the sensor at rest at -2 degrees leaves the sign lockout's ramp at its reader's threshold and the sign bit toggling, in both modes (60 us scratch runs of the standstill deck, extracted). A ramp clamped to the rail of its next hold removed it, but stopped two low-power linearity turns at ss_cold, so it is not in the fold. |
-| CI time (own) | 80 to 85 minutes on 8 cores against 60 | The linearity and rotate turns are most of it, and no faster start or looser tolerance that was tried kept every turn running. |
+| amplifier loops with the converter's load (own) | 54.70 deg, amplifier C at 47 degrees, ff_hot, fast, against 55 deg | The phase margin rows name the converter's own load, but the loop bench in CI still uses a lumped load (69.3 deg worst). The deck that breaks both amplifiers inside the converter (`benches/loop_converter.sp`, drawn cells extracted) takes 34 minutes a run and has run at ff_hot in fast mode alone, so it is not in CI yet. |
+| CI time (own) | 73.6 minutes and 485 CPU minutes on 8 cores (CI run of 8476498) against 60 | The linearity and rotate turns are most of it, and no faster start or looser tolerance that was tried kept every turn running. |
 
 In fast mode the lag spread shows in the converter as transition error. The rotate rows, which carry that error, are met at every corner with 0.43 LSB of margin.
 

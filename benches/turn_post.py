@@ -28,8 +28,8 @@ def main():
         if sys.argv[1] == "linearity":
             _, _, stop_s = read_turn_params(folder / "turn_params.txt")
             time, states = events_from_record(*read_record(folder / "comparators.dat"))
-            replay(time, states, folder / "code.vcd", stop_s, ROOT / "build" / "replay.vvp", folder,
-                   read_clock(folder / "clock.txt"))
+            clock_hz = read_clock(folder / "clock.txt")
+            replay(time, states, folder / "code.vcd", stop_s, ROOT / "build" / "replay.vvp", folder, clock_hz)
         figures, missed = turn_figures(folder / "code.vcd", folder / "turn_params.txt")
     except RecordError as error:
         sys.exit(f"turn_post: no figures: {error}")
@@ -50,7 +50,7 @@ def main():
         # The agreement figure gates only its own row, so a failure here leaves it unmeasured
         # and keeps the linearity figures above.
         try:
-            for line in model_agreement(folder):
+            for line in model_agreement(folder, clock_hz):
                 print(line)
         except Exception as error:
             print(f"model_rms_lsb not measured: {type(error).__name__}: {error}")
@@ -58,7 +58,7 @@ def main():
         print(reason)
 
 
-def model_agreement(folder):
+def model_agreement(folder, clock_hz):
     """The model fed the amplifiers and taps fitted in this turn and the comparators of a nominal
     block run at the same corner and mode, against the turn's own 64 transitions."""
     start_deg, rotation_hz, stop_s = read_turn_params(folder / "turn_params.txt")
@@ -68,7 +68,7 @@ def model_agreement(folder):
     fine, octant = agreement.comparator_parameters(record, agreement.supply_of(folder / "run.sp"))
 
     measured = transition_angles(*load_turn(folder / "code.vcd", folder / "turn_params.txt"))
-    latency_s = agreement.ENCODER_LATENCY_CLOCKS / read_clock(folder / "clock.txt")
+    latency_s = agreement.ENCODER_LATENCY_CLOCKS / clock_hz
     predicted = model.transition_angles(agreement.converter(fit, fine, octant, latency_s), rotation_hz)
     np.savetxt(folder / "model_angles.txt", np.column_stack([measured, predicted]), fmt="%.5f",
                header="turn_deg model_deg")

@@ -2,15 +2,12 @@
 
 import numpy as np
 
-from roctan_meas.transitions import RecordError
+from roctan_meas.transitions import RecordError, read_fields
 
 
 def read_params(path):
     """Reset release, hold of each state and clock period in seconds, then the expected codes."""
-    try:
-        fields = open(path).read().split()
-    except OSError as error:
-        raise RecordError(f"{path}: cannot be read ({error.strerror})") from error
+    fields = read_fields(path)
     if len(fields) < 4:
         raise RecordError(f"{path}: expected release, hold, period and at least one code")
     try:

@@ -98,12 +98,17 @@ def _code(state):
     return sum(1 << bit for bit, level in enumerate(state) if level == "1")
 
 
-def read_numbers(path, names):
-    """The numbers of a one-line parameter file that a deck writes, one for each name."""
+def read_fields(path):
+    """The words of a parameter file that a deck writes."""
     try:
-        fields = open(path).read().split()
+        return open(path).read().split()
     except OSError as error:
         raise RecordError(f"{path}: cannot be read ({error.strerror})") from error
+
+
+def read_numbers(path, names):
+    """The numbers of a one-line parameter file that a deck writes, one for each name."""
+    fields = read_fields(path)
     try:
         if len(fields) != len(names):
             raise ValueError

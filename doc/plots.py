@@ -9,7 +9,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from roctan_meas import transitions
+from roctan_meas import loop, transitions
 from roctan_meas.replay import events_from_record, read_record, replay
 from roctan_model import population
 
@@ -164,26 +164,43 @@ def save(figure, path, folders):
 # LOOP GAIN
 
 def read_loop(path):
-    """Frequency (Hz), magnitude and phase (deg) of a wrdata file of the loop deck."""
+    """Frequency (Hz), magnitude and phase (deg) of a wrdata file of the loop bench."""
     data = np.loadtxt(path, skiprows=1, ndmin=2)
     return data[:, 0], data[:, 1], data[:, 2]
 
 
+def worst_state(run):
+    """Amplifier, angle and margin of a loop run's smallest differential margin, or None."""
+    margins = []
+    for amplifier in loop.AMPLIFIERS:
+        for degrees in loop.ANGLES:
+            pm = printed(run.folder, f"pm_dm_{amplifier}_{degrees}_deg", "post.log")
+            if pm is None or not (run.folder / f"loop_{degrees}" / f"loop_dm_{amplifier}.dat").exists():
+                return None
+            margins.append((pm, amplifier, degrees))
+    pm, amplifier, degrees = min(margins)
+    return amplifier, degrees, pm
+
+
 def plot_loop(runs, out):
-    """Differential and common-mode loop gain in both modes at one corner, tt where it ran."""
-    usable = [run for run in runs if run.fast is not None and (run.folder / "loop_dm.dat").exists()]
+    """Differential and common-mode loop gain of the amplifier and angle of the smallest
+    differential margin, in both modes at one corner, tt where it ran."""
+    usable = [(run, worst_state(run)) for run in runs if run.fast is not None]
+    usable = [(run, state) for run, state in usable if state is not None]
     if not usable:
         return []
-    corner = "tt" if any(run.corner == "tt" for run in usable) else usable[0].corner
-    chosen = sorted((run for run in usable if run.corner == corner), key=lambda run: run.fast)
+    corner = "tt" if any(run.corner == "tt" for run, _ in usable) else usable[0][0].corner
+    chosen = sorted(((run, state) for run, state in usable if run.corner == corner), key=lambda item: item[0].fast)
 
     figure, (upper, lower) = pyplot.subplots(2, 1, figsize=(6, 4.2), sharex=True)
-    for run in chosen:
-        for loop, style, margin in (("dm", "-", "pm_dm_deg"), ("cm", "--", "pm_cm_deg")):
-            frequency, magnitude, phase = read_loop(run.folder / f"loop_{loop}.dat")
-            pm = printed(run.folder, margin)
-            name = "differential" if loop == "dm" else "common-mode"
-            label = f"{MODES[run.fast]}, {name}" + (f", PM {pm:.1f} deg" if pm is not None else "")
+    for run, (amplifier, degrees, _) in chosen:
+        for name, style in (("dm", "-"), ("cm", "--")):
+            path = run.folder / f"loop_{degrees}" / f"loop_{name}_{amplifier}.dat"
+            frequency, magnitude, phase = read_loop(path)
+            pm = printed(run.folder, f"pm_{name}_{amplifier}_{degrees}_deg", "post.log")
+            kind = "differential" if name == "dm" else "common-mode"
+            label = f"{MODES[run.fast]}, {kind}, {amplifier.upper()} at {degrees} deg"
+            label += f", PM {pm:.1f} deg" if pm is not None else ""
             color = "tab:blue" if run.fast else "tab:orange"
             upper.semilogx(frequency, 20 * np.log10(magnitude), style, color=color, label=label)
             lower.semilogx(frequency, phase, style, color=color)
@@ -196,8 +213,8 @@ def plot_loop(runs, out):
     upper.legend(fontsize=6)
     for axes in (upper, lower):
         axes.grid(alpha=0.3, which="both")
-    upper.set_title(f"channel amplifier loops at {corner}", fontsize=9)
-    return [save(figure, out / "loop_gain.png", [run.folder for run in chosen])]
+    upper.set_title(f"channel amplifier loops inside the converter at {corner}", fontsize=9)
+    return [save(figure, out / "loop_gain.png", [run.folder for run, _ in chosen])]
 
 
 def main():

@@ -41,3 +41,29 @@ def test_header_without_cells_fails(tmp_path):
     (tmp_path / "run.sp").write_text(RUN.replace(".include cells.spice\n", ""))
     with pytest.raises(RecordError, match="no cell netlist"):
         side_deck.header(tmp_path / "run.sp", tmp_path)
+
+
+LOOP_RUN = RUN + """.param angle_deg=3
+.control
+op
+.endc
+.param vdd=1.14
+.end
+"""
+
+
+def test_netlist_deck_swaps_the_control_section_and_keeps_the_last_parameters(tmp_path):
+    (tmp_path / "run.sp").write_text(LOOP_RUN)
+    (tmp_path / "other.sp").write_text("Other control\n* about it\n.control\nac dec 10 1 10\n.endc\n.end\n")
+    text = "".join(side_deck.netlist_deck(tmp_path, tmp_path / "other.sp", [".param angle_deg=47\n"]))
+    assert f".include {tmp_path.resolve() / 'cells.spice'}\n" in text
+    assert ".param angle_deg=3\n.param angle_deg=47\n.control\nac dec 10 1 10\n.endc\n.param vdd=1.14\n.end\n" in text
+    assert "op\n" not in text and "about it" not in text
+    assert text.startswith("* run at ss_cold")
+
+
+def test_netlist_deck_without_a_control_section_fails(tmp_path):
+    (tmp_path / "run.sp").write_text(RUN)
+    (tmp_path / "other.sp").write_text("Other control\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(RecordError, match="no control section"):
+        side_deck.netlist_deck(tmp_path, tmp_path / "other.sp", [])

@@ -46,8 +46,8 @@ Every converter bench simulates the drawn core and the drawn comparator extracte
 | DNL, 4 mismatch samples, 1 kHz | linearity, all corners, both modes, every sample ran | 0.126 LSB (ss_cold, low-power) | 0.5 LSB |
 | INL, 4 mismatch samples, 1 kHz | linearity, all corners, both modes | 0.388 LSB (ss_cold, low-power) | 1 LSB |
 | DNL, low-power mode, typical (stretch) | linearity, tt | 0.104 LSB | 0.25 LSB |
-| phase margin, differential loop | loop, all corners, both modes | 69.3 deg (ss_cold, fast) | 55 deg |
-| phase margin, common-mode loop, break outside the CMFB sense | loop, all corners, both modes | 75.9 deg (ff_hot, fast) | 55 deg |
+| phase margin, differential loop, each amplifier broken inside the converter at 3, 47 and 86 degrees | loop, all corners, both modes (signoff sim) | 61.02 deg (ff_hot, fast, amplifier C at 47 degrees) | 55 deg |
+| phase margin, common-mode loop, break outside the CMFB sense | loop, all corners, both modes (signoff sim) | 78.05 deg (ff_hot, fast, amplifier C at 47 degrees) | 55 deg |
 | bias settling, 1 us and 1 ms supply ramps | startup, all corners, both modes | 9.64 us (tt, fast) | 100 us |
 | bias settling after a mode step, the worse of the step to the other mode and back (our own row) | startup, all corners, both modes, both ramps | 0.874 us (ss_cold) | 5 us |
 | amplifier input offset, sigma of 30 samples (our own row) | ota, tt, both modes | 0.244 mV (low-power) | 0.3 mV |
@@ -73,7 +73,7 @@ The comparator offset reads lower on the drawn comparator, whose pair is two pie
 
 The converter has one supply. The rotate deck measures the turn's mean current in vvdd, which feeds the analog blocks and the encoder's input buffers while the encoder itself runs as RTL. Its post script adds the current of the encoder's routed netlist (the stock flow's CDL written onto the kit's cell netlists, clock tree and hold buffers included), simulated on transistors at the turn's corner and clock over 16 clocks that hold one code step, as often as a turn steps (`benches/encoder_supply.sp`, reltol 1e-3, which read 7.287 against 7.331 uA at sign-off's tolerances at 10 MHz). At tt the encoder draws 73.1 uA at 100 MHz and 7.33 uA at 10 MHz, so the clock of each mode was lowered to 50 MHz and 2.5 MHz (500 and 250 times the specified rotation rate).
 
-The loop bench breaks each amplifier at its output pins, outside the gain network and the CMFB sense, with the bridge and a lumped load of the strings (67 kOhm and 1 pF a side). The common-mode margin is the loop gain of that break driven in phase. The deck writes the magnitude and phase of both loops to `loop_dm.dat` and `loop_cm.dat` in its run folder.
+The loop bench breaks each amplifier at its output pins inside the whole converter (drawn cells extracted), outside the gain network and the CMFB sense, with the fold, strings, comparators and encoder input buffers on the load side. `benches/loop.sp` settles the converter once, turning the sensor through 3, 47 and 86 degrees with 5 pF added across each Miller capacitor (capacitors leave the operating point as it is), and writes the node voltages at each rest. Its post script `benches/loop_post.py` runs `benches/loop_ac.sp` on the same netlist at each angle without the added capacitors, solves the operating point by Newton from those voltages, checks that every bit, latch and lockout kept its settled state and that the fold routes the smaller magnitude to f1, and reads both loops of both amplifiers from a voltage and a current injection. It prints each state's margin and the worst, with the amplifier and angle. A settle that needs more than about twice the design's time points fails.
 
 The low-power transition error at ss_cold read 1.112 LSB while the low-power turn was recorded from 15 us, before the amplifiers had settled at that corner. The turn now settles 50 us first (see the failure notes).
 

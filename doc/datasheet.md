@@ -58,8 +58,8 @@ The figures are those of the clean-clone CI run of commit 8476498 (`.ci/run`, `s
 | dnl | at most 0.5 LSB | 0.1264 LSB | ss_cold, low-power, sample 3 | linearity, extracted | met |
 | inl | at most 1 LSB | 0.388 LSB | ss_cold, low-power, sample 2 | linearity, extracted | met |
 | dnl_low_power_stretch | at most 0.25 LSB | 0.104 LSB | tt, low-power, sample 3 | linearity, extracted | met (stretch) |
-| phase_margin_differential | at least 55 deg | 69.3249 deg | ss_cold, fast | loop, schematic | met |
-| phase_margin_common_mode | at least 55 deg | 75.9343 deg | ff_hot, fast | loop, schematic | met |
+| phase_margin_differential | at least 55 deg | 61.02 deg | ff_hot, fast | loop, schematic | met |
+| phase_margin_common_mode | at least 55 deg | 78.05 deg | ff_hot, fast | loop, schematic | met |
 | bias_startup | at most 100 us | 9.642 us | tt, fast, ramp_us 1 | startup, schematic | met |
 | model_dnl_yield | at least 98 % | 100 % | tt, low-power, sample 1 | model | met |
 | model_agreement | at most 0.15 LSB | 0.06253 LSB | ss_cold, low-power, sample 4 | linearity, model against extracted | met |
@@ -102,7 +102,6 @@ These items stand in `signoff/pending`. Each is run and printed, and none is hid
 | core lag_spread, fast mode | 0.576 LSB (ff_hot), 0.665 LSB (tt) against 0.4 LSB | The fine comparators' lags at the 100 kHz slew run from 111 to 215 ns at tt along the profile of the taps' Elmore delays into 0.58 pF a comparator input. The schematic core reads 0.633 LSB, so the drawn wiring adds about 0.03 LSB. Low-power mode meets the row. |
 | comparator input capacitance (own) | 0.40 pF low-power, 0.57 to 0.59 pF fast, against 0.25 pF in the plan | A weak-inversion NMOS pair that meets the 0.6 mV offset row presents at least 0.5 pF in fast mode in this kit, so the offset row was kept and the lag spread stays open. |
 | sign lockout trap at ss_cold (own) | no row covers it yet | A start from zero at ss_cold with the sensor at rest at -2 degrees leaves the sign lockout's ramp at its reader's threshold and the sign bit toggling, in both modes (60 us scratch runs of the standstill deck, extracted). A ramp clamped to the rail of its next hold removed it, but stopped two low-power linearity turns at ss_cold, so it is not in the fold. |
-| amplifier loops with the converter's load (own) | 54.70 deg, amplifier C at 47 degrees, ff_hot, fast, against 55 deg | The phase margin rows name the converter's own load, but the loop bench in CI still uses a lumped load (69.3 deg worst). The deck that breaks both amplifiers inside the converter (`benches/loop_converter.sp`, drawn cells extracted) takes 34 minutes a run and has run at ff_hot in fast mode alone, so it is not in CI yet. |
 | CI time (own) | 73.6 minutes and 485 CPU minutes on 8 cores (CI run of 8476498) against 60 | The linearity and rotate turns are most of it, and no faster start or looser tolerance that was tried kept every turn running. |
 
 In fast mode the lag spread shows in the converter as transition error. The rotate rows, which carry that error, are met at every corner with 0.43 LSB of margin.
@@ -156,24 +155,35 @@ The plot comes from `signoff sim signoff/roctan.toml model --corner tt` (samples
 
 ## Channel amplifier loops
 
-The loop bench breaks each amplifier at its output pins, outside the gain network and the CMFB sense, with the bridge and a lumped string load (67 kOhm and 1 pF a side). The loop gain is formed from a voltage and a current injection, driven differentially for the differential loop and in phase for the common-mode loop, and the deck writes both curves to `loop_dm.dat` and `loop_cm.dat`.
+The loop bench breaks each amplifier at its output pins inside the whole converter, drawn core and comparator extracted, with the fold, the strings and fine comparators, the octant comparators, the encoder's input buffers, the gain network and the CMFB sense on the load side and the sensor at rest (2 kOhm arms, 20 mV peak). The converter is settled at 3, 47 and 86 degrees: at 3 degrees S is the smaller magnitude, routed to f1, and next to its sign edge; at 47 degrees C is the smaller one; at 86 degrees C is the smaller one next to its sign edge. At each angle the loop gain of both amplifiers is formed from a voltage and a current injection, driven differentially for the differential loop and in phase for the common-mode loop, and each curve is written to `loop_ANGLE/loop_dm_AMPLIFIER.dat` and `loop_cm_AMPLIFIER.dat` in the run folder.
 
 ![Differential and common-mode loop gain in both modes](loop_gain.png)
 
-The curves come from `signoff sim signoff/roctan.toml loop --corner tt` (schematic). The differential loop crosses unity at 0.246 MHz in low-power mode and 0.902 MHz in fast mode, the common-mode loop at 0.213 and 0.640 MHz. The phase margins are given in the plot's legend, and the worst of every corner in the specification table.
+Worst margins of `signoff sim signoff/roctan.toml loop -j 6` (amplifier schematic, drawn cells extracted), with the amplifier and angle where each occurs:
+
+| corner | mode | differential margin | unity gain | common-mode margin | unity gain |
+|---|---|---|---|---|---|
+| tt | low-power | 80.58 deg, C at 86 deg | 0.307 MHz | 82.35 deg, S at 3 deg | 0.183 MHz |
+| tt | fast | 68.73 deg, S at 3 deg | 0.991 MHz | 79.50 deg, C at 47 deg | 0.591 MHz |
+| ss_cold | low-power | 83.17 deg, C at 86 deg | 0.233 MHz | 84.45 deg, S at 3 deg | 0.123 MHz |
+| ss_cold | fast | 75.09 deg, C at 86 deg | 0.841 MHz | 81.22 deg, C at 47 deg | 0.476 MHz |
+| ff_hot | low-power | 77.00 deg, C at 86 deg | 0.395 MHz | 80.80 deg, S at 3 deg | 0.246 MHz |
+| ff_hot | fast | 61.02 deg, C at 47 deg | 1.096 MHz | 78.05 deg, C at 47 deg | 0.703 MHz |
+
+The plot shows, at tt in each mode, the amplifier and angle of the smallest differential margin, drawn by `python3 doc/plots.py` from the same runs (where amplifier S at 3 degrees and C at 86 degrees tie, C is drawn). The worst differential margin, 61.02 deg, is that of amplifier C at 47 degrees at ff_hot in fast mode, where the fold routes its signal to f1, and the worst common-mode margin, 78.05 deg, is at the same state.
 
 ## Blocks at tt
 
-The block benches were run at tt without mismatch (`signoff sim signoff/roctan.toml bias ota comparator fold ladder --corner tt --samples 0`). The comparator is the drawn cell, extracted, and the other blocks are schematics. The spreads come from the model bench's copies of the blocks (`signoff sim signoff/roctan.toml model --corner tt`, two mismatch samples, both given), and the unity-gain frequencies from the loop bench above.
+The block benches were run at tt without mismatch (`signoff sim signoff/roctan.toml bias ota comparator fold ladder --corner tt --samples 0`). The comparator is the drawn cell, extracted, and the other blocks are schematics. The spreads come from the model bench's copies of the blocks (`signoff sim signoff/roctan.toml model --corner tt`, two mismatch samples, both given), and the unity-gain frequencies from the loop bench above. The ota figures are those of the 35 kOhm nulling resistors (`signoff sim signoff/roctan.toml ota --samples 0`); the model bench's figures, its chain noise among them, come from runs before that change.
 
 | block | figure | low-power | fast | run |
 |---|---|---|---|---|
 | bias | unit current into a diode | 0.498 uA | 1.98 uA | bias |
 | channel amplifier | closed-loop gain from the bridge | 9.970 | 9.978 | ota |
-| channel amplifier | closed-loop bandwidth | 0.281 MHz | 1.38 MHz | ota |
-| channel amplifier | closed-loop output resistance | 61.9 Ohm | 25.3 Ohm | ota |
+| channel amplifier | closed-loop bandwidth | 0.268 MHz | 1.224 MHz | ota |
+| channel amplifier | closed-loop output resistance | 62.3 Ohm | 25.3 Ohm | ota |
 | channel amplifier | supply current | 18.3 uA | 67.8 uA | ota |
-| channel amplifier | differential loop unity-gain frequency | 0.246 MHz | 0.902 MHz | loop |
+| channel amplifier | differential loop unity-gain frequency, worst state inside the converter | 0.307 MHz | 0.991 MHz | loop |
 | channel amplifier | input offset, rms of eight copies | 0.248, 0.264 mV | 0.214, 0.241 mV | model |
 | comparator | hysteresis half-width | 2.53 mV | 2.51 mV | comparator |
 | comparator | delay from its trip level at the tap slew, worse edge | 171.9 ns | 97.5 ns | comparator |

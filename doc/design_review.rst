@@ -262,7 +262,7 @@ The core was then drawn and put into the converter, where the fast turn lost cod
      - The clock runs at 50 MHz in fast mode and 2.5 MHz in low-power mode, and the supply rows add the netlist's current.
      - Rows supply_current_fast and supply_current_low (rotate at tt with ``benches/encoder_supply.sp``): 317.7 and 78.5 uA.
    * - R57
-     - Loaded by the converter itself, amplifier C held 54.7 deg at ff_hot in fast mode where the fold routes it to f1.
+     - Loaded by the converter, amplifier C held 54.7 deg at ff_hot in fast mode, where the fold routes it to f1.
      - moderate
-     - Nulling resistors 35 kOhm.
-     - Loop bench broken inside the converter: 61.0 deg worst.
+     - Open: 35 kOhm nulling resistors (61.0 deg) stopped ss_cold linearity turns.
+     - Loop bench inside the converter, pending.

@@ -19,8 +19,8 @@ LOOPS = ("dm", "cm")
 # the same side of mid-rail: the bits, the lockouts and the latches.
 RAIL = 0.02
 
-# ngspice's notes when Newton fails and it falls back to stepping or to a transient operating
-# point, which does not start from the settled state.
+# ngspice's notes when Newton fails from the settled state and it falls back to gmin or source
+# stepping or to a transient operating point.
 FALLBACK = re.compile(r"gmin stepping|source stepping|Transient op started")
 
 _IC = re.compile(r"^\.ic v\((\S+)\) = (\S+)$")

@@ -19,7 +19,7 @@ Roctan is an angle-to-digital converter IP for AMR position sensors on IHP SG13G
 | block | file | side deck |
 |---|---|---|
 | bias | `ip/bias.sp` | `benches/bias.sp`, `benches/startup.sp` |
-| channel amplifier | `ip/ota.sp` | `benches/ota.sp`, `benches/loop.sp` |
+| channel amplifier | `ip/ota.sp` | `benches/ota.sp`, `benches/loop.sp`, `benches/loop_lumped.sp` |
 | gain network | `ip/gain_network.sp` | `benches/ota.sp` |
 | comparator, drawn | `ip/comparator.sp`, layout by `layout/comparator.py` | `benches/comparator.sp` (also in `signoff/comparator.toml`) |
 | fold and lockout | `ip/fold.sp` | `benches/fold.sp` |
@@ -46,8 +46,9 @@ Every converter bench simulates the drawn core and the drawn comparator extracte
 | DNL, 4 mismatch samples, 1 kHz | linearity, all corners, both modes, every sample ran | 0.126 LSB (ss_cold, low-power) | 0.5 LSB |
 | INL, 4 mismatch samples, 1 kHz | linearity, all corners, both modes | 0.388 LSB (ss_cold, low-power) | 1 LSB |
 | DNL, low-power mode, typical (stretch) | linearity, tt | 0.104 LSB | 0.25 LSB |
-| phase margin, differential loop, each amplifier broken inside the converter at 3, 47 and 86 degrees | loop, all corners, both modes (signoff sim) | 61.02 deg (ff_hot, fast, amplifier C at 47 degrees) | 55 deg |
-| phase margin, common-mode loop, break outside the CMFB sense | loop, all corners, both modes (signoff sim) | 78.05 deg (ff_hot, fast, amplifier C at 47 degrees) | 55 deg |
+| phase margin, differential loop, each amplifier broken inside the converter at 3, 47 and 86 degrees | loop, all corners, both modes (signoff sim) | 54.70 deg (ff_hot, fast, amplifier C at 47 degrees), open | 55 deg |
+| phase margin, common-mode loop, break outside the CMFB sense | loop, all corners, both modes (signoff sim) | 73.66 deg (ff_hot, fast, amplifier C at 47 degrees) | 55 deg |
+| phase margin, differential loop, amplifier alone with a lumped 67 kOhm and 1 pF load a side (our own row, where the small_miller fault is judged) | loop_lumped, all corners, both modes (signoff sim) | 69.3 deg (ss_cold, fast) | 55 deg |
 | bias settling, 1 us and 1 ms supply ramps | startup, all corners, both modes | 9.64 us (tt, fast) | 100 us |
 | bias settling after a mode step, the worse of the step to the other mode and back (our own row) | startup, all corners, both modes, both ramps | 0.874 us (ss_cold) | 5 us |
 | amplifier input offset, sigma of 30 samples (our own row) | ota, tt, both modes | 0.244 mV (low-power) | 0.3 mV |
@@ -211,6 +212,8 @@ A clean-clone CI run of commit ad3b29d, which held a clamped lockout in the fold
 Since the linearity deck also writes the nodes of the model fit, a low-power turn at tt took 703.6 and 704.7 s of ngspice analysis time (31,000 accepted and 14,300 rejected time points, `signoff sim signoff/roctan.toml linearity --corner tt --samples 2 -j 2`), inside the 458 to 748 s that the 24 turns took before, and a fast-mode turn 571.9 and 579.7 s. The comparator block run of the post script adds about 36 s. The same turn without the saves was not rerun on the same machine load, so the change is not yet measured against its own baseline.
 
 The clean-clone CI run of commit 8476498 (`.ci/run` with an empty HOME and shared/ beside the clone, 8 cores) took 73.6 minutes of wall time and 485 CPU minutes, with exit 0: SIGNOFF PASS for the converter and the comparator, SIGNOFF OPEN for the core (lag_spread). The converter's spec check took 61.5 minutes and its faults 8.6. A rotate turn took 711 to 916 s of analysis and its encoder side run about 2 minutes, a standstill run 124 to 179 s.
+
+The clean-clone CI run of commit f4c57ef, which added the converter-loaded loop bench and held the 35 kOhm nulling resistors, took 112.7 minutes of wall time and 756 CPU minutes and exited 2: SIGNOFF PASS for the comparator, SIGNOFF OPEN for the core (lag_spread), and SIGNOFF FAIL for the converter, whose spec check (93.2 minutes) had three low-power linearity turns at ss_cold stop with "timestep too small", so the DNL, INL and model agreement rows gave no value there; its faults passed 4 of 4 in 13.9 minutes. Its rotate turns took the same numbers of time points as earlier runs at 1.3 to 1.45 times the CPU time, and a loop run took 4.7 to 7.3 minutes. The amplifier went back to 22 kOhm and the small_miller fault to the lumped-load row in the commit after it, which was not run through a whole CI run.
 
 ## Documents
 

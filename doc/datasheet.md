@@ -174,7 +174,7 @@ Worst margins of `signoff sim signoff/roctan.toml loop -j 5` (amplifier schemati
 
 The plot shows, at tt in each mode, the amplifier and angle of the smallest differential margin, drawn by `python3 doc/plots.py` from the same runs (where amplifier S at 3 degrees and C at 86 degrees tie, C is drawn). The worst differential margin, 54.70 deg, is that of amplifier C at 47 degrees at ff_hot in fast mode, where the fold routes its signal to f1, under the 55 deg of the row, which stays open; the worst common-mode margin, 73.66 deg, is at the same state.
 
-The amplifier alone with a lumped load in place of the converter (67 kOhm and 1 pF a side, `benches/loop_lumped.sp`, own row phase_margin_lumped) reads 69.3 deg at worst (ss_cold, fast), 14.6 deg more than inside the converter at ff_hot; the small_miller fault is judged on that row, since it runs in seconds.
+The amplifier alone with a lumped load in place of the converter (67 kOhm and 1 pF a side, `benches/loop_lumped.sp`, own row phase_margin_lumped) reads 69.3 deg at worst (ss_cold, fast); the small_miller fault is judged on that row, since it runs in seconds.
 
 ## Blocks at tt
 

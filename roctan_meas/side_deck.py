@@ -46,15 +46,14 @@ def run(folder, name, deck, extra, cells=True):
     $ROOT standing for the project's folder. Returns the work folder and ngspice's output."""
     lines = header(pathlib.Path(folder) / "run.sp", folder, cells)
     body = [line.replace("$ROOT", str(ROOT)) for line in open(deck).readlines()[1:]]
-    return _execute(folder, name, lines, lines + list(extra) + body)
+    return _execute(folder, name, lines + list(extra) + body)
 
 
 def run_netlist(folder, name, control_deck, extra):
     """Run the run's own netlist, with the extra lines after it, under the control section of
     control_deck in place of its own, in folder/name. The parameters that the run sets after its
     control section stay last. Returns the work folder and ngspice's output."""
-    lines = header(pathlib.Path(folder) / "run.sp", folder)
-    return _execute(folder, name, lines, netlist_deck(folder, control_deck, extra))
+    return _execute(folder, name, netlist_deck(folder, control_deck, extra))
 
 
 def netlist_deck(folder, control_deck, extra):
@@ -62,23 +61,28 @@ def netlist_deck(folder, control_deck, extra):
     run_deck = pathlib.Path(folder) / "run.sp"
     cells = header(run_deck, folder)[-1]
     text = open(run_deck).read()
+    start, end = _control_section(text, run_deck)
+    netlist = [cells if line.strip().lower() == ".include cells.spice" else line
+               for line in text[:start].splitlines(keepends=True)]
+    control = open(control_deck).read()
+    begin, finish = _control_section(control, control_deck)
+    body = control[begin:finish].replace("$ROOT", str(ROOT))
+    return netlist + list(extra) + [body, text[end:]]
+
+
+def _control_section(text, path):
+    """Where the control section of a deck's text starts and where the line after .endc starts."""
     start, end = text.find("\n.control\n"), text.find("\n.endc\n")
     if start < 0 or end < start:
-        raise RecordError(f"{run_deck}: no control section")
-    netlist = [cells if line.strip().lower() == ".include cells.spice" else line
-               for line in text[:start + 1].splitlines(keepends=True)]
-    control = open(control_deck).read()
-    begin, finish = control.find("\n.control\n"), control.find("\n.endc\n")
-    if begin < 0 or finish < begin:
-        raise RecordError(f"{control_deck}: no control section")
-    body = control[begin + 1:finish + len("\n.endc\n")].replace("$ROOT", str(ROOT))
-    return netlist + list(extra) + [body, text[end + len("\n.endc\n"):]]
+        raise RecordError(f"{path}: no control section")
+    return start + 1, end + len("\n.endc\n")
 
 
-def _execute(folder, name, lines, deck_lines):
+def _execute(folder, name, deck_lines):
+    """Write the deck into folder/name with the osdi lines of its model libraries and run it."""
     work = pathlib.Path(folder) / name
     work.mkdir(exist_ok=True)
-    (work / ".spiceinit").write_text("".join(["set num_threads=1\n", "set norefvalue\n"] + osdi_lines(lines)))
+    (work / ".spiceinit").write_text("".join(["set num_threads=1\n", "set norefvalue\n"] + osdi_lines(deck_lines)))
     (work / "run.sp").write_text("".join(deck_lines))
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True)
     output = result.stdout + result.stderr

@@ -43,8 +43,11 @@ xbuffers vdd 0 s c m t1 t2 t3 t4 t5 t6 t7 s_buf c_buf m_buf t1_buf t2_buf t3_buf
 * step failed there and no shorter step recovered. A truncation tolerance above 1 made the Newton
 * steps fail at the comparator edges, and reltol=3e-4 let a held octant bit flip by itself within
 * one step in low-power mode, so both stay tight. Runs at ss_cold and ff_hot stopped at the
-* default vntol of 1 uV.
-.option chgtol=1e-15 trtol=1 vntol=1e-5
+* default vntol of 1 uV. The 1 TOhm shunt at every node (1 pA at 1 V, as in the loop and noise
+* benches) keeps the low-power turns at ss_cold running: without it they stopped with "timestep
+* too small" where an octant comparator's output falls through the lockout latch's input
+* threshold, and no shorter step recovered.
+.option chgtol=1e-15 trtol=1 vntol=1e-5 rshunt=1e12
 
 .control
 set num_threads=1

@@ -266,11 +266,13 @@ Time points of a pulse clock
 Supply current over the limit with the encoder's logic
    The supply rows counted the analog turn alone, with the encoder as a co-simulated model that draws no current, and the current budget had no line for the logic. The encoder's routed netlist on the kit's cells, simulated beside the turn at tt, drew 71.9 uA at the 100 MHz clock and 7.2 uA at 10 MHz, which gave 353.2 and 83.8 uA against 350 and 80. Nearly all of it is the clock tree and the 26 flip-flops' clock inverters, so it follows the clock. The clock now runs at 50 MHz in fast mode and 2.5 MHz in low-power mode (500 and 250 times the specified rotation rate), which gives 317.7 and 78.5 uA at tt, with transition errors of at most 0.565 and 0.236 LSB over the corners. The linearity turn replays its events at the same clocks, and the model's agreement adds the encoder's mean latency of 2.5 clocks to every comparator delay (without it the nominal low-power turn at tt read 0.095 LSB of rms difference, with it 0.032).
 
-Differential margin under 55 degrees with the converter's load (open)
-   The loop bench loaded each amplifier with a lumped 67 kOhm and 1 pF a side and read 69 deg or more. Broken inside the whole converter, drawn cells extracted, amplifier C reads 54.70 deg at ff_hot in fast mode at 47 degrees, where the fold routes its signal to f1, and amplifier S 54.99 deg at 3 degrees (``signoff sim signoff/roctan.toml loop`` on commit 0d8b94e). The fold, the strings and the comparator inputs near their trip points load the outputs more than the lumped model and lower the second pole. A larger nulling resistor puts the Miller zero in the left half-plane and gives that phase back, at the cost of the closed loop's peaking, so three values were tried (same bench at every corner in both modes, and ``signoff sim signoff/roctan.toml ota --samples 0``, amplifier schematic): 40 kOhm gave 63.35 deg but a closed-loop bandwidth of 0.988 MHz at ff_hot in fast mode against 1.145 MHz before; 30 kOhm gave 58.70 deg and 1.066 MHz; 35 kOhm gave 61.02 deg (amplifier C at 47 degrees), 1.025 MHz at ff_hot and 1.370 MHz at ss_cold, 78.05 deg of common-mode margin and 114.05 Ohm of output resistance at most. In the clean-clone CI run of that amplifier (commit f4c57ef) three of the four low-power linearity turns at ss_cold, samples 2, 3 and 4, stopped with "timestep too small" at 245, 17 and 871 us (nodes ``xdut.icas_c`` and ``sinp``), so the DNL, INL and model agreement rows gave no value there, while every other row held. Its six rotate turns took the same numbers of time points as an earlier rotate run of the 22 kOhm amplifier, within 2%, at 1.3 to 1.45 times the CPU time, so that run's 97 minutes of wall time come mostly from a slower machine and not from the amplifier. Rerun alone from that run's deck (35 kOhm, sample 3), the turn stopped again at 17.151 us; with only the transient's end moved from 1.05 ms to 30 us, the same deck ran through 30 us at both 35 and 22 kOhm, so the stall hangs on the step sequence as well as on the amplifier. The amplifier keeps 22 kOhm, and the row stays open until the turns run with a mended compensation.
+Differential margin under 55 degrees with the converter's load
+   The loop bench loaded each amplifier with a lumped 67 kOhm and 1 pF a side and read 69 deg or more. Broken inside the whole converter, drawn cells extracted, amplifier C reads 54.70 deg at ff_hot in fast mode at 47 degrees, where the fold routes its signal to f1, and amplifier S 54.99 deg at 3 degrees (``signoff sim signoff/roctan.toml loop`` on commit 0d8b94e). The fold, the strings and the comparator inputs near their trip points load the outputs more than the lumped model and lower the second pole. A larger nulling resistor puts the Miller zero in the left half-plane and gives that phase back, at the cost of the closed loop's peaking, so three values were tried (same bench at every corner in both modes, and ``signoff sim signoff/roctan.toml ota --samples 0``, amplifier schematic): 40 kOhm gave 63.35 deg but a closed-loop bandwidth of 0.988 MHz at ff_hot in fast mode against 1.145 MHz before; 30 kOhm gave 58.70 deg and 1.066 MHz; 35 kOhm gave 61.02 deg (amplifier C at 47 degrees), 1.025 MHz at ff_hot and 1.370 MHz at ss_cold, 78.05 deg of common-mode margin and 114.05 Ohm of output resistance at most. In the clean-clone CI run of that amplifier (commit f4c57ef) three of the four low-power linearity turns at ss_cold, samples 2, 3 and 4, stopped with "timestep too small" at 245, 17 and 871 us (nodes ``xdut.icas_c`` and ``sinp``), so the DNL, INL and model agreement rows gave no value there, while every other row held. Its six rotate turns took the same numbers of time points as an earlier rotate run of the 22 kOhm amplifier, within 2%, at 1.3 to 1.45 times the CPU time, so that run's 97 minutes of wall time come mostly from a slower machine and not from the amplifier. Rerun alone from that run's deck (35 kOhm, sample 3), the turn stopped again at 17.151 us; with only the transient's end moved from 1.05 ms to 30 us, the same deck ran through 30 us at both 35 and 22 kOhm, so the stall hangs on the step sequence as well as on the amplifier. The amplifier kept 22 kOhm until the turns ran.
+
+   The stops were read from copies of the turns' decks with every node saved (35 kOhm, ``signoff sim signoff/roctan.toml linearity --corner ss_cold --at fast=0``, where samples 2, 3 and 4 stopped again at 245.077, 17.151 and 870.834 us). In sample 3, during the start from zero with both amplifiers' outputs still near vdd, and in sample 2, during the turn, an octant comparator's output (m and c) was falling through about 0.68 V into the input inverter of its lockout latch, whose output had just passed zero, when every step down to 1.25e-18 s failed. Which device's evaluation stops Newton there was not found. With the 1 TOhm shunt of the loop and noise benches at every node (``rshunt=1e12``, 1 pA at 1 V) in the linearity deck, all four samples ran through, with DNL 0.126 LSB, INL 0.388 LSB and model agreement 0.063 LSB at worst (same command). The twenty other linearity turns with the shunt and 35 kOhm ran to their end as well (``signoff sim signoff/roctan.toml linearity`` at tt and ff_hot in both modes and at ss_cold in fast mode). The amplifier now has 35 kOhm nulling resistors and the linearity deck that shunt. The loop bench reads 61.02 deg at worst (amplifier C at 47 degrees, ff_hot, fast) and 78.05 deg for the common-mode loop (``signoff sim signoff/roctan.toml loop -j 2``), and the ota bench 1.025 MHz of closed-loop bandwidth at ff_hot in fast mode and 114.05 Ohm at most (``signoff sim signoff/roctan.toml ota loop_lumped --samples 0``).
 
 Cost of the converter-loaded loop deck
-   The first deck with both amplifiers broken inside the converter took 34 minutes a run, because every operating point, those of the eight ac runs at each angle included, was a 20 us transient from zero. The bench now settles once, turning the sensor through its three angles in one transient, and writes the node voltages at the end of each rest; the loop runs solve the operating point by Newton from them in about 10 s an angle. Newton from the settled state failed at ss_cold (gmin and source stepping, then ngspice's transient fallback, about 90 s each) until the settle rested 50 us in low-power mode, where the amplifiers' output common mode settles only after about 25 us, and the deck took the 1 TOhm shunt of the standstill bench. With 20 ns steps the settle stopped at tt in fast mode with "timestep too small", so the step is 10 ns. With the small_miller fault the settle had not ended after 11 minutes, since the ringing amplifiers held the time step down, so 5 pF is added across each Miller capacitor while the bench settles and set to zero for the loop runs. The fault's settle then took 8,259 time points at tt in fast mode, like the design's, and its differential loop read -41.7 deg there with the 22 kOhm nulling resistors (and 8.2 deg at ss_cold in low-power mode with 40 kOhm). In the clean-clone CI run of commit f4c57ef the fault's six runs of the bench raised the faults' time from 8.6 to 13.9 minutes, in a run of 112.7 minutes against CI's 120, so the fault is now judged on the lumped-load bench of the amplifier alone (``benches/loop_lumped.sp``, own row phase_margin_lumped, 69.3 deg worst, -34.7 deg at tt in fast mode under the fault), and the converter-loaded bench carries the locked rows.
+   The first deck with both amplifiers broken inside the converter took 34 minutes a run, because every operating point, those of the eight ac runs at each angle included, was a 20 us transient from zero. The bench now settles once, turning the sensor through its three angles in one transient, and writes the node voltages at the end of each rest; the loop runs solve the operating point by Newton from them in about 10 s an angle. Newton from the settled state failed at ss_cold (gmin and source stepping, then ngspice's transient fallback, about 90 s each) until the settle rested 50 us in low-power mode, where the amplifiers' output common mode settles only after about 25 us, and the deck took the 1 TOhm shunt of the standstill bench. With 20 ns steps the settle stopped at tt in fast mode with "timestep too small", so the step is 10 ns. With the small_miller fault the settle had not ended after 11 minutes, since the ringing amplifiers held the time step down, so 5 pF is added across each Miller capacitor while the bench settles and set to zero for the loop runs. The fault's settle then took 8,259 time points at tt in fast mode, like the design's, and its differential loop read -41.7 deg there with the 22 kOhm nulling resistors (and 8.2 deg at ss_cold in low-power mode with 40 kOhm). In the clean-clone CI run of commit f4c57ef the fault's six runs of the bench raised the faults' time from 8.6 to 13.9 minutes, in a run of 112.7 minutes against CI's 120, so the fault is now judged on the lumped-load bench of the amplifier alone (``benches/loop_lumped.sp``, own row phase_margin_lumped, 69.3 deg worst and -34.7 deg at tt in fast mode under the fault with 22 kOhm, 75.3 and -31.4 deg with 35 kOhm), and the converter-loaded bench carries the locked rows.
 
 Noise bench operating point
    At ss_cold in low-power mode the operating point of the noise bench went to NaN, and gmin stepping, source stepping and the transient start all failed. The deck adds ``rshunt=1e12`` and moves the bridge arms with ``alter`` through 10, 5 and 3 degrees, so that each operating point starts from the last.

@@ -65,8 +65,8 @@ xmloadp outp ibias vss vss sg13_lv_nmos w=16u l=8u ng=8 ad=4.8p as=4.8p pd=32.6u
 xmloadn outn ibias vss vss sg13_lv_nmos w=16u l=8u ng=8 ad=4.8p as=4.8p pd=32.6u ps=32.6u $ 8 Iu, sinks the 4 uA peak of the load in low-power mode
 
 * MILLER COMPENSATION
-xrzp stagep zerop vss rppd w=2u l=168u b=0 $ 22 kOhm, near 1/gm2 in low-power mode
-xrzn stagen zeron vss rppd w=2u l=168u b=0 $ 22 kOhm, near 1/gm2 in low-power mode
+xrzp stagep zerop vss rppd w=2u l=270u b=0 $ 35 kOhm, above 1/gm2 in both modes: a left half-plane zero that gives back the phase the converter's load takes in fast mode, while the closed loop keeps 1 MHz at ff_hot
+xrzn stagen zeron vss rppd w=2u l=270u b=0 $ 35 kOhm, above 1/gm2 in both modes: a left half-plane zero that gives back the phase the converter's load takes in fast mode, while the closed loop keeps 1 MHz at ff_hot
 xccp zerop outp cap_cmim w=33u l=33u $ 1.6 pF sets the noise bandwidth, still over 1 MHz closed loop at ss_cold in fast mode
 xccn zeron outn cap_cmim w=33u l=33u $ 1.6 pF sets the noise bandwidth, still over 1 MHz closed loop at ss_cold in fast mode
 

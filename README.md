@@ -46,13 +46,13 @@ Every converter bench simulates the drawn core and the drawn comparator extracte
 | DNL, 4 mismatch samples, 1 kHz | linearity, all corners, both modes, every sample ran | 0.126 LSB (ss_cold, low-power) | 0.5 LSB |
 | INL, 4 mismatch samples, 1 kHz | linearity, all corners, both modes | 0.388 LSB (ss_cold, low-power) | 1 LSB |
 | DNL, low-power mode, typical (stretch) | linearity, tt | 0.104 LSB | 0.25 LSB |
-| phase margin, differential loop, each amplifier broken inside the converter at 3, 47 and 86 degrees | loop, all corners, both modes (`signoff sim signoff/roctan.toml loop -j 5`, drawn cells extracted, amplifier schematic) | 54.70 deg (ff_hot, fast, amplifier C at 47 degrees), open | 55 deg |
-| phase margin, common-mode loop, break outside the CMFB sense | loop, all corners, both modes (same run) | 73.66 deg (ff_hot, fast, amplifier C at 47 degrees) | 55 deg |
-| phase margin, differential loop, amplifier alone with a lumped 67 kOhm and 1 pF load a side (our own row, where the small_miller fault is judged) | loop_lumped, all corners, both modes (`signoff sim signoff/roctan.toml loop_lumped -j 6`, schematic) | 69.3 deg (ss_cold, fast) | 55 deg |
+| phase margin, differential loop, each amplifier broken inside the converter at 3, 47 and 86 degrees | loop, all corners, both modes (`signoff sim signoff/roctan.toml loop -j 2`, drawn cells extracted, amplifier schematic) | 61.02 deg (ff_hot, fast, amplifier C at 47 degrees) | 55 deg |
+| phase margin, common-mode loop, break outside the CMFB sense | loop, all corners, both modes (same run) | 78.05 deg (ff_hot, fast, amplifier C at 47 degrees) | 55 deg |
+| phase margin, differential loop, amplifier alone with a lumped 67 kOhm and 1 pF load a side (our own row, where the small_miller fault is judged) | loop_lumped, all corners, both modes (`signoff sim signoff/roctan.toml ota loop_lumped --samples 0`, schematic) | 75.3 deg (ff_hot, fast) | 55 deg |
 | bias settling, 1 us and 1 ms supply ramps | startup, all corners, both modes | 9.64 us (tt, fast) | 100 us |
 | bias settling after a mode step, the worse of the step to the other mode and back (our own row) | startup, all corners, both modes, both ramps | 0.874 us (ss_cold) | 5 us |
 | amplifier input offset, sigma of 30 samples (our own row) | ota, tt, both modes | 0.244 mV (low-power) | 0.3 mV |
-| amplifier closed-loop output resistance (our own row) | ota, all corners, both modes | 113.6 Ohm (ff_hot, low-power) | 250 Ohm |
+| amplifier closed-loop output resistance (our own row) | ota, all corners, both modes (same run as the row above) | 114.05 Ohm (ff_hot, low-power) | 250 Ohm |
 | code changes beyond the expected one, sensor at rest past the 63/0 edge, 300 mV (our own row) | standstill, all corners, both modes | 0 at every corner in both modes | 0 |
 | comparator hysteresis half-width (our own row) | comparator, drawn, all corners, both modes | 2.16 to 3.14 mV | 2 to 5 mV |
 | comparator input offset, sigma of 30 samples (our own row) | comparator, drawn, tt, fast mode | 0.302 mV (0.498 mV on the schematic) | 0.6 mV |

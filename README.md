@@ -32,27 +32,27 @@ The fold has two more ports than the plan's list, `mp` and `mn`, which carry the
 
 ## Results
 
-Every converter bench simulates the drawn core and the drawn comparator extracted (C only), the other blocks from their schematics. The encoder is clocked at 50 MHz in fast mode and 2.5 MHz in low-power mode. The rotate, linearity, model agreement and pin figures below come from the clean-clone CI run of commit 8476498, and the others from the clean-clone CI run of commit d25d7de, whose circuits they share (`.ci/run`, `signoff run` on every configuration), at every corner that the row names (tt, ss_cold and ff_hot unless the row is held at tt alone). The value is the worst of them. The model rows are model figures from block runs (comparator extracted). `signoff/pending` lists every row that is not met everywhere, with its best figure.
+Every converter bench simulates the drawn core and the drawn comparator extracted (C only), the other blocks from their schematics. The encoder is clocked at 50 MHz in fast mode and 2.5 MHz in low-power mode. The figures below come from the clean-clone CI run of commit a980de4 (`.ci/run`, `signoff run` on every configuration), at every corner that the row names (tt, ss_cold and ff_hot unless the row is held at tt alone). The value is the worst of them. The model rows are model figures from block runs (comparator extracted). `signoff/pending` lists every row that is not met everywhere, with its best figure.
 
 | figure | run | value | limit |
 |---|---|---|---|
 | codes in order, fast mode, 100 kHz | rotate, all corners | 64 | 64 |
 | codes in order, low-power mode, 10 kHz | rotate, all corners | 64 | 64 |
 | codes in order, low-power mode, 300 mV (our own row) | rotate, ss_cold | 64 | 64 |
-| transition error, fast mode, 50 MHz clock | rotate, all corners (CI run of 8476498) | 0.565 LSB (ff_hot), 0.507 LSB (tt) | 1 LSB |
-| transition error, low-power mode, 2.5 MHz clock | rotate, all corners (CI run of 8476498) | 0.156 LSB (tt), 0.236 LSB (ss_cold) | 1 LSB |
-| supply current of the converter, fast mode, 50 MHz clock | rotate, tt (CI run of 8476498), analog turn plus the encoder's routed netlist on the kit's cells | 317.7 uA (281.3 analog, 36.3 encoder) | 350 uA |
+| transition error, fast mode, 50 MHz clock | rotate, all corners | 0.559 LSB (ff_hot), 0.507 LSB (tt) | 1 LSB |
+| transition error, low-power mode, 2.5 MHz clock | rotate, all corners | 0.156 LSB (tt), 0.236 LSB (ss_cold) | 1 LSB |
+| supply current of the converter, fast mode, 50 MHz clock | rotate, tt, analog turn plus the encoder's routed netlist on the kit's cells | 317.6 uA (281.3 analog, 36.3 encoder) | 350 uA |
 | supply current of the converter, low-power mode, 2.5 MHz clock | rotate, tt, as above | 78.5 uA (76.6 analog, 1.84 encoder) | 80 uA |
 | DNL, 4 mismatch samples, 1 kHz | linearity, all corners, both modes, every sample ran | 0.126 LSB (ss_cold, low-power) | 0.5 LSB |
 | INL, 4 mismatch samples, 1 kHz | linearity, all corners, both modes | 0.388 LSB (ss_cold, low-power) | 1 LSB |
 | DNL, low-power mode, typical (stretch) | linearity, tt | 0.104 LSB | 0.25 LSB |
-| phase margin, differential loop, each amplifier broken inside the converter at 3, 47 and 86 degrees | loop, all corners, both modes (`signoff sim signoff/roctan.toml loop -j 2`, drawn cells extracted, amplifier schematic) | 61.02 deg (ff_hot, fast, amplifier C at 47 degrees) | 55 deg |
+| phase margin, differential loop, each amplifier broken inside the converter at 3, 47 and 86 degrees | loop, all corners, both modes (drawn cells extracted, amplifier schematic) | 61.02 deg (ff_hot, fast, amplifier C at 47 degrees) | 55 deg |
 | phase margin, common-mode loop, break outside the CMFB sense | loop, all corners, both modes (same run) | 78.05 deg (ff_hot, fast, amplifier C at 47 degrees) | 55 deg |
-| phase margin, differential loop, amplifier alone with a lumped 67 kOhm and 1 pF load a side (our own row, where the small_miller fault is judged) | loop_lumped, all corners, both modes (`signoff sim signoff/roctan.toml ota loop_lumped --samples 0`, schematic) | 75.3 deg (ff_hot, fast) | 55 deg |
+| phase margin, differential loop, amplifier alone with a lumped 67 kOhm and 1 pF load a side (our own row, where the small_miller fault is judged) | loop_lumped, all corners, both modes (schematic) | 75.3 deg (ff_hot, fast) | 55 deg |
 | bias settling, 1 us and 1 ms supply ramps | startup, all corners, both modes | 9.64 us (tt, fast) | 100 us |
 | bias settling after a mode step, the worse of the step to the other mode and back (our own row) | startup, all corners, both modes, both ramps | 0.874 us (ss_cold) | 5 us |
 | amplifier input offset, sigma of 30 samples (our own row) | ota, tt, both modes | 0.244 mV (low-power) | 0.3 mV |
-| amplifier closed-loop output resistance (our own row) | ota, all corners, both modes (same run as the row above) | 114.05 Ohm (ff_hot, low-power) | 250 Ohm |
+| amplifier closed-loop output resistance (our own row) | ota, all corners, both modes | 114.05 Ohm (ff_hot, low-power) | 250 Ohm |
 | code changes beyond the expected one, sensor at rest past the 63/0 edge, 300 mV (our own row) | standstill, all corners, both modes | 0 at every corner in both modes | 0 |
 | comparator hysteresis half-width (our own row) | comparator, drawn, all corners, both modes | 2.16 to 3.14 mV | 2 to 5 mV |
 | comparator input offset, sigma of 30 samples (our own row) | comparator, drawn, tt, fast mode | 0.302 mV (0.498 mV on the schematic) | 0.6 mV |
@@ -60,9 +60,9 @@ Every converter bench simulates the drawn core and the drawn comparator extracte
 | comparator supply current, low-power and fast mode | comparator, drawn, tt | 3.95 uA, 14.7 uA | 4 uA, 16 uA |
 | fold end resistance spread (our own row) | fold, all corners, both modes | 0.303 kOhm (ss_cold) | 0.6 kOhm |
 | worst tap error seen from the amplifier outputs (our own row) | ladder, all corners | 0.0165 LSB (ff_hot) | 0.03 LSB |
-| noise at a comparator input, fast mode, estimate from .noise (our own row) | noise, ff_hot | 454 uV rms | 500 uV rms |
+| noise at a comparator input, fast mode, estimate from .noise (our own row) | noise, ff_hot | 446 uV rms | 500 uV rms |
 | encoder bench failures, unknown outputs after reset | encoder (Icarus, RTL) | 0, 0 | 0, 0 |
-| codes read wrong through the pins in five held states, clock through 100 Ohm with 0.2 ns edges (our own row) | encoder_pins, all corners, 50 and 2.5 MHz (CI run of 8476498) | 0 | 0 |
+| codes read wrong through the pins in five held states, clock through 100 Ohm with 0.2 ns edges (our own row) | encoder_pins, all corners, 50 and 2.5 MHz | 0 | 0 |
 | encoder route violations, setup and hold slack at 100 MHz | flow (stock OpenROAD flow) | 0, 4.71 ns, 0.106 ns | 0, 0 ns, 0 ns |
 | core and comparator DRC errors, LVS | `signoff/core.toml`, `signoff/comparator.toml` | 0, match | 0, match |
 | core static trip error, 150 mV peak (our own row) | core_trip, extracted core, all corners, both modes | 0.017 LSB (ff_hot, low-power) | 0.05 LSB |
@@ -213,7 +213,9 @@ Since the linearity deck also writes the nodes of the model fit, a low-power tur
 
 The clean-clone CI run of commit 8476498 (`.ci/run` with an empty HOME and shared/ beside the clone, 8 cores) took 73.6 minutes of wall time and 485 CPU minutes, with exit 0: SIGNOFF PASS for the converter and the comparator, SIGNOFF OPEN for the core (lag_spread). The converter's spec check took 61.5 minutes and its faults 8.6. A rotate turn took 711 to 916 s of analysis and its encoder side run about 2 minutes, a standstill run 124 to 179 s.
 
-The clean-clone CI run of commit f4c57ef, which added the converter-loaded loop bench and held the 35 kOhm nulling resistors, took 112.7 minutes of wall time and 756 CPU minutes and exited 2: SIGNOFF PASS for the comparator, SIGNOFF OPEN for the core (lag_spread), and SIGNOFF FAIL for the converter, whose spec check (93.2 minutes) had three low-power linearity turns at ss_cold stop with "timestep too small", so the DNL, INL and model agreement rows gave no value there; its faults passed 4 of 4 in 13.9 minutes. Its rotate turns took the same numbers of time points as earlier runs at 1.3 to 1.45 times the CPU time, and a loop run took 4.7 to 7.3 minutes. The amplifier went back to 22 kOhm and the small_miller fault to the lumped-load row in the commit after it, which was not run through a whole CI run.
+The clean-clone CI run of commit f4c57ef, which added the converter-loaded loop bench and held the 35 kOhm nulling resistors, took 112.7 minutes of wall time and 756 CPU minutes and exited 2: SIGNOFF PASS for the comparator, SIGNOFF OPEN for the core (lag_spread), and SIGNOFF FAIL for the converter, whose spec check (93.2 minutes) had three low-power linearity turns at ss_cold stop with "timestep too small", so the DNL, INL and model agreement rows gave no value there; its faults passed 4 of 4 in 13.9 minutes. Its rotate turns took the same numbers of time points as earlier runs at 1.3 to 1.45 times the CPU time, and a loop run took 4.7 to 7.3 minutes. The amplifier went back to 22 kOhm and the small_miller fault to the lumped-load row in the commit after it. The landing CI run of its last commit, d84fdde, took 5138 s (85.6 minutes).
+
+The clean-clone CI run of commit a980de4 (`.ci/run` with an empty HOME and shared/ beside the clone, 8 cores), with the 35 kOhm nulling resistors and the linearity deck's 1 TOhm node shunt, took 87.7 minutes of wall time and 578 CPU minutes, with exit 0: SIGNOFF PASS for the converter and the comparator, SIGNOFF OPEN for the core (lag_spread). The converter's spec check took 73.7 minutes and its faults 9.7; all 24 linearity turns ran to their end.
 
 ## Documents
 

@@ -264,5 +264,5 @@ The core was then drawn and put into the converter, where the fast turn lost cod
    * - R57
      - Loaded by the converter, amplifier C held 54.7 deg at ff_hot in fast mode, where the fold routes it to f1.
      - moderate
-     - Nulling resistors 35 kOhm, and the linearity deck's 1 TOhm node shunt.
-     - Row phase_margin_differential on the loop bench inside the converter: 61.0 deg.
+     - Nulling resistors 35 kOhm; the linearity deck shunts nodes with 1 TOhm.
+     - Loop bench inside the converter: 61.0 deg.

@@ -108,6 +108,9 @@ Hysteresis sink too narrow
 Offset read across two comparators
    The comparator bench took its offset from the held copies with ``hys`` low and high, which are two instances with their own mismatch, so the figure read about 0.7 times the offset of one comparator. It now takes the midpoint of the Schmitt copy's two slow trips.
 
+Upper row out of latch-up reach
+   The right tie column stopped at the bias column's top, 45.5 um, so the middle of the upper row (the n-side second-stage and steering NMOS) lay more than 20 um from every substrate tie, against the kit's latch-up rule LU.b: two parts in the comparator and fourteen in the core. The kit's deck as signoff runs it passes a whole active area once any part of it is in reach, so it did not report them. The right column now runs the full height like the left one, and the inner edges of the two columns are 39 um apart. Every part of N+ active outside the wells then lies within 20 um of a tie (KLayout, on the built comparator and core GDS, each ptap area grown by a 20 um disc), and both cells pass DRC and LVS (``signoff run signoff/comparator.toml --only drc,lvs`` and the same for the core).
+
 Fold
 ----
 

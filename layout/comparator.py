@@ -162,9 +162,12 @@ def draw(pcells):
         return drawing.mos(cells[name], x, y, pad, contact)
 
     # TIES
-    # The columns stop short of the strips, since overlapping tap PCells break the contact bar rules.
+    # A ring of substrate ties. Both columns run the full height and their inner edges are 39 um
+    # apart, so every part of the NMOS active areas lies within the kit's 20 um latch-up reach
+    # (LU.b) of a tie. The columns stop short of the strips, since overlapping tap PCells break
+    # the contact bar rules.
     drawing.tap("ptap1", 0.5, 86.1, 1.0, -3.6)
-    drawing.tap("ptap1", 0.5, 49.1, 40.5, -3.6)
+    drawing.tap("ptap1", 0.5, 86.1, 40.5, -3.6)
     drawing.tap("ptap1", 40, 0.5, 1.0, -4.5)
     drawing.tap("ptap1", 40, 0.5, 1.0, 82.9)
     drawing.tap("ntap1", 33, 1, 5.0, 75.4)

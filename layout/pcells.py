@@ -10,7 +10,6 @@ EXTRA = [("nmos", {"w": "45u", "l": "2u", "ng": "1"}),  # input pair dummy
          ("ptap1", {"w": "2u", "l": "0.5u"}),
          ("ntap1", {"w": "2u", "l": "1u"}),
          ("ptap1", {"w": "0.5u", "l": "86.1u"}),  # comparator ties
-         ("ptap1", {"w": "0.5u", "l": "49.1u"}),
          ("ptap1", {"w": "40u", "l": "0.5u"}),
          ("ntap1", {"w": "33u", "l": "1u"}),
          ("ntap1", {"w": "12u", "l": "1u"})]

@@ -202,7 +202,7 @@ The model bench's ten comparator copies are too few to set a sigma closely, whic
 
 ## Layout
 
-The core is drawn by `layout/core.py` from the kit's PCells, which `layout/pcells.py` makes in KLayout, and places the comparator of `layout/comparator.py` seven times in a row above the strings. Each comparator's input pair is two plus two pieces in ABBA order with a dummy piece at each end.
+The core is drawn by `layout/core.py` from the kit's PCells, which `layout/pcells.py` makes in KLayout, and places the comparator of `layout/comparator.py` seven times in a row above the strings. Each comparator's input pair is two plus two pieces in ABBA order with a dummy piece at each end. Each comparator is ringed by substrate ties whose side columns are 39 um apart, so every part of its NMOS active areas lies within the kit's 20 um latch-up reach.
 
 Strings A and B are interleaved segment by segment in one orientation, each segment drawn as rppd pieces of 34.955 um with at most one trim piece. The segment pairs are spread so that the taps of comparator k rise through a gap of the strings at its lower left corner, one comparator pitch (48 um) after the gap of comparator k - 1, and no tap wire passes another comparator. String A starts at the lower edge of the strings and string B at the upper edge, so taps a_k and b_k are joined on opposite edges, and their two risers have a vss shield between them. Dummy pieces tied to vss close both ends of the strings and both sides of every gap.
 

@@ -19,10 +19,10 @@ Roctan channel amplifier loops loaded by the converter
 .csparam rest1_s={rest1_s}
 .csparam rest2_s={rest2_s}
 .csparam rest3_s={rest2_s + turn_s + hold_s}
-* The settle took at most 8,366 time points in fast mode and 14,157 in low-power mode (ss_cold).
+* The settle took at most 12,969 time points in fast mode and 24,341 in low-power mode (ss_cold).
 * An amplifier that rings through the settle takes many more, so a settle stops as failed at
 * about twice these counts.
-.csparam max_points={fast > 0.5 ? 16000 : 28000}
+.csparam max_points={fast > 0.5 ? 26000 : 49000}
 
 * SETTLE COMPENSATION
 * Only while the bench settles, 5 pF more across each amplifier's Miller capacitor holds the
@@ -118,13 +118,14 @@ set num_threads=1
 * Newton alone leaves the Schmitt comparators and lockout latches undecided. So the state at
 * each angle comes from a transient from zero, which starts the bias and settles the
 * amplifiers, the bits and the lockouts, and its node voltages at the end of each rest are
-* the nodeset of the loop runs. The step is 10 ns: with 20 ns the settle stopped at tt in fast
-* mode with "timestep too small".
+* the nodeset of the loop runs. The step is 5 ns: with 20 ns the settle stopped at tt in fast
+* mode, and with 10 ns at ss_cold in low-power mode, with "timestep too small", the second as
+* the sign comparator's output rose into its lockout latch during the start from zero.
 let points = 0
 save vdd
 stop after $&max_points
 stop when time > $&rest1_s
-tran 10n $&rest3_s 0 10n uic
+tran 5n $&rest3_s 0 5n uic
 let points = length(time)
 if points < max_points
   wrnodev settled_3.ic

@@ -108,9 +108,6 @@ Hysteresis sink too narrow
 Offset read across two comparators
    The comparator bench took its offset from the held copies with ``hys`` low and high, which are two instances with their own mismatch, so the figure read about 0.7 times the offset of one comparator. It now takes the midpoint of the Schmitt copy's two slow trips.
 
-Upper row out of latch-up reach
-   The right tie column stopped at the bias column's top, 45.5 um, so the middle of the upper row (the n-side second-stage and steering NMOS) lay more than 20 um from every substrate tie, against the kit's latch-up rule LU.b: two parts in the comparator and fourteen in the core. The kit's deck as signoff runs it passes a whole active area once any part of it is in reach, so it did not report them. The right column now runs the full height like the left one, and the inner edges of the two columns are 39 um apart. Every part of N+ active outside the wells then lies within 20 um of a tie (KLayout, on the built comparator and core GDS, each ptap area grown by a 20 um disc), and both cells pass DRC and LVS (``signoff run signoff/comparator.toml --only drc,lvs`` and the same for the core).
-
 Fold
 ----
 
@@ -275,7 +272,7 @@ Differential margin under 55 degrees with the converter's load
    The stops were read from copies of the turns' decks with every node saved (35 kOhm, ``signoff sim signoff/roctan.toml linearity --corner ss_cold --at fast=0``, where samples 2, 3 and 4 stopped again at 245.077, 17.151 and 870.834 us). In sample 3, during the start from zero with both amplifiers' outputs still near vdd, and in sample 2, during the turn, an octant comparator's output (m and c) was falling through about 0.68 V into the input inverter of its lockout latch, whose output had just passed zero, when every step down to 1.25e-18 s failed. Which device's evaluation stops Newton there was not found. With the 1 TOhm shunt of the loop and noise benches at every node (``rshunt=1e12``, 1 pA at 1 V) in the linearity deck, all four samples ran through, with DNL 0.126 LSB, INL 0.388 LSB and model agreement 0.063 LSB at worst (same command). The twenty other linearity turns with the shunt and 35 kOhm ran to their end as well (``signoff sim signoff/roctan.toml linearity`` at tt and ff_hot in both modes and at ss_cold in fast mode). The amplifier now has 35 kOhm nulling resistors and the linearity deck that shunt. The loop bench reads 61.02 deg at worst (amplifier C at 47 degrees, ff_hot, fast) and 78.05 deg for the common-mode loop (``signoff sim signoff/roctan.toml loop -j 2``), and the ota bench 1.025 MHz of closed-loop bandwidth at ff_hot in fast mode and 114.05 Ohm at most (``signoff sim signoff/roctan.toml ota loop_lumped --samples 0``).
 
 Cost of the converter-loaded loop deck
-   The first deck with both amplifiers broken inside the converter took 34 minutes a run, because every operating point, those of the eight ac runs at each angle included, was a 20 us transient from zero. The bench now settles once, turning the sensor through its three angles in one transient, and writes the node voltages at the end of each rest; the loop runs solve the operating point by Newton from them in about 10 s an angle. Newton from the settled state failed at ss_cold (gmin and source stepping, then ngspice's transient fallback, about 90 s each) until the settle rested 50 us in low-power mode, where the amplifiers' output common mode settles only after about 25 us, and the deck took the 1 TOhm shunt of the standstill bench. With 20 ns steps the settle stopped at tt in fast mode with "timestep too small", so the step is 10 ns. With the small_miller fault the settle had not ended after 11 minutes, since the ringing amplifiers held the time step down, so 5 pF is added across each Miller capacitor while the bench settles and set to zero for the loop runs. The fault's settle then took 8,259 time points at tt in fast mode, like the design's, and its differential loop read -41.7 deg there with the 22 kOhm nulling resistors (and 8.2 deg at ss_cold in low-power mode with 40 kOhm). In the clean-clone CI run of commit f4c57ef the fault's six runs of the bench raised the faults' time from 8.6 to 13.9 minutes, in a run of 112.7 minutes against CI's 120, so the fault is now judged on the lumped-load bench of the amplifier alone (``benches/loop_lumped.sp``, own row phase_margin_lumped, 69.3 deg worst and -34.7 deg at tt in fast mode under the fault with 22 kOhm, 75.3 and -31.4 deg with 35 kOhm), and the converter-loaded bench carries the locked rows.
+   The first deck with both amplifiers broken inside the converter took 34 minutes a run, because every operating point, those of the eight ac runs at each angle included, was a 20 us transient from zero. The bench now settles once, turning the sensor through its three angles in one transient, and writes the node voltages at the end of each rest; the loop runs solve the operating point by Newton from them in about 10 s an angle. Newton from the settled state failed at ss_cold (gmin and source stepping, then ngspice's transient fallback, about 90 s each) until the settle rested 50 us in low-power mode, where the amplifiers' output common mode settles only after about 25 us, and the deck took the 1 TOhm shunt of the standstill bench. With 20 ns steps the settle stopped at tt in fast mode with "timestep too small", and with 10 ns steps at ss_cold in low-power mode at 16.2 us into the start from zero (clean-clone CI run of commit 8466e73, the first with the comparator's full-height tie column), as the sign comparator's output rose into its lockout latch; the node between the two PMOS of the latch's input stage had been lifted to 1.28 V, above vdd, during the supply ramp and held there. The step is now 5 ns. The six settles then ran to their end in 216 to 377 s of analysis, with 12,969 time points at most in fast mode and 24,341 in low-power mode, and read the same margins as before, 61.02 and 78.05 deg at worst (``signoff sim signoff/roctan.toml loop -j 6``, drawn cells extracted). With the small_miller fault the settle had not ended after 11 minutes, since the ringing amplifiers held the time step down, so 5 pF is added across each Miller capacitor while the bench settles and set to zero for the loop runs. The fault's settle then took 8,259 time points at tt in fast mode, like the design's, and its differential loop read -41.7 deg there with the 22 kOhm nulling resistors (and 8.2 deg at ss_cold in low-power mode with 40 kOhm). In the clean-clone CI run of commit f4c57ef the fault's six runs of the bench raised the faults' time from 8.6 to 13.9 minutes, in a run of 112.7 minutes against CI's 120, so the fault is now judged on the lumped-load bench of the amplifier alone (``benches/loop_lumped.sp``, own row phase_margin_lumped, 69.3 deg worst and -34.7 deg at tt in fast mode under the fault with 22 kOhm, 75.3 and -31.4 deg with 35 kOhm), and the converter-loaded bench carries the locked rows.
 
 Noise bench operating point
    At ss_cold in low-power mode the operating point of the noise bench went to NaN, and gmin stepping, source stepping and the transient start all failed. The deck adds ``rshunt=1e12`` and moves the bridge arms with ``alter`` through 10, 5 and 3 degrees, so that each operating point starts from the last.
@@ -297,6 +294,9 @@ Stubs of the two comparator rows shorted in the channel
 
 Latch-up reach of single taps
    One ptap and one ntap at a row's end left most of the NMOS and PMOS more than 20 um from a tie (LU.a, LU.b). Taps now sit every 15 um along the far edge of each row, joined by a Metal1 strap.
+
+Comparator upper row out of latch-up reach
+   The right tie column stopped at the bias column's top, 45.5 um, so the middle of the upper row (the n-side second-stage and steering NMOS) lay more than 20 um from every substrate tie, against the kit's latch-up rule LU.b: two parts in the comparator and fourteen in the core. The kit's deck as signoff runs it passes a whole active area once any part of it is in reach, so it did not report them. The right column now runs the full height like the left one, and the inner edges of the two columns are 39 um apart. Every part of N+ active outside the wells then lies within 20 um of a tie (KLayout, on the built comparator and core GDS, each ptap area grown by a 20 um disc), and both cells pass DRC and LVS (``signoff run signoff/comparator.toml --only drc,lvs`` and the same for the core).
 
 Sense gates left unconnected
    The ntap strap's stub replaced the vdd stubs already collected from the sense transistor gates, which left their contacts without Metal1 (Cnt.h, M1.c). The strap's stub is now added to the list.

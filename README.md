@@ -32,7 +32,7 @@ The fold has two more ports than the plan's list, `mp` and `mn`, which carry the
 
 ## Results
 
-Every converter bench simulates the drawn core and the drawn comparator extracted (C only), the other blocks from their schematics. The encoder is clocked at 50 MHz in fast mode and 2.5 MHz in low-power mode. The figures below come from the clean-clone CI run of commit a980de4 (`.ci/run`, `signoff run` on every configuration), at every corner that the row names (tt, ss_cold and ff_hot unless the row is held at tt alone). The value is the worst of them. The model rows are model figures from block runs (comparator extracted). `signoff/pending` lists every row that is not met everywhere, with its best figure.
+Every converter bench simulates the drawn core and the drawn comparator extracted (C only), the other blocks from their schematics. The encoder is clocked at 50 MHz in fast mode and 2.5 MHz in low-power mode. The figures below come from the clean-clone CI run of commit 0352896 (`.ci/run`, `signoff run` on every configuration), at every corner that the row names (tt, ss_cold and ff_hot unless the row is held at tt alone). The value is the worst of them. The model rows are model figures from block runs (comparator extracted). `signoff/pending` lists every row that is not met everywhere, with its best figure.
 
 | figure | run | value | limit |
 |---|---|---|---|
@@ -43,9 +43,9 @@ Every converter bench simulates the drawn core and the drawn comparator extracte
 | transition error, low-power mode, 2.5 MHz clock | rotate, all corners | 0.156 LSB (tt), 0.236 LSB (ss_cold) | 1 LSB |
 | supply current of the converter, fast mode, 50 MHz clock | rotate, tt, analog turn plus the encoder's routed netlist on the kit's cells | 317.6 uA (281.3 analog, 36.3 encoder) | 350 uA |
 | supply current of the converter, low-power mode, 2.5 MHz clock | rotate, tt, as above | 78.5 uA (76.6 analog, 1.84 encoder) | 80 uA |
-| DNL, 4 mismatch samples, 1 kHz | linearity, all corners, both modes, every sample ran | 0.126 LSB (ss_cold, low-power) | 0.5 LSB |
-| INL, 4 mismatch samples, 1 kHz | linearity, all corners, both modes | 0.388 LSB (ss_cold, low-power) | 1 LSB |
-| DNL, low-power mode, typical (stretch) | linearity, tt | 0.104 LSB | 0.25 LSB |
+| DNL, 4 mismatch samples, 1 kHz | linearity, all corners, both modes, every sample ran | 0.126 LSB (tt, low-power) | 0.5 LSB |
+| INL, 4 mismatch samples, 1 kHz | linearity, all corners, both modes | 0.386 LSB (ss_cold, low-power) | 1 LSB |
+| DNL, low-power mode, typical (stretch) | linearity, tt | 0.126 LSB | 0.25 LSB |
 | phase margin, differential loop, each amplifier broken inside the converter at 3, 47 and 86 degrees | loop, all corners, both modes (drawn cells extracted, amplifier schematic) | 61.02 deg (ff_hot, fast, amplifier C at 47 degrees) | 55 deg |
 | phase margin, common-mode loop, break outside the CMFB sense | loop, all corners, both modes (same run) | 78.05 deg (ff_hot, fast, amplifier C at 47 degrees) | 55 deg |
 | phase margin, differential loop, amplifier alone with a lumped 67 kOhm and 1 pF load a side (our own row, where the small_miller fault is judged) | loop_lumped, all corners, both modes (schematic) | 75.3 deg (ff_hot, fast) | 55 deg |
@@ -68,7 +68,7 @@ Every converter bench simulates the drawn core and the drawn comparator extracte
 | core static trip error, 150 mV peak (our own row) | core_trip, extracted core, all corners, both modes | 0.017 LSB (ff_hot, low-power) | 0.05 LSB |
 | lag spread of the seven fine comparators at the rotation slew (our own row) | core_lag, extracted core, all corners, both modes | 0.674 LSB (ss_cold, fast), 0.044 LSB in low-power mode (pending) | 0.4 LSB |
 | DNL yield of a 200-converter population (model, from block runs) | model, all corners, both modes, 2 samples | 100% in all twelve runs | 98% |
-| rms difference of the model's 64 transitions from the turn's, parameters measured in place (model against extracted transistors) | linearity, all corners, both modes, 4 samples | 0.063 LSB (ss_cold, low-power) | 0.15 LSB |
+| rms difference of the model's 64 transitions from the turn's, parameters measured in place (model against extracted transistors) | linearity, all corners, both modes, 4 samples | 0.064 LSB (ss_cold, low-power) | 0.15 LSB |
 
 The comparator offset reads lower on the drawn comparator, whose pair is two pieces a side, than on the schematic, whose pair is one device of two fingers a side. The kit's mismatch model may not scale a device's spread with its fingers as it does with separate devices, which was not looked into.
 
@@ -216,6 +216,8 @@ The clean-clone CI run of commit 8476498 (`.ci/run` with an empty HOME and share
 The clean-clone CI run of commit f4c57ef, which added the converter-loaded loop bench and held the 35 kOhm nulling resistors, took 112.7 minutes of wall time and 756 CPU minutes and exited 2: SIGNOFF PASS for the comparator, SIGNOFF OPEN for the core (lag_spread), and SIGNOFF FAIL for the converter, whose spec check (93.2 minutes) had three low-power linearity turns at ss_cold stop with "timestep too small", so the DNL, INL and model agreement rows gave no value there; its faults passed 4 of 4 in 13.9 minutes. Its rotate turns took the same numbers of time points as earlier runs at 1.3 to 1.45 times the CPU time, and a loop run took 4.7 to 7.3 minutes. The amplifier went back to 22 kOhm and the small_miller fault to the lumped-load row in the commit after it. The landing CI run of its last commit, d84fdde, took 5138 s (85.6 minutes).
 
 The clean-clone CI run of commit a980de4 (`.ci/run` with an empty HOME and shared/ beside the clone, 8 cores), with the 35 kOhm nulling resistors and the linearity deck's 1 TOhm node shunt, took 87.7 minutes of wall time and 578 CPU minutes, with exit 0: SIGNOFF PASS for the converter and the comparator, SIGNOFF OPEN for the core (lag_spread). The converter's spec check took 73.7 minutes and its faults 9.7; all 24 linearity turns ran to their end.
+
+The clean-clone CI run of commit 8466e73, which ran the comparator's right tie column the full height, took 102.4 minutes of wall time and 665 CPU minutes and exited 2: SIGNOFF PASS for the comparator, SIGNOFF OPEN for the core (lag_spread), and SIGNOFF FAIL for the converter, whose loop settle at ss_cold in low-power mode stopped with "timestep too small" at 16.2 us, so the two phase-margin rows gave no value there. The loop bench settles with 5 ns steps since (see the failure notes). The clean-clone CI run of commit 0352896 (`.ci/run` with an empty HOME and shared/ beside the clone, 8 cores) took 97.3 minutes of wall time and 627 CPU minutes, with exit 0: SIGNOFF PASS for the converter and the comparator, SIGNOFF OPEN for the core (lag_spread). The converter's spec check took 81.9 minutes and its faults 10.9; a loop settle took 220 to 413 s of analysis.
 
 ## Documents
 

@@ -43,7 +43,7 @@ The supply current and the block figures of each mode are given below. The mode 
 
 Each row below is judged at every corner that it names (tt at 1.2 V and 27 C, ss_cold at 1.14 V and -40 C, ff_hot at 1.32 V and 125 C, with the passives at their matching corners), and the worst value is given with the point where it occurred. Rows from the locked specification come first, then the rows of our own (marked own) from `signoff/roctan.toml`, `signoff/core.toml` and `signoff/comparator.toml`.
 
-The figures are those of the clean-clone CI run of commit a980de4 (`.ci/run`, `signoff run` on every configuration, drawn cells extracted, the encoder clocked at 50 MHz in fast mode and 2.5 MHz in low-power mode). The table is the output of `python3 doc/datasheet_rows.py` on that run's report.json files, with the figures of the two stretch rows taken from the run's summary notes. The run column names the bench and what it simulated: "extracted" means the drawn core and comparator extracted with the other blocks from their schematics, "schematic" means no drawn cell is in the bench, and "model" means the behavioural model fed by block runs (comparator extracted).
+The figures are those of the clean-clone CI run of commit 0352896 (`.ci/run`, `signoff run` on every configuration, drawn cells extracted, the encoder clocked at 50 MHz in fast mode and 2.5 MHz in low-power mode). The table is the output of `python3 doc/datasheet_rows.py` on that run's report.json files, with the figures of the two stretch rows taken from the run's summary notes. The run column names the bench and what it simulated: "extracted" means the drawn core and comparator extracted with the other blocks from their schematics, "schematic" means no drawn cell is in the bench, and "model" means the behavioural model fed by block runs (comparator extracted).
 
 | row | limit | worst | at | run | status |
 |---|---|---|---|---|---|
@@ -55,14 +55,14 @@ The figures are those of the clean-clone CI run of commit a980de4 (`.ci/run`, `s
 | transition_error_low | at most 1 LSB | 0.2355 LSB | ss_cold, low-power | rotate, extracted | met |
 | supply_current_fast | at most 350 uA | 317.6 uA | tt, fast | rotate, extracted | met |
 | supply_current_low | at most 80 uA | 78.46 uA | tt, low-power | rotate, extracted | met |
-| dnl | at most 0.5 LSB | 0.1264 LSB | ss_cold, low-power, sample 3 | linearity, extracted | met |
-| inl | at most 1 LSB | 0.388 LSB | ss_cold, low-power, sample 2 | linearity, extracted | met |
-| dnl_low_power_stretch | at most 0.25 LSB | 0.104 LSB | tt, low-power, sample 3 | linearity, extracted | met (stretch) |
+| dnl | at most 0.5 LSB | 0.1264 LSB | tt, low-power, sample 4 | linearity, extracted | met |
+| inl | at most 1 LSB | 0.3864 LSB | ss_cold, low-power, sample 2 | linearity, extracted | met |
+| dnl_low_power_stretch | at most 0.25 LSB | 0.1264 LSB | tt, low-power, sample 4 | linearity, extracted | met (stretch) |
 | phase_margin_differential | at least 55 deg | 61.02 deg | ff_hot, fast | loop, extracted | met |
 | phase_margin_common_mode | at least 55 deg | 78.05 deg | ff_hot, fast | loop, extracted | met |
 | bias_startup | at most 100 us | 9.642 us | tt, fast, ramp_us 1 | startup, schematic | met |
 | model_dnl_yield | at least 98 % | 100 % | tt, low-power, sample 1 | model | met |
-| model_agreement | at most 0.15 LSB | 0.06253 LSB | ss_cold, low-power, sample 4 | linearity, model against extracted | met |
+| model_agreement | at most 0.15 LSB | 0.06424 LSB | ss_cold, low-power, sample 4 | linearity, model against extracted | met |
 | encoder_bench | at most 0 checks | 0 checks | tt | RTL | met |
 | encoder_reset | at most 0 bits | 0 bits | tt | RTL | met |
 | encoder_route | at most 0 violations | 0 violations | tt | encoder flow | met |
@@ -84,13 +84,13 @@ The figures are those of the clean-clone CI run of commit a980de4 (`.ci/run`, `s
 | fold_gate_resistance (own) | at most 0.8 kOhm | 0.289814 kOhm | ss_cold, low-power | fold, schematic | met |
 | fold_end_resistance_spread (own) | at most 0.6 kOhm | 0.303242 kOhm | ss_cold, low-power | fold, schematic | met |
 | ladder_tap_error (own) | at most 0.03 LSB | 0.0165428 LSB | ff_hot | ladder, schematic | met |
-| noise_fast_hot (own) | at most 500 uV | 446.433 uV | ff_hot, fast | noise, extracted | met |
-| noise_all_corners (own) | at most 500 uV | 446.433 uV | ff_hot, fast | noise, extracted | met (stretch) |
+| noise_fast_hot (own) | at most 500 uV | 446.431 uV | ff_hot, fast | noise, extracted | met |
+| noise_all_corners (own) | at most 500 uV | 446.431 uV | ff_hot, fast | noise, extracted | met (stretch) |
 | noise_rppd_check (own) | 0.9 to 1.1 ratio | 1.00016 ratio | ff_hot, fast | noise, extracted | met |
 | encoder_pin_read (own) | at most 0 codes | 0 codes | tt, clock_hz 50000000.0 | encoder_pins, schematic | met |
 | core: trip_error (own) | at most 0.05 LSB | 0.0172172 LSB | ff_hot, low-power | core_trip, extracted | met |
-| core: lag_spread (own) | at most 0.4 LSB | 0.674452 LSB | ss_cold, fast | core_lag, extracted | open |
-| comparator: comparator_delay (own) | at most 120 ns | 110.15 ns | ff_hot, fast | comparator, extracted | met |
+| core: lag_spread (own) | at most 0.4 LSB | 0.674437 LSB | ss_cold, fast | core_lag, extracted | open |
+| comparator: comparator_delay (own) | at most 120 ns | 110.14 ns | ff_hot, fast | comparator, extracted | met |
 
 The core and the comparator have no DRC error under the kit's deck and match their schematics in LVS in the same run.
 
@@ -103,7 +103,7 @@ These items stand in `signoff/pending`. Each is run and printed, and none is hid
 | core lag_spread, fast mode | 0.576 LSB (ff_hot), 0.665 LSB (tt) against 0.4 LSB | The fine comparators' lags at the 100 kHz slew run from 111 to 215 ns at tt along the profile of the taps' Elmore delays into 0.58 pF a comparator input. The schematic core reads 0.633 LSB, so the drawn wiring adds about 0.03 LSB. Low-power mode meets the row. |
 | comparator input capacitance (own) | 0.40 pF low-power, 0.57 to 0.59 pF fast, against 0.25 pF in the plan | A weak-inversion NMOS pair that meets the 0.6 mV offset row presents at least 0.5 pF in fast mode in this kit, so the offset row was kept and the lag spread stays open. |
 | sign lockout trap at ss_cold (own) | no row covers it yet | A start from zero at ss_cold with the sensor at rest at -2 degrees leaves the sign lockout's ramp at its reader's threshold and the sign bit toggling, in both modes (60 us scratch runs of the standstill deck, extracted). A ramp clamped to the rail of its next hold removed it, but stopped two low-power linearity turns at ss_cold, so it is not in the fold. |
-| CI time (own) | 87.7 minutes and 578 CPU minutes on 8 cores (CI run of a980de4) against 60 | The linearity and rotate turns are most of it, and no faster start or looser tolerance that was tried kept every turn running. |
+| CI time (own) | 97.3 minutes and 627 CPU minutes on 8 cores (CI run of 0352896) against 60 | The linearity and rotate turns are most of it, and no faster start or looser tolerance that was tried kept every turn running. |
 
 In fast mode the lag spread shows in the converter as transition error. The rotate rows, which carry that error, are met at every corner with 0.44 LSB of margin.
 
@@ -121,7 +121,7 @@ The converter has one supply, and its current is given with the encoder included
 | tt | fast | 100000 | 20 | 50 | 317.6 | 36.33 | 281.3 |
 | tt | low-power | 10000 | 20 | 2.5 | 78.5 | 1.84 | 76.6 |
 
-The table comes from the rotate runs of the clean-clone CI run of commit a980de4, printed by `python3 doc/datasheet_rows.py --supply FOLDER ...` from the rotate runs under the given folders.
+The table comes from the rotate runs of the clean-clone CI run of commit 0352896, printed by `python3 doc/datasheet_rows.py --supply FOLDER ...` from the rotate runs under the given folders.
 
 The clock sets the encoder's current almost alone. At tt the encoder draws 73.1 uA at 100 MHz and 7.33 uA at 10 MHz, so each mode runs at a clock that leaves the analog blocks their current:
 
